@@ -1,0 +1,146 @@
+* ----------------------------------------------------------------------------
+* lna_core.spice : inductively degenerated cascode and its replica
+* ----------------------------------------------------------------------------
+
+.subckt lna_core rf_in rf_out src drn vb vcas atest en_b sen sen_b vdd vss
+
+* ----------------------------------------------------------------------------
+* Input device M1
+* ----------------------------------------------------------------------------
+* 300 um from design/pcno.tcl (Q_L = 4.4), as 20 units of three 5 um
+* fingers, so that MB and M1S are two of the same units each.
+
+xm1_1    cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_2    cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_3    cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_4    cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_5    cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_6    cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_7    cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_8    cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_9    cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_10   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_11   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_12   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_13   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_14   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_15   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_16   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_17   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_18   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_19   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1_20   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+
+* ----------------------------------------------------------------------------
+* Cascode M2
+* ----------------------------------------------------------------------------
+* 200 um keeps the pole of the cascode node near 10 GHz with less drain
+* capacitance than a full-width device. Units of two 5 um fingers.
+
+xm2_1    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_2    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_3    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_4    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_5    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_6    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_7    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_8    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_9    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_10   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_11   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_12   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_13   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_14   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_15   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_16   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_17   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_18   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_19   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_20   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* ----------------------------------------------------------------------------
+* Replica
+* ----------------------------------------------------------------------------
+* IB enters vb and flows down MBC and MB. MB is one tenth of M1 and shares
+* its source on the top of Ls, so the DC drop of the coil does not enter
+* the ratio. MBC is two tenths of M2: at its low Vds it has less DIBL than
+* M2, and the double width lowers its Vgs by about as much, so MB sits at
+* the drain voltage of M1.
+
+xmb_1    replica    vb         src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xmb_2    replica    vb         src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xmbc_1   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmbc_2   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmbc_3   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmbc_4   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* VCAS diode, 1/1 at ICAS: the cascode node sits at 0.28 to 0.48 V over the
+* corners, at least 0.18 V above the Vdsat of M1
+xmvcas   vcas       vcas       vss        vss sky130_fd_pr__nfet_01v8       l=1    w=1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CCAS, 2 pF, holds the M2 gate at RF ground
+xccas    vcas       vss                       sky130_fd_pr__cap_mim_m3_1    w=32 l=32
+
+* ----------------------------------------------------------------------------
+* Gate feed and DC blocks
+* ----------------------------------------------------------------------------
+
+* RG, 40 kohm: its noise costs about 0.04 dB, and its time constant with
+* Cin is about 140 ns
+xrg      vb         gate       vss            sky130_fd_pr__res_high_po     w=0.35 l=39
+
+* Cin, 3 pF, ten times the gate capacitance
+xcin     rf_in      gate                      sky130_fd_pr__cap_mim_m3_1    w=38.5 l=38.5
+
+* Cout, 2 pF, a DC block into the 50 ohm load
+xcout    drn        rf_out                    sky130_fd_pr__cap_mim_m3_1    w=32 l=32
+
+* ----------------------------------------------------------------------------
+* Sense copy
+* ----------------------------------------------------------------------------
+* M1S is one tenth of M1, with its gate on vb and its source on the top of
+* Ls. M2S is two tenths of M2 for the same reason as MBC, with ATEST at
+* 0.9 V in place of VDD_CORE.
+
+xm1s_1   sense      vb         src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm1s_2   sense      vb         src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
+xm2s_1   atest      sense_gate sense      vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2s_2   atest      sense_gate sense      vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2s_3   atest      sense_gate sense      vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2s_4   atest      sense_gate sense      vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* M2S gate feed, 20 kohm from the CCAS node, so that the switch edge draws
+* little charge from VCAS
+xrsense  vcas       sense_feed vss            sky130_fd_pr__res_high_po     w=0.35 l=19
+xmtgn    sense_feed sen        sense_gate vss sky130_fd_pr__nfet_01v8       l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtgp    sense_feed sen_b      sense_gate vdd sky130_fd_pr__pfet_01v8_lvt   l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Holds the M2S gate at VSS in normal mode and in power-down. Without it
+* the gate keeps VCAS after a test and ATEST sinks about 0.45 mA.
+xmsoff   sense_gate sen_b      vss        vss sky130_fd_pr__nfet_01v8       l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Power-down pull-downs
+* ----------------------------------------------------------------------------
+* 2/0.15 empties CCAS in a few ns. The gate follows vb through RG and is
+* below 10 mV within 1 us.
+
+xmvboff  vb         en_b       vss        vss sky130_fd_pr__nfet_01v8       l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvcoff  vcas       en_b       vss        vss sky130_fd_pr__nfet_01v8       l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Wire loads, estimated, removed when the block is drawn
+* ----------------------------------------------------------------------------
+
+cwire_rf_in    rf_in    vss  20f
+cwire_gate     gate     vss  15f
+cwire_src      src      vss  15f
+cwire_cascode  cascode  vss  20f
+cwire_drn      drn      vss  25f
+cwire_rf_out   rf_out   vss  20f
+cwire_vb       vb       vss  10f
+cwire_vcas     vcas     vss  10f
+cwire_sense    sense    vss  5f
+cwire_atest    atest    vss  10f
+
+.ends lna_core

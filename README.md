@@ -1,0 +1,117 @@
+# 2.4 GHz Low-Noise Amplifier Macro for SKY130
+
+This IP is the low-noise amplifier of a BLE and Wi-Fi receiver front end on SKY130. It is an inductively degenerated cascode of nfet_01v8 devices biased at 4.5 mA from its own supply VDD_CORE, with a resistor-referenced bias, a 4-bit trim that the tester sets from the VDD_CORE current, a 1:10 sense copy of the core on ATEST for production test, and power-down switches. The input device is sized by power-constrained noise optimisation with the loss of the off-chip gate coil included. The circuit is hand-written SPICE on the kit's devices, and the control logic is SystemVerilog synthesised to sky130_fd_sc_hd and simulated at transistor level.
+
+This is the first whole circuit. Every block exists as transistors and every transistor row of the specification has its bench, but nothing is drawn yet, so every figure below comes from schematic transistors.
+
+## 1 Block Diagram
+
+The macro consists of the blocks shown below. Ls and Ld are lumped coils outside the drawn core, and Lg is an off-chip part that benches place between the 50 ohm source and RF_IN.
+
+```
+     source --[Lg 10.8 nH, Q 30]-- RF_IN --||-- gate --+                 VDD_CORE
+                                        Cin 3p       |                      |
+                                                  RG 40k               [Ld 6 nH, Q 10]
+                                                     |                      |
+  VREF --> lna_bias --IB--> vb --+-- MBC/MB     vcas-+-- M2 (200 um) ------+--||-- RF_OUT
+  (OTA, RREF, lvt mirror,        |   replica    CCAS |                      |  Cout 2p
+   base + 4 trim branches,       |   (1:10)     2p   M1 (300 um)           |
+   ICAS copy)  --ICAS--> vcas    +-- M1S/M2S (1:10) --|------------------- ATEST (test mode)
+       ^                                             src
+  lna_ctrl <-- PD, TM, TRIM[3:0]                      |
+  (sky130_fd_sc_hd gates)                       [Ls 0.56 nH, Q 10]
+                                                      |
+                                                     VSS
+```
+
+The blocks are listed in the following table.
+
+| Block | Source | Contents |
+|---|---|---|
+| lna_core | spice/lna_core.spice | M1, M2, replica MB and MBC, VCAS diode, CCAS, RG, Cin, Cout, sense copy M1S and M2S, power-down and test switches |
+| lna_bias | spice/lna_bias.spice | OTA, RREF on res_high_po, lvt pass device, base branch, four binary trim branches, VCAS copy |
+| lna_ctrl | rtl/lna_ctrl.sv | PD, TM and TRIM decoded into switch drives, synthesised by `make` to build/rtl/lna_ctrl.spice |
+| coils | spice/coils.spice | lumped Ls and Ld (Q = 10 at 2.44 GHz) and the off-chip Lg (Q = 30) |
+| lna_top | spice/lna_top.spice | wiring of the blocks and coils, with the pins below |
+
+## 2 Pins
+
+The macro has the following pins.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| RF_IN | input | AC | RF input after the off-chip gate coil, DC-blocked on chip |
+| RF_OUT | output | AC | 50 ohm output, DC-blocked on chip |
+| VDD_CORE | supply | 1.62 to 1.98 V | cascode current through Ld, read by the tester during the trim |
+| VDD | supply | 1.62 to 1.98 V | bias, control and sense copy |
+| VSS | ground | 0 V | common ground |
+| VREF | input | 1.0 V | reference voltage from the bench, high impedance |
+| PD | input | CMOS | power-down, active high, dominant over every other input |
+| TM | input | CMOS | test mode, connects the sense copy to ATEST |
+| TRIM[3:0] | input | CMOS | trim code, core current = I0 x (0.75 + code/30), code 8 untrimmed |
+| ATEST | analog | 0.9 V | sinks one tenth of the core current in test mode |
+
+## 3 Results
+
+The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over 20 fixed-seed mismatch samples. All figures come from `signoff sim` runs of each bench on schematic transistors on 2026-12-24. No figure is from an extracted layout, because nothing is drawn yet, so the rows that the specification holds on extracted transistors (s21, nf, s11) are met on the schematic only and stay open on the pending list under the layout of lna_core.
+
+| Row | Limit | Value | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| s21 | at least 8 dB | 16.63 dB | ss_hot | schematic | met on schematic, extraction pending |
+| nf | at most 4.0 dB | 1.28 dB | ss_hot | schematic | met on schematic, extraction pending |
+| s11 | at most -8 dB | -17.98 dB | ff_cold | schematic | met on schematic, extraction pending |
+| ip1db | at least -22 dBm | -12.9 dBm | tt only | schematic | met |
+| power | at most 18 mW | 9.09 mW | tt only | schematic | met |
+| trim | at most 5% | 2.93% | ff_cold, sample 9 of 20 | schematic | met |
+| trim_untrimmed | reported | -14.3% to +31.7% | ss_cold and ff_cold | schematic | reported |
+| trim_drift | reported | 1.7% to 3.5% | ff_cold | schematic | reported |
+| sense | at most 10% | 5.00% | tt, sample 15 of 20 | schematic | met |
+| function_tt | at least 8 dB | 17.26 dB | tt only | schematic | met |
+| function | at least 8 dB | 16.62 dB | ss_hot | schematic | met |
+| bias_loop | at least 60 deg | 72.4 deg | ss_cold | schematic | met |
+| model_s21 | at most 1 dB | none | | model | pending, no model yet |
+| iip3 (stretch) | at least -10 dBm | none | | model | not measured, no model yet |
+| nf_stretch (stretch) | at most 3.0 dB | 1.02 dB | tt only | schematic | met on schematic |
+| logic_bench | 0 | none | | RTL | pending, no logic bench yet |
+| logic_reset | 0 | none | | RTL | pending, no reset test yet |
+| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | none | | flow | pending, no flow script yet |
+| mu (project) | at least 1 | 1.036 | ff_cold | schematic | met |
+| sense_corners (project) | at most 10% | 7.21% | ff_cold, sample 17 of 20 | schematic | met |
+| pd_current (project) | at most 1 uA | 0.023 uA | ss_hot | schematic | met |
+| atest_normal (project) | at most 1 uA | 0.0002 uA | ss_hot | schematic | met |
+| atest_pd (project) | at most 1 uA | 0.0008 uA | ss_hot | schematic | met |
+
+The locked sense row takes its mismatch samples at tt alone, so sense_corners repeats it at every corner, as the specification asks. pd_current, atest_normal and atest_pd catch a sense copy or a bias path left on outside its mode. With the M2S gate pull-down removed (the planted fault tests/faults/missing_sense_pulldown.patch), atest_normal reads 478.6 uA at tt in `signoff sim` on a patched copy.
+
+The system bench wakes the whole macro from power-down through the synthesised gates, trims it, toggles TM and then measures the gain at -40 dBm. The same runs gave a wake-up time (90% of the core current) of 0.31 to 0.54 us and a largest VCAS disturbance at the TM edges of 14 to 18 mV. The tester's trim chose codes 5 to 9 at tt, 9 to 13 at ss_cold and 0 to 3 at ff_cold over the mismatch samples. Two ff_cold samples reached code 0, the end of the range, and still trimmed within 3%.
+
+## 4 Input Device Sizing
+
+design/pcno.tcl repeats the power-constrained noise optimisation of "Optimal design of a CMOS low-noise amplifier under a power constraint" (Xu Yue, Nanjing University of Posts and Telecommunications), sections 1.1 and 1.2, with SKY130 device data from ngspice. At 4.5 mA and L = 0.15 um it sweeps the width, extracts gm, gd0, Cgs, Cgd, gamma and the kit's gate noise at each point, and evaluates the noise factor of the matched stage against Q_L = 1/(w0 Rs Cgs), once in closed form without and with the gate-coil resistance Rg = w0 Lg / 30, and once by ngspice .noise of the matched stage with the coil loss. The plot and design/pcno.csv are written by that script (tt, 27 C).
+
+![NF against Q_L](doc/img/pcno_nf.png)
+
+The ngspice curve, which alone carries Cgd (a quarter of Cgs here), has its minimum at Q_L = 3.8 (W = 352 um, NF = 0.91 dB). M1 takes the smallest whole number of units within 0.05 dB of that minimum: 300 um as 20 units of three 5 um fingers, at Q_L = 4.4, so that MB and M1S are exactly two units each. The closed form with the customary long-channel gate noise puts its own optimum at Q_L = 2.4, a width that gives 3.3 dB less gain. With Cin, Cgd and the cascode node in the circuit, Lg is 10.8 nH and Ls 0.56 nH. The specification and the architecture (section 3) expect a gate coil of about 26 nH costing close to 1 dB, which corresponds to Q_L near 8.6 and 150 um. With the kit's noise data the coil loss pulls the optimum lower, so the coil here carries 5.5 ohm of loss, about 0.5 dB, and at 150 um the simulated NF would be 0.36 dB worse.
+
+## 5 Compression
+
+The p1db bench steps a 2.44 GHz tone from -30 dBm in 2 dB steps through the 50 ohm source and Lg. At tt the input 1 dB compression point is -12.9 dBm, and the peak drain current of M1 at that point is 17.6 mA, read as the current of the source coil less the replica's DC share (`signoff sim`, schematic, 2026-12-24). The row asks for -22 dBm, and the low Q_L of the input network keeps the gate swing small.
+
+## 6 Use
+
+The project needs the sign-off command `signoff`, installed on the machine, which judges every bench against the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until signoff/pending is empty, the best verdict a whole run can give is SIGNOFF OPEN. The tools ngspice, Yosys with read_slang, tclsh and gnuplot are used as installed.
+
+Set-up and the main bench (the whole macro at tt):
+
+    make
+    make sim BENCH=system CORNER=tt
+
+Tests of the project's own measurement code:
+
+    make test
+
+The whole sign-off, as CI runs it:
+
+    signoff run signoff/lna.toml
+
+Open items, with their reasons, are listed in signoff/pending, which CI prints. Design failures met so far are in doc/design_notes.md, and the findings of the design review with the runs that cover them are in doc/design_review.rst.
