@@ -83,7 +83,7 @@ The table gives every locked row and the project's own rows. Each figure is the 
 
 The locked sense row takes its mismatch samples at tt alone, so sense_corners repeats it at every corner, as the specification asks. pd_current, atest_normal and atest_pd catch a sense copy or a bias path left on outside its mode. With the M2S gate pull-down removed (the planted fault tests/faults/missing_sense_pulldown.patch), atest_normal reads 478.6 uA at tt in `signoff sim` on a patched copy.
 
-The system bench wakes the whole macro from power-down through the synthesised gates, trims it, toggles TM and then measures the gain at -40 dBm. The same runs gave a wake-up time (90% of the core current) of 0.31 to 0.54 us and a largest VCAS disturbance at the TM edges of 14 to 18 mV. The tester's trim chose codes 5 to 9 at tt, 9 to 13 at ss_cold and 0 to 3 at ff_cold over the mismatch samples. Two ff_cold samples reached code 0, the end of the range, and still trimmed within 3%.
+The system bench wakes the whole macro from power-down through the synthesised gates, trims it, toggles TM and then measures the gain at -40 dBm. The same runs gave a wake-up time (90% of the core current) of 0.31 to 0.54 us and a largest VCAS disturbance at the TM edges of 14 to 18 mV. The tester's trim chose codes 5 to 9 at tt, 9 to 13 at ss_cold and 0 to 3 at ff_cold over the mismatch samples. Two ff_cold samples reached code 0, the end of the range, and still trimmed within 3%, so that margin stands on the pending list as trim_reach.
 
 ## 4 Input Device Sizing
 
@@ -99,7 +99,7 @@ The p1db bench steps a 2.44 GHz tone from -30 dBm in 2 dB steps through the 50 o
 
 ## 6 Use
 
-The project needs the sign-off command `signoff`, installed on the machine, which judges every bench against the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until signoff/pending is empty, the best verdict a whole run can give is SIGNOFF OPEN. The tools ngspice, Yosys with read_slang, tclsh and gnuplot are used as installed.
+The project needs the sign-off command `signoff`, installed on the machine, which judges every bench against the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until signoff/pending is empty, the best verdict a whole run can give is SIGNOFF OPEN. ngspice and Yosys (with read_slang) are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
 
 Set-up and the main bench (the whole macro at tt):
 

@@ -18,7 +18,7 @@ Each note records a design failure met while the first whole circuit was built, 
 
 **2.2 The reference loop crossed too high.** Without degeneration the OTA crossed unity gain at 17 to 23 MHz with a phase margin of 51 to 61 degrees, worst at ss_cold. 40 kohm of source degeneration on each side of the pair puts the crossing at 5 to 8 MHz with 72 to 76 degrees.
 
-**2.3 The trim reach is tight at ff.** In a 20-sample run at ff_cold two samples took code 0, with an untrimmed error of up to +31.7% against a reach of +35.5%. RREF adds 16.6% to IB there, and the core ratio rises by 4% because the M1 drain sits 25 mV above the MB drain. Both samples still trim within 3%. The fix (aligning the two drain voltages, or an I0/N about 2% lower) is left to the corner polishing, and the case stays on the pending list under crossings.
+**2.3 The trim reach is tight at ff.** In a 20-sample run at ff_cold two samples took code 0, with an untrimmed error of up to +31.7% against a reach of +35.5%. RREF adds 16.6% to IB there, and the core ratio rises by 4% because the M1 drain sits 25 mV above the MB drain. Both samples still trim within 3%. The fix (aligning the two drain voltages, or an I0/N about 2% lower) is left to the corner polishing, and the case stands on the pending list as trim_reach.
 
 ## 3 Control Logic
 
@@ -44,4 +44,10 @@ Each note records a design failure met while the first whole circuit was built, 
 
 **4.7 Trapezoidal ringing hid the power-down current.** Point-to-point ringing of about 0.5 uA sat on the supply and ATEST currents in power-down, a hundred times the leakage. The power bench integrates with Gear.
 
-**4.8 Smaller ngspice traps.** The `temp` instance parameter of a resistor gave a wrong temperature, so the noise source resistor is held at 290 K through `dtemp`. A `meas ... when` on an S-parameter vector crashes ngspice, `db(0)` is an error, and a failed noise analysis leaves the old noise plot current. The RF scripts avoid each of these and confirm every value before a figure is printed. A Tcl regular expression with `\b` matched a backspace, not a word boundary, so the trim search missed ngspice error lines until it used `\y`.
+**4.8 Smaller ngspice traps.** The `temp` instance parameter of a resistor gave a wrong temperature, so the noise source resistor is held at 290 K through `dtemp`. A `meas ... when` on an S-parameter vector crashes ngspice, `db(0)` is an error, and a failed noise analysis leaves the old noise plot current. The RF scripts are written around these, and their tests include a stale noise plot and an unset value, which must both stop the run. A Tcl regular expression with `\b` matched a backspace, not a word boundary, so the trim search missed ngspice error lines until it used `\y`.
+
+**4.9 The double-injection script took a positive-feedback loop for a reversed probe.** Its first cut rejected a loop with positive feedback as a reversed current probe. The script now decides the feedback sign from the voltage-injection run alone.
+
+**4.10 The trim command bench had no gate coil.** A command bench receives only the cells it lists, so coil_gate was undefined in the deck that trim/trim_search.tcl writes. That deck now ends rf_in in a plain 50 ohm resistor, which draws no DC current and leaves the trim unchanged.
+
+**4.11 Scratch decks ran in another ngspice mode than signoff.** signoff starts ngspice with `ngbehavior=hsa`, and the scratch headers used while the bias was designed did not. A 15/0.15 um nfet drew 219 uA in one mode and 190 uA in the other at the same bias. RREF was set in the plain mode, and IB at code 8 reads 467.3 uA under signoff against 467.7 uA, so the setting stands. Later scratch work must use signoff's start-up file.
