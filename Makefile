@@ -7,9 +7,12 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist pcno sim test signoff clean
+.PHONY: all netlist pcno layout sim test signoff clean
 
-all: netlist pcno
+LAYOUTS := lna_core lna_bias
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: netlist pcno layout
 
 # ----------------------------------------------------------------------------
 # Control logic to transistor-level SPICE
@@ -30,6 +33,19 @@ pcno: design/pcno.csv
 
 design/pcno.csv doc/img/pcno_nf.png &: design/pcno.tcl
 	tclsh design/pcno.tcl
+
+# ----------------------------------------------------------------------------
+# Layout of the drawn blocks
+# ----------------------------------------------------------------------------
+# Each script draws its block in build/layout and writes CELL.gds there.
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	test -s $@
 
 # ----------------------------------------------------------------------------
 # Benches, tests and sign-off
