@@ -1,14 +1,33 @@
 * ----------------------------------------------------------------------------
-* fixture.spice : tester supplies, reference and static pins
+* fixture.spice : tester supplies, package, reference and static pins
 * ----------------------------------------------------------------------------
-* Decks add vpd, vtm, the RF source and load, and the macro instance.
+* Decks add vpd, vtm, the RF source and load, and the macro instance. Bench
+* ground is node 0. The macro's pins vdd, vdd_core, vss and vss_rf reach it
+* through the package below.
 
-* supplies
-vvdd   vdd_source   0          {vdd}
-rvdd   vdd_source   vdd        0.2
-vvddc  vddc_source  0          {vdd_core}
-rvddc  vddc_source  vdd_core   0.2
-cvddc  vdd_core     0          1n
+.param l_ground = 0.3n
+.param l_supply = 1n
+.param c_pad    = 150f
+.param r_damp   = 30
+
+* supplies, decoupled on the board
+vvdd   vdd_source   0           {vdd}
+rvdd   vdd_source   vdd_board   0.2
+cvdd   vdd_board    0           1n
+vvddc  vddc_source  0           {vdd_core}
+rvddc  vddc_source  vddc_board  0.2
+cvddc  vddc_board   0           1n
+
+* package: bond and lead of each supply and ground pin
+lpkg_vdd     vdd_board   vdd       {l_supply}
+lpkg_vddc    vddc_board  vdd_core  {l_supply}
+lpkg_vss     vss         vss_pkg   {l_ground}
+rpkg_vss     vss_pkg     0         0.05
+lpkg_vss_rf  vss_rf      rf_pkg    {l_ground}
+rpkg_vss_rf  rf_pkg      0         0.05
+
+* RF_IN bond pad, to the substrate
+cpad  rf_in  vss  {c_pad}
 
 * reference and test pin
 vvref   vref_source   0       1.0

@@ -22,8 +22,8 @@ rload    rf_out   0 50
 vtian  pg og dc 0 ac 0
 itian  0  og dc 0 ac 0
 
-xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 og pg vdd vdd_core 0
-+ lna_macro
+xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 og pg vdd vdd_core vss
++ vss_rf lna_macro
 
 .control
 set num_threads=1

@@ -42,8 +42,8 @@ rsource  rf_source  rf_board  50
 xlg      rf_board   rf_in     coil_gate
 rload    rf_out     0         50
 
-xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core 0
-+ lna_top
+xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss
++ vss_rf lna_top
 
 .control
 set num_threads=1

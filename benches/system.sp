@@ -41,8 +41,8 @@ rload    rf_out    0 50
 vgrid  grid 0 pwl(0 0 10p 1 20p 0 r=0 td={t_rf})
 rgrid  grid 0 1k
 
-xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core 0
-+ lna_top
+xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss
++ vss_rf lna_top
 
 .control
 set num_threads=1

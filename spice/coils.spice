@@ -17,8 +17,9 @@ rloss  inner  n      {6.283185307179586*2.44e9*l/q}
 * ----------------------------------------------------------------------------
 
 .subckt coils src drn vdd_core vss
-* Ls sets Re(Zin) near 50 ohm with Cgd and the cascode node included
-xls  src       vss  coil  l=0.56n   q=10
+* Ls sets Re(Zin) with Cgd, the cascode node and the 0.3 nH of the vss_rf
+* pin included
+xls  src       vss  coil  l=0.9n    q=10
 * Ld gives the most S21 at 2.44 GHz into the 2 pF Cout and 50 ohm load
 xld  vdd_core  drn  coil  l=6n      q=10
 .ends coils
@@ -30,7 +31,8 @@ xld  vdd_core  drn  coil  l=6n      q=10
 * Written out in full, not through coil, because benches list it as a cell
 * of its own and a second copy of coil would reach the deck.
 .subckt coil_gate p n
-* Lg resonates Cin, Cgs and the Miller part of Cgd at 2.44 GHz
-lcoil  p      inner  10.8n
-rloss  inner  n      {6.283185307179586*2.44e9*10.8n/30}
+* Lg and the RF_IN pad capacitance match Cin, Cgs and the Miller part of
+* Cgd to 50 ohm at 2.44 GHz
+lcoil  p      inner  9n
+rloss  inner  n      {6.283185307179586*2.44e9*9n/30}
 .ends coil_gate

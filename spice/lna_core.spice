@@ -2,7 +2,7 @@
 * lna_core.spice : inductively degenerated cascode and its replica
 * ----------------------------------------------------------------------------
 
-.subckt lna_core rf_in rf_out src drn vb vcas atest en_b sen sen_b vdd vss
+.subckt lna_core rf_in rf_out src drn vb vcas atest en_b sen sen_b vdd vss vss_rf
 
 * ----------------------------------------------------------------------------
 * Input device M1
@@ -78,8 +78,9 @@ xmbc_4   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.
 * corners, at least 0.18 V above the Vdsat of M1
 xmvcas   vcas       vcas       vss        vss sky130_fd_pr__nfet_01v8       l=1    w=1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CCAS, 2 pF, holds the M2 gate at RF ground
-xccas    vcas       vss                       sky130_fd_pr__cap_mim_m3_1    w=32 l=32
+* CCAS, 2 pF, holds the M2 gate at RF ground. It returns to vss_rf, the
+* ground of Ls, so that the bounce of the shared VSS pin stays off the gate.
+xccas    vcas       vss_rf sky130_fd_pr__cap_mim_m3_1    w=32 l=32
 
 * ----------------------------------------------------------------------------
 * Gate feed and DC blocks
@@ -91,6 +92,12 @@ xrg      vb         gate       vss            sky130_fd_pr__res_high_po     w=0.
 
 * Cin, 3 pF, ten times the gate capacitance
 xcin     rf_in      gate                      sky130_fd_pr__cap_mim_m3_1    w=38.5 l=38.5
+
+* Drain snubber, 100 ohm and 0.3 pF. Above the band the output stage is
+* nearly lossless, and with the package ground inductance the stability
+* factor fell below 1 from 5 to 7 GHz. It costs about 1.3 dB of S21.
+xrsnub   drn        snub       vss            sky130_fd_pr__res_high_po     w=5.73 l=0.5
+xcsnub   snub       vss                       sky130_fd_pr__cap_mim_m3_1    w=12 l=12
 
 * Cout, 2 pF, a DC block into the 50 ohm load
 xcout    drn        rf_out                    sky130_fd_pr__cap_mim_m3_1    w=32 l=32
@@ -132,15 +139,15 @@ xmvcoff  vcas       en_b       vss        vss sky130_fd_pr__nfet_01v8       l=0.
 * Wire loads, estimated, removed when the block is drawn
 * ----------------------------------------------------------------------------
 
-cwire_rf_in    rf_in    vss  20f
-cwire_gate     gate     vss  15f
-cwire_src      src      vss  15f
-cwire_cascode  cascode  vss  20f
-cwire_drn      drn      vss  25f
-cwire_rf_out   rf_out   vss  20f
-cwire_vb       vb       vss  10f
-cwire_vcas     vcas     vss  10f
-cwire_sense    sense    vss  5f
-cwire_atest    atest    vss  10f
+cwire_rf_in    rf_in    vss     20f
+cwire_gate     gate     vss     15f
+cwire_src      src      vss     15f
+cwire_cascode  cascode  vss     20f
+cwire_drn      drn      vss     25f
+cwire_rf_out   rf_out   vss     20f
+cwire_vb       vb       vss     10f
+cwire_vcas     vcas     vss     10f
+cwire_sense    sense    vss     5f
+cwire_atest    atest    vss     10f
 
 .ends lna_core

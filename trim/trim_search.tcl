@@ -50,7 +50,7 @@ rtm  tm_source tm 50
 rsource  rf_in    0 50
 rload    rf_out   0 50
 
-xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core 0 lna_top
+xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss vss_rf lna_top
 .end}
 close $handle
 
