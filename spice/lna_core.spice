@@ -35,44 +35,45 @@ xm1_20   cascode    gate       src        vss sky130_fd_pr__nfet_01v8       l=0.
 * Cascode M2
 * ----------------------------------------------------------------------------
 * 200 um keeps the pole of the cascode node near 10 GHz with less drain
-* capacitance than a full-width device. Units of two 5 um fingers.
+* capacitance than a full-width device. Units of two 5 um fingers. L is
+* 0.18 um, not the minimum, because at 0.15 um the DIBL of M2 against its
+* low-Vds replicas moved the M1 drain 40 mV against MB from ss to ff.
 
-xm2_1    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_2    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_3    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_4    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_5    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_6    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_7    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_8    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_9    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_10   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_11   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_12   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_13   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_14   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_15   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_16   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_17   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_18   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_19   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2_20   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_1    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_2    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_3    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_4    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_5    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_6    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_7    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_8    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_9    drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_10   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_11   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_12   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_13   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_14   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_15   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_16   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_17   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_18   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_19   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2_20   drn        vcas       cascode    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * ----------------------------------------------------------------------------
 * Replica
 * ----------------------------------------------------------------------------
 * IB enters vb and flows down MBC and MB. MB is one tenth of M1 and shares
 * its source on the top of Ls, so the DC drop of the coil does not enter
-* the ratio. MBC is two tenths of M2: at its low Vds it has less DIBL than
-* M2, and the double width lowers its Vgs by about as much, so MB sits at
-* the drain voltage of M1.
+* the ratio. MBC is three twentieths of M2: at its low Vds it has less DIBL
+* than M2, and the 1.5 times width lowers its Vgs by about as much, so MB
+* sits within 10 mV of the M1 drain at the trim point at every corner.
 
 xmb_1    replica    vb         src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
 xmb_2    replica    vb         src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
-xmbc_1   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmbc_2   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmbc_3   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmbc_4   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmbc_1   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmbc_2   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmbc_3   vb         vcas       replica    vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * VCAS diode, 1/1 at ICAS: the cascode node sits at 0.28 to 0.48 V over the
 * corners, at least 0.18 V above the Vdsat of M1
@@ -106,15 +107,14 @@ xcout    drn        rf_out                    sky130_fd_pr__cap_mim_m3_1    w=32
 * Sense copy
 * ----------------------------------------------------------------------------
 * M1S is one tenth of M1, with its gate on vb and its source on the top of
-* Ls. M2S is two tenths of M2 for the same reason as MBC, with ATEST at
-* 0.9 V in place of VDD_CORE.
+* Ls. M2S is three twentieths of M2 for the same reason as MBC, with ATEST
+* at 0.9 V in place of VDD_CORE.
 
 xm1s_1   sense      vb         src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
 xm1s_2   sense      vb         src        vss sky130_fd_pr__nfet_01v8       l=0.15 w=15 nf=3 ad=2.9  as=2.9 pd=21.16 ps=21.16
-xm2s_1   atest      sense_gate sense      vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2s_2   atest      sense_gate sense      vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2s_3   atest      sense_gate sense      vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2s_4   atest      sense_gate sense      vss sky130_fd_pr__nfet_01v8       l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2s_1   atest      sense_gate sense      vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2s_2   atest      sense_gate sense      vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2s_3   atest      sense_gate sense      vss sky130_fd_pr__nfet_01v8       l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * M2S gate feed, 20 kohm from the CCAS node, so that the switch edge draws
 * little charge from VCAS

@@ -136,6 +136,12 @@ if {[catch {
     set drift_pct     [trim::drift_pct [dict get $at_supply 1.8] $drifted]
     set lowest_m1     [tcl::mathfunc::min {*}$vd_m1]
     set lowest_mb     [tcl::mathfunc::min {*}$vd_mb]
+    set offset_trim   [expr {1e3 * ([lindex $vd_m1 1] - [lindex $vd_mb 1])}]
+    set offset_worst  0.0
+    foreach drain_m1 $vd_m1 drain_mb $vd_mb {
+        set offset [expr {1e3 * ($drain_m1 - $drain_mb)}]
+        if {abs($offset) > abs($offset_worst)} { set offset_worst $offset }
+    }
 } message]} {
     fail $message
 }
@@ -157,6 +163,7 @@ foreach temperature $temperatures {
 }
 puts "untrimmed_error_pct is signed, code 8 at 27 C and 1.8 V"
 puts "vd_m1_v and vd_mb_v are the lowest over 1.62, 1.8 and 1.98 V at 27 C"
+puts "vd_offset_mv is M1 less MB drain at 1.8 V, vd_offset_worst_mv the largest over the supplies"
 
 puts "code = $chosen"
 puts [format "error_pct = %.4f" $error_pct]
@@ -164,3 +171,5 @@ puts [format "untrimmed_error_pct = %.4f" $untrimmed_pct]
 puts [format "drift_pct = %.4f" $drift_pct]
 puts [format "vd_m1_v = %.4f" $lowest_m1]
 puts [format "vd_mb_v = %.4f" $lowest_mb]
+puts [format "vd_offset_mv = %.2f" $offset_trim]
+puts [format "vd_offset_worst_mv = %.2f" $offset_worst]
