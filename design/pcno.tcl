@@ -22,6 +22,8 @@ set vds        0.38
 set length     0.15
 set finger     5.0
 set coil_q     30.0
+set c_pad      150e-15
+set c_in       3e-12
 set boltzmann  1.380649e-23
 set t_device   300.15
 set t_source   290.0
@@ -326,6 +328,146 @@ print transconductance
 }
 
 # ----------------------------------------------------------------------------
+# Matched stage with the RF_IN pad
+# ----------------------------------------------------------------------------
+# The pad capacitance sits between the off-chip Lg and Cin, so Lg and Cpad
+# form an L-section and Ls must set a branch resistance above 50 ohm. The
+# branch impedance through Cin is swept over Ls, and the smallest Ls at
+# which the pad node with Rg presents 50 ohm is taken. Lg cancels what
+# reactance is left. The bias resistor is noiseless so that only the pad
+# moves this curve against the one above.
+
+set ls_step   0.025e-9
+set ls_points 160
+
+proc complex_inverse {re im} {
+    set magnitude [expr {$re * $re + $im * $im}]
+    list [expr {$re / $magnitude}] [expr {-$im / $magnitude}]
+}
+
+# Pad node impedance for one branch impedance, and its real part plus Rg
+# less Rs
+proc pad_node {re im} {
+    global w0 c_pad coil_q rs
+    lassign [complex_inverse $re $im] g b
+    lassign [complex_inverse $g [expr {$b + $w0 * $c_pad}]] node_re node_im
+    list [expr {$node_re - $node_im / $coil_q - $rs}] $node_im
+}
+
+dict for {w data} $device {
+    dict with data {}
+    set name branch_w[format %04d [expr {round($w)}]]
+    set deck "* pcno branch impedance through Cin at W = $w um
+.include models.spice
+vt  p    0    dc 0 ac 1
+cin p    g    $c_in
+vgb gb   0    dc $vgs
+rb  gb   g    40k noisy=0
+[device_line xm1 d g s $w $nf]
+ls  s    0    $ls_step
+vd  d    0    $vds
+.control
+let step = 1
+while step <= $ls_points
+  let value = step*$ls_step
+  alter ls = \$&value
+  ac lin 1 $f0 $f0
+  let z_re = real(-1/i(vt))
+  let z_im = imag(-1/i(vt))
+  echo \"branch \$&value \$&z_re \$&z_im\"
+  destroy
+  let step = step + 1
+end
+.endc
+.end
+"
+    simulate $name $deck {}
+    set handle [open [file join $work $name.log]]
+    set text [read $handle]
+    close $handle
+    set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    set sweep [regexp -all -inline -line "^branch ($number) ($number) ($number)$" $text]
+    if {[llength $sweep] != 4 * $ls_points} { fail "$name: the Ls sweep is incomplete" }
+
+    # First crossing of the match condition from the low side. Where the
+    # pad leaves no exact match, the Ls of the smallest reflection is taken
+    # and its S11 is reported.
+    set previous {}
+    set ls_pad {}
+    set best {}
+    foreach {line value z_re z_im} $sweep {
+        lassign [pad_node $z_re $z_im] mismatch node_im
+        set total [expr {$mismatch + $rs}]
+        set reflection [expr {abs(($total - $rs) / ($total + $rs))}]
+        if {$best eq {} || $reflection < [lindex $best 0]} {
+            set best [list $reflection $value [expr {-$node_im / $w0}]]
+        }
+        if {$previous ne {}} {
+            lassign $previous value_low mismatch_low node_im_low
+            if {$mismatch_low < 0 && $mismatch >= 0} {
+                set share [expr {-$mismatch_low / ($mismatch - $mismatch_low)}]
+                set ls_pad [expr {$value_low + ($value - $value_low) * $share}]
+                set lg_pad [expr {-($node_im_low + ($node_im - $node_im_low) * $share) / $w0}]
+                set predicted_db -40.0
+                break
+            }
+        }
+        set previous [list $value $mismatch $node_im]
+    }
+    if {$ls_pad eq {}} {
+        lassign $best reflection ls_pad lg_pad
+        set predicted_db [expr {20 * log10($reflection)}]
+    }
+    if {$lg_pad <= 0} {
+        dict set device $w pad_match 0
+        continue
+    }
+    set rg_pad [expr {$w0 * $lg_pad / $coil_q}]
+
+    set name pad_w[format %04d [expr {round($w)}]]
+    set deck "* pcno matched stage with the RF_IN pad at W = $w um
+.include models.spice
+vs  src  0    dc 0 ac 1
+rs  src  a    $rs
+rg  a    b    $rg_pad
+lg  b    p    $lg_pad
+cpd p    0    $c_pad
+cin p    g    $c_in
+vgb gb   0    dc $vgs
+rb  gb   g    40k noisy=0
+[device_line xm1 dm g s $w $nf]
+ls  s    0    $ls_pad
+vd  d    0    $vds
+vdm d    dm   0
+hd  od   0    vdm 1
+.control
+alter rs dtemp = [expr {$t_source - $t_device}]
+ac lin 1 $f0 $f0
+let zin = v(a)/(-i(vs))
+let s11_pad = db(abs((zin - $rs)/(zin + $rs)))
+print s11_pad
+noise v(od) vs lin 1 $f0 $f0
+let factor = inoise_spectrum^2/(4*$boltzmann*$t_source*$rs)
+print factor
+let transconductance = onoise_spectrum/inoise_spectrum
+print transconductance
+.endc
+.end
+"
+    set v [simulate $name $deck {s11_pad factor transconductance}]
+    if {[dict get $v s11_pad] > max($predicted_db, -30.0) + 1.0} {
+        fail "$name: S11 of the matched stage is [dict get $v s11_pad] dB, against $predicted_db dB predicted"
+    }
+    dict set device $w pad_match 1
+    dict set device $w ls_pad $ls_pad
+    dict set device $w lg_pad $lg_pad
+    dict set device $w rg_pad $rg_pad
+    dict set device $w s11_pad [dict get $v s11_pad]
+    dict set device $w nf_pad [db [dict get $v factor]]
+    dict set device $w s21_pad [expr {20 * log10(2 * [dict get $v transconductance] * $rs)}]
+}
+
+# ----------------------------------------------------------------------------
 # Closed form at each width
 # ----------------------------------------------------------------------------
 
@@ -373,6 +515,11 @@ set columns {
     nf_kit_db       nf_kit       %.4f  1
     nf_sim_db       nf_sim       %.4f  1
     s21_ideal_db    s21          %.3f  1
+    ls_pad_nh       ls_pad       %.4f  1e9
+    lg_pad_nh       lg_pad       %.3f  1e9
+    nf_pad_db       nf_pad       %.4f  1
+    s21_pad_db      s21_pad      %.3f  1
+    s11_pad_db      s11_pad      %.2f  1
 }
 set header {}
 foreach {title key form scale} $columns { lappend header $title }
@@ -383,13 +530,19 @@ foreach row $rows {
     set data [dict get $device [lindex $row 1]]
     set line {}
     foreach {title key form scale} $columns {
+        # a width that the pad leaves unmatched has no pad columns
+        if {![dict exists $data $key]} {
+            lappend line ""
+            continue
+        }
         set value [dict get $data $key]
         if {$form ne "%d"} { set value [expr {$value * $scale}] }
         lappend line [format $form $value]
     }
     append csv [join $line ,]\n
     dict with data {}
-    append plot_data "$q $nf_lossless $nf_lossy $nf_kit $nf_sim\n"
+    set pad_value [expr {$pad_match ? $nf_pad : "?"}]
+    append plot_data "$q $nf_lossless $nf_lossy $nf_kit $nf_sim $pad_value\n"
     puts [format "%6.2f %6.0f %7.2f %7.4f %8.3f %8.3f %8.3f %8.3f %8.2f" $q $width \
         [expr {$lg * 1e9}] $f_lossy $nf_lossless $nf_lossy $nf_kit $nf_sim $s21]
 }
@@ -444,6 +597,10 @@ puts [format "Rg          = %.2f ohm" $rg]
 puts [format "NF          = %.2f dB design curve, %.2f dB without the coil loss" $nf_lossy $nf_lossless]
 puts [format "              %.2f dB closed form and %.2f dB ngspice, kit gate noise" $nf_kit $nf_sim]
 puts [format "S21, ideal  = %.1f dB, against %.1f dB at the design optimum" $s21 [at_q $rows $device $q_design s21]]
+if {!$pad_match} { fail "the M1 width has no match with the RF_IN pad" }
+puts [format "With pad    = %.0f fF on RF_IN: Ls = %.3f nH, Lg = %.2f nH, S11 = %.1f dB" \
+    [expr {$c_pad * 1e15}] [expr {$ls_pad * 1e9}] [expr {$lg_pad * 1e9}] $s11_pad]
+puts [format "              NF = %.2f dB, S21 = %.1f dB" $nf_pad $s21_pad]
 puts ""
 puts "The ngspice curve sets the width because it alone carries Cgd, which is a"
 puts "quarter of Cgs here and which the closed form leaves out. The design curve,"
@@ -467,7 +624,8 @@ set ylabel 'NF (dB)'
 set logscale x
 set xrange \[0.9:45\]
 set xtics (1, 2, 3, 5, 10, 20, 40)
-set yrange \[0:6\]
+set datafile missing '?'
+set yrange \[0:7\]
 set key top left
 set grid
 set title 'M1 at 4.5 mA, L = 0.15 um, 2.44 GHz, tt, 27 C'
@@ -477,7 +635,8 @@ set label 'generated by design/pcno.tcl' at screen 0.99,0.03 right font 'Sans,7'
 plot '[file join $work pcno.dat]' using 1:2 with linespoints pointtype 7 pointsize 0.5 title 'closed form, lossless Lg', \\
      '' using 1:3 with linespoints pointtype 7 pointsize 0.5 title 'closed form, Lg at Q = 30', \\
      '' using 1:4 with lines dashtype 2 title 'closed form, kit gate noise, Lg at Q = 30', \\
-     '' using 1:5 with points pointtype 6 title 'ngspice .noise, kit gate noise, Lg at Q = 30'
+     '' using 1:5 with points pointtype 6 title 'ngspice .noise, kit gate noise, Lg at Q = 30', \\
+     '' using 1:6 with points pointtype 4 title 'ngspice .noise, as above with [expr {round($c_pad * 1e15)}] fF of RF\\_IN pad'
 "
 write_file [file join $work pcno.gp] $script
 file mkdir [file join $root doc img]
