@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist pcno layout sim test signoff clean
+.PHONY: all netlist pcno layout sim test signoff clean source-bus
 
 LAYOUTS := lna_core lna_bias
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -62,3 +62,10 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI
+# ----------------------------------------------------------------------------
+
+source-bus: netlist
+	tclsh sweeps/source_bus.tcl
