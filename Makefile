@@ -41,7 +41,7 @@ design/pcno.csv doc/img/pcno_nf.png &: design/pcno.tcl
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 \
 		|| { tail -20 $*.log; exit 1; }

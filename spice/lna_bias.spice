@@ -176,14 +176,4 @@ xmcas6        cas        pg    vdd        vdd sky130_fd_pr__pfet_01v8_lvt w=10 l
 * switch, 14 mV at ss_cold
 xmswitch_cas  vcas       en_b  cas        vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9   as=5.8  pd=20.58 ps=41.16
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-cwire_pg      pg         vss   100f
-cwire_og      og         vss   10f
-cwire_fb      fb         vss   20f
-cwire_vb      vb         vss   20f
-cwire_vcas    vcas       vss   20f
-
 .ends lna_bias
