@@ -7,10 +7,11 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist pcno layout sim test signoff clean
+.PHONY: all netlist pcno layout layout-plots sim test signoff clean
 
-LAYOUTS := lna_core lna_bias
-MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := lna_core lna_bias
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 all: netlist pcno layout
 
@@ -46,6 +47,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 \
 		|| { tail -20 $*.log; exit 1; }
 	test -s $@
+
+# Views of every GDS in build/layout, committed as doc/img/CELL_layout.png
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout doc/img
 
 # ----------------------------------------------------------------------------
 # Benches, tests and sign-off
