@@ -7,10 +7,11 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist pcno layout sim test signoff clean source-bus
+.PHONY: all netlist pcno layout layout-plots sim test signoff clean source-bus
 
-LAYOUTS := lna_core lna_bias
-MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := lna_core lna_bias
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 all: netlist pcno layout
 
@@ -41,11 +42,15 @@ design/pcno.csv doc/img/pcno_nf.png &: design/pcno.tcl
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 \
 		|| { tail -20 $*.log; exit 1; }
 	test -s $@
+
+# Views of every GDS in build/layout, committed as doc/img/CELL_layout.png
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout doc/img
 
 # ----------------------------------------------------------------------------
 # Benches, tests and sign-off
