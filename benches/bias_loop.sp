@@ -34,10 +34,9 @@ rtsel_b3  tsel_b3_source  tsel_b3   50
 
 xmb_1    replica  vb    src      0   sky130_fd_pr__nfet_01v8      l=0.15 w=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xmb_2    replica  vb    src      0   sky130_fd_pr__nfet_01v8      l=0.15 w=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmbc_1   vb       vcas  replica  0   sky130_fd_pr__nfet_01v8      l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmbc_2   vb       vcas  replica  0   sky130_fd_pr__nfet_01v8      l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmbc_3   vb       vcas  replica  0   sky130_fd_pr__nfet_01v8      l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmbc_4   vb       vcas  replica  0   sky130_fd_pr__nfet_01v8      l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmbc_1   vb       vcas  replica  0   sky130_fd_pr__nfet_01v8      l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmbc_2   vb       vcas  replica  0   sky130_fd_pr__nfet_01v8      l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmbc_3   vb       vcas  replica  0   sky130_fd_pr__nfet_01v8      l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmvcas   vcas     vcas  0        0   sky130_fd_pr__nfet_01v8      l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xccas    vcas     0                  sky130_fd_pr__cap_mim_m3_1   w=32 l=32
 vib      src      0     0
