@@ -5,7 +5,7 @@ Design Review of the LNA Macro
 1 Findings
 ==========
 
-The architecture of the macro was reviewed before design work began, and a second review of it added one case later. The table gives each finding with its severity, the fix that the circuit carries, and the row or run that covers it. Results are from ``signoff sim`` on schematic transistors, 2026-12-24, at every corner of the row and, where the row asks for it, over 20 fixed-seed mismatch samples.
+The architecture of the macro was reviewed before design work began, a second review of it added one case later, and a review of the first whole circuit added three cases that lie between the macro and its package (G1 to G3). The table gives each finding with its severity, the fix that the circuit carries, and the row or run that covers it. Results are from ``signoff sim`` on schematic transistors, 2026-12-24, at every corner of the row and, where the row asks for it, over 20 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -83,3 +83,21 @@ The architecture of the macro was reviewed before design work began, and a secon
      - Project rows at every corner on the ATEST current at 0.9 V in normal mode after test mode (atest_normal, at most 1 uA), on the ATEST current in power-down (atest_pd, at most 1 uA), and on the supply current in power-down (pd_current, at most 1 uA), all measured in one transient of the power bench.
      - the three rows, and the planted fault that removes the M2S gate pull-down
      - met, at most 0.0008 uA on ATEST and 0.023 uA in power-down. With the pull-down removed, atest_normal reads 478.6 uA. A scratch copy with the OTA tail left on read 3.1 to 4.2 uA of power-down current.
+   * - G1
+     - Every bench tied the macro's VSS to an ideal ground. With 0.1 nH between VSS and the board the stability factor fell from 1.036 to 0.82 at tt, with 0.3 nH to 0.38, and S11 degraded to -10.8 dB at ff_cold.
+     - serious
+     - The RF benches carry a package model: 0.3 nH and 50 mohm on each ground pin, 1 nH bonds on VDD and VDD_CORE with 1 nF on the board. Ls and CCAS return through their own pin VSS_RF, and a 100 ohm and 0.3 pF snubber loads the drain above the band. A damping resistor in the M2 gate and a resistor across Ld were tried and did not serve (design notes 1.5).
+     - project row mu on the sp bench with the package model, every corner, and the s21, s11 and nf rows
+     - G1_RESULT
+   * - G2
+     - RF_IN sits between the off-chip Lg and Cin. 100 fF there took S11 to -7.0 dB at tt and -6.8 dB at ss_hot, and 200 fF to -3.4 dB.
+     - serious
+     - The sp, noise, p1db and system benches and design/pcno.tcl place 150 fF on RF_IN. Lg is 9 nH and Ls 0.9 nH (1.2 nH with the VSS_RF pin), from the sp bench with the pad. The sizing script derives the pad match of the ideal stage beside the old curves.
+     - s11, s21 and nf rows with the pad, every corner
+     - G2_RESULT
+   * - G3
+     - M1, MB and M1S share the source bus, which carries 5.4 mA. 0.3 ohm between the M1 sources and the MB and M1S taps moved the worst ff_cold sense error by about 2 points.
+     - serious once drawn
+     - G3_FIX
+     - a sense run at ff_cold, 20 samples, with 0.3 ohm placed each way in a scratch copy (``make source-bus``), and the sense row on the extracted core
+     - G3_RESULT

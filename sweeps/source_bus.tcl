@@ -98,7 +98,10 @@ lappend lines "# Sense Error Against the Source Bus Resistance" ""
 lappend lines "The MB and M1S sources must see the M1 source potential, because a millivolt between them moves the sense ratio by more than a point. The table gives the signed test-pin error at $corner over 20 fixed-seed mismatch samples, on the schematic of lna_core with $resistance ohm placed each way in a scratch copy. It was made by `make source-bus` (sweeps/source_bus.tcl, `signoff sim` with --schematic) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]." ""
 lappend lines "| Case | Mean error (%) | Worst error (%) | Limit (%) |"
 lappend lines "|---|---|---|---|"
-foreach {name label} {none "no bus resistance" above "M1 sources $resistance ohm above the taps" below "taps $resistance ohm of M1 current above the M1 sources"} {
+foreach {name label} [list \
+        none  "no bus resistance" \
+        above "M1 sources $resistance ohm above the taps" \
+        below "taps $resistance ohm of M1 current above the M1 sources"] {
     lassign [dict get $results $name] mean worst
     lappend lines [format "| %s | %+.2f | %+.2f | 10 |" $label $mean $worst]
 }

@@ -1,6 +1,6 @@
 # Design Notes of the LNA Macro
 
-Each note records a design failure met while the first whole circuit was built, with its cause and its fix. Figures come from ngspice on schematic transistors, either from scratch decks of one block or from `signoff sim` on the whole macro, as each note says.
+Each note records a design failure met while the circuit was built and drawn, with its cause and its fix. Figures come from ngspice on schematic transistors, either from scratch decks of one block or from `signoff sim` on the whole macro, as each note says.
 
 ## 1 Core
 
@@ -12,13 +12,19 @@ Each note records a design failure met while the first whole circuit was built, 
 
 **1.4 The DC drop of Ls cost 5% of the replica ratio.** With gm/Id of about 12 per volt, a few millivolts on the source coil moved the core current against IB by far more than the 1% budgeted. MB now has its source on the top of Ls, like M1S, so the drop is common to M1 and MB.
 
+**1.5 The stage was only conditionally stable on a real ground.** With 0.3 nH and 50 mohm between the macro's VSS and the board, and the same on the return of Ls, the sp bench gave a stability factor of 0.62 at tt and 0.58 at ff_cold, against 1.05 on an ideal ground. The worst frequencies lay between 3 and 12 GHz, where |S11| is above -0.2 dB and |S22| near 0.8, so a little reverse coupling through the shared ground was enough. Ls and CCAS now return through their own pin (VSS_RF), and a snubber of 100 ohm and 0.3 pF loads the drain above the band. The stability factor is then at least 1.03 at every corner. Two other cures were tried first and are not used: 10 to 300 ohm in series with the M2 gate left the factor between 0.60 and 0.73, and 400 ohm to 2 kohm across Ld raised it only to 0.75 to 0.85 while it cost gain.
+
+**1.6 The RF_IN pad detuned the input match.** 150 fF on RF_IN took S11 to -4.7 dB at tt. A sweep of the sp bench set Lg to 9 nH and Ls to 0.9 nH, which with the 0.3 nH of the VSS_RF pin makes 1.2 nH of degeneration, and S11 is then at most -11.9 dB at every corner. S21 at tt fell from 17.3 dB to 12.7 dB, of which about 1.3 dB is the snubber and the rest the larger degeneration. The sizing script's ideal stage with the same pad needs 1.58 nH and 11.2 nH, because its drain is a short and it has no cascode node or snubber. With the pad, the noise minimum of the ideal stage moves to 120 to 150 um (1.14 dB), against 1.25 dB at 300 um. M1 keeps its width of 300 um, where the ideal stage still matches to -22.5 dB, because 0.11 dB does not pay for a new replica, sense copy and layout. The choice is open for the next revision of the input network, which adds an on-chip gate coil.
+
+**1.7 The replica drains moved apart from ss to ff.** With M2, MBC and M2S at L = 0.15 um, the M1 drain sat 23 mV below the MB drain at ss_cold and 14 mV above it at ff_cold, and the untrimmed current at ff_cold read +24% (+31.7% with mismatch). M2 works at a Vds near 1.4 V and its replicas near 0.4 to 0.5 V, and the difference in DIBL grows in ff, while the extra width of MBC lowers its Vgs most in ss. At L = 0.25 um with equal density the offset was +15 mV at every corner, within 2 mV. M2, MBC and M2S are now 0.18 um long, and MBC and M2S are three units each, which puts the offset at -4 to -8 mV at the trim point (27 C, 1.8 V) at every corner, and within 11 mV over 1.62 to 1.98 V. The untrimmed current then spans -13.7% to +27.7% over 20 samples at tt, ss_cold and ff_cold, inside the reach of -18.7% to +35.5% with about the same margin at each end, and the mean sense error is +0.4% to +0.7% at every corner (it was -3.0% at ff_cold).
+
 ## 2 Bias
 
 **2.1 The branch switches dropped 0.25 V at ss_cold.** pfet_01v8 switches on the drain side of the lvt mirror have their source about 0.4 V below VDD, so their overdrive was small. They are now pfet_01v8_lvt at L = 0.35 um with 2 um of width per mirror unit, which drops about 50 mV.
 
 **2.2 The reference loop crossed too high.** Without degeneration the OTA crossed unity gain at 17 to 23 MHz with a phase margin of 51 to 61 degrees, worst at ss_cold. 40 kohm of source degeneration on each side of the pair puts the crossing at 5 to 8 MHz with 72 to 76 degrees.
 
-**2.3 The trim reach is tight at ff.** In a 20-sample run at ff_cold two samples took code 0, with an untrimmed error of up to +31.7% against a reach of +35.5%. RREF adds 16.6% to IB there, and the core ratio rises by 4% because the M1 drain sits 25 mV above the MB drain. Both samples still trim within 3%. The fix (aligning the two drain voltages, or an I0/N about 2% lower) is left to the corner polishing, and the case stands on the pending list as trim_reach.
+**2.3 The trim reach is tight at ff.** In a 20-sample run at ff_cold two samples took code 0, with an untrimmed error of up to +31.7% against a reach of +35.5%. RREF adds 16.6% to IB there, and the core ratio rises by 4% because the M1 drain sits 25 mV above the MB drain. Both samples still trim within 3%. The drain voltages were aligned later (note 1.7), and no sample of the 20 at any corner takes code 0 or 15 since then.
 
 ## 3 Control Logic
 
@@ -51,3 +57,19 @@ Each note records a design failure met while the first whole circuit was built, 
 **4.10 The trim command bench had no gate coil.** A command bench receives only the cells it lists, so coil_gate was undefined in the deck that trim/trim_search.tcl writes. That deck now ends rf_in in a plain 50 ohm resistor, which draws no DC current and leaves the trim unchanged.
 
 **4.11 Scratch decks ran in another ngspice mode than signoff.** signoff starts ngspice with `ngbehavior=hsa`, and the scratch headers used while the bias was designed did not. A 15/0.15 um nfet drew 219 uA in one mode and 190 uA in the other at the same bias. RREF was set in the plain mode, and IB at code 8 reads 467.3 uA under signoff against 467.7 uA, so the setting stands. Later scratch work must use signoff's start-up file.
+
+**4.12 A residue of core current made a sense error.** With the bond inductors in the fixture, the known-answer test of the supply script left picoamperes of VDD_CORE current in its idle window, and the script computed a sense error for a core that was off. The script now leaves the error unset below 1 uA of core current.
+
+**4.13 The branch impedance of the sizing script is not linear in Ls.** The first cut of the pad derivation took the branch impedance as linear in Ls from two runs, and its solution for Ls jumped between passes at 250 um. The real part rises to a maximum near 2 nH and then falls. The script now sweeps Ls in steps of 25 pH in one ngspice run for each width and takes the first crossing of the match condition, or the smallest reflection where the pad allows no exact match.
+
+## 5 Layout
+
+**5.1 Magic's commands were not found inside a namespace.** Magic printed only "Error parsing" while the layout procedures called `box` from inside their own namespace. The procedures call `magic::box` and `magic::label`.
+
+**5.2 The generator moves a device with its gate contacted on one side.** The device is centred on its outline, so the channel moved 0.18 um (pfet) or 0.155 um (nfet) against the placement, which gave 730 metal 1 spacing errors. The placement procedure adds the offset back.
+
+**5.3 Port labels missed their metal.** The gate lines of the trim switches covered only the source columns, so the tsel_b0 and tsel_b1 labels sat off metal and LVS refused the ports. The lines now span every column.
+
+**5.4 Via pads made metal 2 notches.** Pads of one net 0.11 um apart on 0.3 um tracks broke met2.2. The tracks are 0.4 um wide.
+
+**5.5 The lvt array was too far from its n-taps.** 116 p-diffusion points lay more than 15 um from an n-tap (LU.3). n-tap strips now run between the rows of the mirror array, whose pitch went from 12.0 to 12.5 um.
