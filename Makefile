@@ -2,12 +2,15 @@
 # Makefile : build, benches and tests of the LNA macro
 # ----------------------------------------------------------------------------
 
-BENCH  ?= sp
-CORNER ?= tt
+BENCH          ?= sp
+CORNER         ?= tt
+MC_SAMPLES     ?= 200
+MC_JOBS        ?= 4
+CROSSINGS_JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist pcno layout sim test signoff clean
+.PHONY: all netlist pcno layout sim test signoff mc crossings clean
 
 LAYOUTS := lna_core lna_bias
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -59,6 +62,17 @@ test: netlist
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI
+# ----------------------------------------------------------------------------
+# Each writes its table into doc/ for committing, failures included.
+
+mc: netlist
+	tclsh sweeps/mc.tcl -samples $(MC_SAMPLES) -jobs $(MC_JOBS)
+
+crossings: netlist
+	tclsh sweeps/crossings.tcl -jobs $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build
