@@ -96,9 +96,11 @@ xcin     rf_in      gate                      sky130_fd_pr__cap_mim_m3_1    w=38
 
 * Drain snubber, 100 ohm and 0.3 pF. Above the band the output stage is
 * nearly lossless, and with the package ground inductance the stability
-* factor fell below 1 from 5 to 7 GHz. It costs about 1.3 dB of S21.
-xrsnub   drn        snub       vss            sky130_fd_pr__res_high_po     w=5.73 l=0.5
-xcsnub   snub       vss                       sky130_fd_pr__cap_mim_m3_1    w=12 l=12
+* factor fell below 1 from 5 to 7 GHz. It costs about 1.3 dB of S21. It
+* returns to vss_rf, because its current on the VSS pin moved the bulk of
+* M1 and M2 and brought the factor back below 1 near 4 GHz.
+xrsnub   drn        snub       vss_rf           sky130_fd_pr__res_high_po     w=5.73 l=0.5
+xcsnub   snub       vss_rf                     sky130_fd_pr__cap_mim_m3_1    w=12 l=12
 
 * Cout, 2 pF, a DC block into the 50 ohm load
 xcout    drn        rf_out                    sky130_fd_pr__cap_mim_m3_1    w=32 l=32

@@ -10,79 +10,83 @@ The locked corners hold slow transistors at low supply with high passives, and f
 
 ## 1 Run
 
-The corners are placed in a scratch configuration, build/crossings/lna_crossings.toml, which includes signoff/lna.toml and is accepted by `signoff validate` ("The keys, types and limits are valid. No check was run."). The run was made with `make crossings CROSSINGS_JOBS=2` on Thu Dec 24 06:28:34 UTC 2026, and each bench ran as `signoff sim build/crossings/lna_crossings.toml BENCH --corner CORNER -j 2 --out build/crossings/CORNER/BENCH`. trim and sense ran with the sample count of their rows (20 fixed-seed mismatch samples, seeds 1 to 20) and every other bench once, with no mismatch. The trim command sets its own supplies and temperatures, so at a crossing only its process and passives differ from a locked corner. Each run is given in the following table with the netlists that signoff reported.
+The corners are placed in a scratch configuration, build/crossings/lna_crossings.toml, which includes signoff/lna.toml and is accepted by `signoff validate` ("The keys, types and limits are valid. No check was run."). The run was made with `make crossings CROSSINGS_JOBS=3` on Thu Dec 24 06:33:01 UTC 2026, and each bench ran as `signoff sim build/crossings/lna_crossings.toml BENCH --corner CORNER -j 3 --out build/crossings/CORNER/BENCH`. trim and sense ran with the sample count of their rows (20 fixed-seed mismatch samples, seeds 1 to 20) and every other bench once, with no mismatch. The trim command sets its own supplies and temperatures, so at a crossing only its process and passives differ from a locked corner. Each run is given in the following table with the netlists that signoff reported.
 
-| Corner     | Bench  | Block                  | signoff exit | Wall time | Netlists                                                    |
-| ---------- | ------ | ---------------------- | ------------ | --------- | ----------------------------------------------------------- |
-| ss_cold_hv | sp     | core                   | 0            | 3 s       | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ss_cold_hv | noise  | core                   | 0            | 3 s       | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ss_cold_hv | p1db   | core                   | 0            | 14 s      | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ss_cold_hv | loop   | bias and sense copy    | 0            | 3 s       | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ss_cold_hv | trim   | bias and sense copy    | 0            | 26 s      | Schematic of lna_core, lna_bias, coils, lna_ctrl            |
-| ss_cold_hv | sense  | bias and sense copy    | 0            | 24 s      | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ss_cold_hv | power  | control and power-down | 0            | 4 s       | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ss_cold_hv | system | whole macro            | 0            | 14 s      | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ff_hot_lv  | sp     | core                   | 0            | 2 s       | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ff_hot_lv  | noise  | core                   | 0            | 2 s       | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ff_hot_lv  | p1db   | core                   | 0            | 13 s      | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ff_hot_lv  | loop   | bias and sense copy    | 0            | 2 s       | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ff_hot_lv  | trim   | bias and sense copy    | 0            | 27 s      | Schematic of lna_core, lna_bias, coils, lna_ctrl            |
-| ff_hot_lv  | sense  | bias and sense copy    | 0            | 25 s      | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ff_hot_lv  | power  | control and power-down | 0            | 4 s       | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ff_hot_lv  | system | whole macro            | 0            | 14 s      | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
-| ff_hot_hv  | power  | control and power-down | 0            | 4 s       | Schematic of coil_gate, lna_core, lna_bias, lna_ctrl, coils |
+| Corner     | Bench  | Block                  | signoff exit | Wall time | Netlists                                          |
+| ---------- | ------ | ---------------------- | ------------ | --------- | ------------------------------------------------- |
+| ss_cold_hv | sp     | core                   | 1            | 5 s       | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ss_cold_hv | noise  | core                   | 0            | 5 s       | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ss_cold_hv | p1db   | core                   | 0            | 17 s      | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ss_cold_hv | loop   | bias and sense copy    | 0            | 5 s       | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ss_cold_hv | trim   | bias and sense copy    | 0            | 24 s      | Schematic of lna_core, coils, lna_ctrl            |
+| ss_cold_hv | sense  | bias and sense copy    | 0            | 21 s      | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ss_cold_hv | power  | control and power-down | 0            | 7 s       | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ss_cold_hv | system | whole macro            | 0            | 20 s      | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ff_hot_lv  | sp     | core                   | 0            | 5 s       | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ff_hot_lv  | noise  | core                   | 0            | 5 s       | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ff_hot_lv  | p1db   | core                   | 0            | 19 s      | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ff_hot_lv  | loop   | bias and sense copy    | 0            | 6 s       | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ff_hot_lv  | trim   | bias and sense copy    | 0            | 28 s      | Schematic of lna_core, coils, lna_ctrl            |
+| ff_hot_lv  | sense  | bias and sense copy    | 0            | 25 s      | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ff_hot_lv  | power  | control and power-down | 0            | 7 s       | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ff_hot_lv  | system | whole macro            | 0            | 21 s      | Schematic of coil_gate, lna_core, lna_ctrl, coils |
+| ff_hot_hv  | power  | control and power-down | 0            | 7 s       | Schematic of coil_gate, lna_core, lna_ctrl, coils |
 
 ## 2 Results
 
 The following table gives the figure of every row at each crossing where its bench ran, with the limit from the configuration and the verdict that signoff printed. For a sampled row with a limit the value is the worst sample as signoff reported it. A row without a limit is only measured and is given by its range. The rows that the configuration holds at named corners (ip1db, power, trim, trim_untrimmed, trim_drift, sense, function_tt and nf_stretch) are judged at the crossings too, because `--corner` replaces the corners of every row.
 
-| Row            | Figure              | Limit                    | Corner     | Value        | Where     | Range                           | Verdict                   |
-| -------------- | ------------------- | ------------------------ | ---------- | ------------ | --------- | ------------------------------- | ------------------------- |
-| s21            | s21_db              | at least 8 dB            | ss_cold_hv | 18.11 dB     |           |                                 | met on the schematic      |
-| s21            | s21_db              | at least 8 dB            | ff_hot_lv  | 15.84 dB     |           |                                 | met on the schematic      |
-| nf             | nf_db               | at most 4.0 dB           | ss_cold_hv | 0.7867 dB    |           |                                 | met on the schematic      |
-| nf             | nf_db               | at most 4.0 dB           | ff_hot_lv  | 1.281 dB     |           |                                 | met on the schematic      |
-| s11            | s11_max_db          | at most -8 dB            | ss_cold_hv | -19.43 dB    |           |                                 | met on the schematic      |
-| s11            | s11_max_db          | at most -8 dB            | ff_hot_lv  | -16.52 dB    |           |                                 | met on the schematic      |
-| ip1db          | ip1db_dbm           | at least -22 dBm         | ss_cold_hv | -13.4 dBm    |           |                                 | met on the schematic      |
-| ip1db          | ip1db_dbm           | at least -22 dBm         | ff_hot_lv  | -12.51 dBm   |           |                                 | met on the schematic      |
-| power          | supply_mw           | at most 18 mW            | ss_cold_hv | 10.39 mW     |           |                                 | met on the schematic      |
-| power          | supply_mw           | at most 18 mW            | ff_hot_lv  | 7.812 mW     |           |                                 | met on the schematic      |
-| power          | supply_mw           | at most 18 mW            | ff_hot_hv  | 9.793 mW     |           |                                 | met on the schematic      |
-| trim           | error_pct           | at most 5 %              | ss_cold_hv | 1.945 %      | sample 2  | 20 samples, 0.1994 to 1.945 %   | met on the schematic      |
-| trim           | error_pct           | at most 5 %              | ff_hot_lv  | 2.34 %       | sample 6  | 20 samples, 0.9101 to 2.34 %    | met on the schematic      |
-| trim_untrimmed | untrimmed_error_pct | none, reported           | ss_cold_hv |              |           | 20 samples, 14.26 to 28.49 %    | measured on the schematic |
-| trim_untrimmed | untrimmed_error_pct | none, reported           | ff_hot_lv  |              |           | 20 samples, -10.47 to -0.1798 % | measured on the schematic |
-| trim_drift     | drift_pct           | none, reported           | ss_cold_hv |              |           | 20 samples, 2.469 to 3.339 %    | measured on the schematic |
-| trim_drift     | drift_pct           | none, reported           | ff_hot_lv  |              |           | 20 samples, 2.538 to 3.848 %    | measured on the schematic |
-| sense          | error_pct           | at most 10 %             | ss_cold_hv | 5.525 %      | sample 15 | 20 samples, 0.02893 to 5.525 %  | met on the schematic      |
-| sense          | error_pct           | at most 10 %             | ff_hot_lv  | 3.855 %      | sample 15 | 20 samples, 0.009191 to 3.855 % | met on the schematic      |
-| function_tt    | gain_db             | at least 8 dB            | ss_cold_hv | 18.09 dB     |           |                                 | met on the schematic      |
-| function_tt    | gain_db             | at least 8 dB            | ff_hot_lv  | 15.83 dB     |           |                                 | met on the schematic      |
-| function       | gain_db             | at least 8 dB            | ss_cold_hv | 18.09 dB     |           |                                 | met on the schematic      |
-| function       | gain_db             | at least 8 dB            | ff_hot_lv  | 15.83 dB     |           |                                 | met on the schematic      |
-| bias_loop      | phase_margin_deg    | at least 60 deg          | ss_cold_hv | 74.21 deg    |           |                                 | met on the schematic      |
-| bias_loop      | phase_margin_deg    | at least 60 deg          | ff_hot_lv  | 77.71 deg    |           |                                 | met on the schematic      |
-| nf_stretch     | nf_db               | at most 3.0 dB (stretch) | ss_cold_hv | 0.7867 dB    |           |                                 | met on the schematic      |
-| nf_stretch     | nf_db               | at most 3.0 dB (stretch) | ff_hot_lv  | 1.281 dB     |           |                                 | met on the schematic      |
-| mu             | mu_min              | at least 1               | ss_cold_hv | 1.036        |           |                                 | met on the schematic      |
-| mu             | mu_min              | at least 1               | ff_hot_lv  | 1.055        |           |                                 | met on the schematic      |
-| pd_current     | pd_current_ua       | at most 1 uA             | ss_cold_hv | 0.0009804 uA |           |                                 | met on the schematic      |
-| pd_current     | pd_current_ua       | at most 1 uA             | ff_hot_lv  | 0.55 uA      |           |                                 | met on the schematic      |
-| pd_current     | pd_current_ua       | at most 1 uA             | ff_hot_hv  | 0.5542 uA    |           |                                 | met on the schematic      |
-| atest_normal   | atest_off_ua        | at most 1 uA             | ss_cold_hv | 3.612e-06 uA |           |                                 | met on the schematic      |
-| atest_normal   | atest_off_ua        | at most 1 uA             | ff_hot_lv  | 0.0009241 uA |           |                                 | met on the schematic      |
-| atest_normal   | atest_off_ua        | at most 1 uA             | ff_hot_hv  | 0.0009217 uA |           |                                 | met on the schematic      |
-| atest_pd       | atest_pd_ua         | at most 1 uA             | ss_cold_hv | 4.842e-06 uA |           |                                 | met on the schematic      |
-| atest_pd       | atest_pd_ua         | at most 1 uA             | ff_hot_lv  | 0.001192 uA  |           |                                 | met on the schematic      |
-| atest_pd       | atest_pd_ua         | at most 1 uA             | ff_hot_hv  | 0.001202 uA  |           |                                 | met on the schematic      |
+| Row            | Figure              | Limit                    | Corner     | Value        | Where     | Range                          | Verdict                   |
+| -------------- | ------------------- | ------------------------ | ---------- | ------------ | --------- | ------------------------------ | ------------------------- |
+| s21            | s21_db              | at least 8 dB            | ss_cold_hv | 13.64 dB     |           |                                | met on the schematic      |
+| s21            | s21_db              | at least 8 dB            | ff_hot_lv  | 11.3 dB      |           |                                | met on the schematic      |
+| nf             | nf_db               | at most 4.0 dB           | ss_cold_hv | 0.9848 dB    |           |                                | met on the schematic      |
+| nf             | nf_db               | at most 4.0 dB           | ff_hot_lv  | 1.837 dB     |           |                                | met on the schematic      |
+| s11            | s11_max_db          | at most -8 dB            | ss_cold_hv | -12.51 dB    |           |                                | met on the schematic      |
+| s11            | s11_max_db          | at most -8 dB            | ff_hot_lv  | -11.4 dB     |           |                                | met on the schematic      |
+| ip1db          | ip1db_dbm           | at least -22 dBm         | ss_cold_hv | -12.39 dBm   |           |                                | met on the schematic      |
+| ip1db          | ip1db_dbm           | at least -22 dBm         | ff_hot_lv  | -12.36 dBm   |           |                                | met on the schematic      |
+| power          | supply_mw           | at most 18 mW            | ss_cold_hv | 10.46 mW     |           |                                | met on the schematic      |
+| power          | supply_mw           | at most 18 mW            | ff_hot_lv  | 7.99 mW      |           |                                | met on the schematic      |
+| power          | supply_mw           | at most 18 mW            | ff_hot_hv  | 9.64 mW      |           |                                | met on the schematic      |
+| trim           | error_pct           | at most 5 %              | ss_cold_hv | 1.921 %      | sample 19 | 20 samples, 0.1978 to 1.921 %  | met on the schematic      |
+| trim           | error_pct           | at most 5 %              | ff_hot_lv  | 1.712 %      | sample 9  | 20 samples, 0.3741 to 1.712 %  | met on the schematic      |
+| trim_untrimmed | untrimmed_error_pct | none, reported           | ss_cold_hv |              |           | 20 samples, 16.61 to 29.12 %   | measured on the schematic |
+| trim_untrimmed | untrimmed_error_pct | none, reported           | ff_hot_lv  |              |           | 20 samples, -13 to -4.996 %    | measured on the schematic |
+| trim_drift     | drift_pct           | none, reported           | ss_cold_hv |              |           | 20 samples, 2.618 to 3.358 %   | measured on the schematic |
+| trim_drift     | drift_pct           | none, reported           | ff_hot_lv  |              |           | 20 samples, 2.919 to 3.947 %   | measured on the schematic |
+| sense          | error_pct           | at most 10 %             | ss_cold_hv | 7.546 %      | sample 2  | 20 samples, 0.02817 to 7.546 % | met on the schematic      |
+| sense          | error_pct           | at most 10 %             | ff_hot_lv  | 7.018 %      | sample 7  | 20 samples, 0.101 to 7.018 %   | met on the schematic      |
+| function_tt    | gain_db             | at least 8 dB            | ss_cold_hv | 13.62 dB     |           |                                | met on the schematic      |
+| function_tt    | gain_db             | at least 8 dB            | ff_hot_lv  | 11.28 dB     |           |                                | met on the schematic      |
+| function       | gain_db             | at least 8 dB            | ss_cold_hv | 13.62 dB     |           |                                | met on the schematic      |
+| function       | gain_db             | at least 8 dB            | ff_hot_lv  | 11.28 dB     |           |                                | met on the schematic      |
+| bias_loop      | phase_margin_deg    | at least 60 deg          | ss_cold_hv | 72.48 deg    |           |                                | met on the schematic      |
+| bias_loop      | phase_margin_deg    | at least 60 deg          | ff_hot_lv  | 76.12 deg    |           |                                | met on the schematic      |
+| nf_stretch     | nf_db               | at most 3.0 dB (stretch) | ss_cold_hv | 0.9848 dB    |           |                                | met on the schematic      |
+| nf_stretch     | nf_db               | at most 3.0 dB (stretch) | ff_hot_lv  | 1.837 dB     |           |                                | met on the schematic      |
+| mu             | mu_min              | at least 1               | ss_cold_hv | 0.9682       |           |                                | missed on the schematic   |
+| mu             | mu_min              | at least 1               | ff_hot_lv  | 1.036        |           |                                | met on the schematic      |
+| pd_current     | pd_current_ua       | at most 1 uA             | ss_cold_hv | 0.001388 uA  |           |                                | met on the schematic      |
+| pd_current     | pd_current_ua       | at most 1 uA             | ff_hot_lv  | 0.5462 uA    |           |                                | met on the schematic      |
+| pd_current     | pd_current_ua       | at most 1 uA             | ff_hot_hv  | 0.5507 uA    |           |                                | met on the schematic      |
+| atest_normal   | atest_off_ua        | at most 1 uA             | ss_cold_hv | 2.705e-06 uA |           |                                | met on the schematic      |
+| atest_normal   | atest_off_ua        | at most 1 uA             | ff_hot_lv  | 0.0001904 uA |           |                                | met on the schematic      |
+| atest_normal   | atest_off_ua        | at most 1 uA             | ff_hot_hv  | 0.000191 uA  |           |                                | met on the schematic      |
+| atest_pd       | atest_pd_ua         | at most 1 uA             | ss_cold_hv | 4.021e-06 uA |           |                                | met on the schematic      |
+| atest_pd       | atest_pd_ua         | at most 1 uA             | ff_hot_lv  | 0.0007624 uA |           |                                | met on the schematic      |
+| atest_pd       | atest_pd_ua         | at most 1 uA             | ff_hot_hv  | 0.0007751 uA |           |                                | met on the schematic      |
 
-The trim took codes 1 to 4 at ss_cold_hv and codes 8 to 12 at ff_hot_lv over its samples, as signoff summarised them.
+The trim took codes 1 to 4 at ss_cold_hv and codes 10 to 13 at ff_hot_lv over its samples, as signoff summarised them.
 
 The rows model_s21, iip3, logic_bench, logic_reset, flow_setup, flow_hold and flow_route have no bench among those above and were not run.
 
 ## 3 Misses and Failures
 
-Every row was met at every crossing where its bench ran.
+The following rows missed or were not measured at a crossing.
+
+| Row | Figure | Corner     | Value  | Limit      | signoff detail                      |
+| --- | ------ | ---------- | ------ | ---------- | ----------------------------------- |
+| mu  | mu_min | ss_cold_hv | 0.9682 | at least 1 | 0.968187 (at least 1) at ss_cold_hv |
 
 No bench failed.

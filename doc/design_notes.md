@@ -12,7 +12,7 @@ Each note records a design failure met while the circuit was built and drawn, wi
 
 **1.4 The DC drop of Ls cost 5% of the replica ratio.** With gm/Id of about 12 per volt, a few millivolts on the source coil moved the core current against IB by far more than the 1% budgeted. MB now has its source on the top of Ls, like M1S, so the drop is common to M1 and MB.
 
-**1.5 The stage was only conditionally stable on a real ground.** With 0.3 nH and 50 mohm between the macro's VSS and the board, and the same on the return of Ls, the sp bench gave a stability factor of 0.62 at tt and 0.58 at ff_cold, against 1.05 on an ideal ground. The worst frequencies lay between 3 and 12 GHz, where |S11| is above -0.2 dB and |S22| near 0.8, so a little reverse coupling through the shared ground was enough. Ls and CCAS now return through their own pin (VSS_RF), and a snubber of 100 ohm and 0.3 pF loads the drain above the band. The stability factor is then at least 1.03 at every corner. Two other cures were tried first and are not used: 10 to 300 ohm in series with the M2 gate left the factor between 0.60 and 0.73, and 400 ohm to 2 kohm across Ld raised it only to 0.75 to 0.85 while it cost gain.
+**1.5 The stage was only conditionally stable on a real ground.** With 0.3 nH and 50 mohm between the macro's VSS and the board, and the same on the return of Ls, the sp bench gave a stability factor of 0.62 at tt and 0.58 at ff_cold, against 1.05 on an ideal ground. The worst frequencies lay between 3 and 12 GHz, where |S11| is above -0.2 dB and |S22| near 0.8, so a little reverse coupling through the shared ground was enough. Ls and CCAS now return through their own pin (VSS_RF), and a snubber of 100 ohm and 0.3 pF loads the drain above the band. The stability factor is then at least 1.03 at every corner. The snubber first returned to VSS. Once lna_bias was drawn, its extracted 0.57 pF between VDD and VSS gave the VSS pin a second path to the board through the 1 nH VDD bond, and the factor fell to 0.95 at ff_cold and 0.97 at the crossing ss_cold_hv, near 4 GHz. With the snubber on VSS_RF its current no longer moves the bulk of M1 and M2, and the factor is at least 1.039 at every corner and crossing, where the lowest point is the 0.5 GHz end of the sweep and equals about 1/|S22|. Two other cures were tried first and are not used: 10 to 300 ohm in series with the M2 gate left the factor between 0.60 and 0.73, and 400 ohm to 2 kohm across Ld raised it only to 0.75 to 0.85 while it cost gain.
 
 **1.6 The RF_IN pad detuned the input match.** 150 fF on RF_IN took S11 to -4.7 dB at tt. A sweep of the sp bench set Lg to 9 nH and Ls to 0.9 nH, which with the 0.3 nH of the VSS_RF pin makes 1.2 nH of degeneration, and S11 is then at most -11.9 dB at every corner. S21 at tt fell from 17.3 dB to 12.7 dB, of which about 1.3 dB is the snubber and the rest the larger degeneration. The sizing script's ideal stage with the same pad needs 1.58 nH and 11.2 nH, because its drain is a short and it has no cascode node or snubber. With the pad, the noise minimum of the ideal stage moves to 120 to 150 um (1.14 dB), against 1.25 dB at 300 um. M1 keeps its width of 300 um, where the ideal stage still matches to -22.5 dB, because 0.11 dB does not pay for a new replica, sense copy and layout. The choice is open for the next revision of the input network, which adds an on-chip gate coil.
 
