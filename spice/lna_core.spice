@@ -80,7 +80,10 @@ xmvcas   vcas       vcas       vss        vss sky130_fd_pr__nfet_01v8       l=1 
 
 * CCAS, 2 pF, holds the M2 gate at RF ground. It returns to vss_rf, the
 * ground of Ls, so that the bounce of the shared VSS pin stays off the gate.
-xccas    vcas       vss_rf sky130_fd_pr__cap_mim_m3_1    w=32 l=32
+* A MIM unit is at most 30 um on a side, so each MIM of over 30 um is drawn
+* as units of equal area and perimeter in total.
+xccas_1  vcas       vss_rf sky130_fd_pr__cap_mim_m3_1    w=22.57 l=22.57
+xccas_2  vcas       vss_rf sky130_fd_pr__cap_mim_m3_1    w=22.57 l=22.57
 
 * ----------------------------------------------------------------------------
 * Gate feed and DC blocks
@@ -91,16 +94,23 @@ xccas    vcas       vss_rf sky130_fd_pr__cap_mim_m3_1    w=32 l=32
 xrg      vb         gate       vss            sky130_fd_pr__res_high_po     w=0.35 l=39
 
 * Cin, 3 pF, ten times the gate capacitance
-xcin     rf_in      gate                      sky130_fd_pr__cap_mim_m3_1    w=38.5 l=38.5
+xcin_1   rf_in      gate                      sky130_fd_pr__cap_mim_m3_1    w=27.17 l=27.17
+xcin_2   rf_in      gate                      sky130_fd_pr__cap_mim_m3_1    w=27.17 l=27.17
 
-* Drain snubber, 100 ohm and 0.3 pF. Above the band the output stage is
+* Drain snubber, 64 ohm and 0.46 pF. Above the band the output stage is
 * nearly lossless, and with the package ground inductance the stability
-* factor fell below 1 from 5 to 7 GHz. It costs about 1.3 dB of S21.
-xrsnub   drn        snub       vss            sky130_fd_pr__res_high_po     w=5.73 l=0.5
-xcsnub   snub       vss                       sky130_fd_pr__cap_mim_m3_1    w=12 l=12
+* factor fell below 1 from 5 to 7 GHz. The drawn core adds about 20 fF
+* from the cascode node to drn inside the M2 fingers, which took it below
+* 1 near 12 GHz at ss with the first snubber of 100 ohm and 0.3 pF. The
+* resistor is two parallel units, because the heads of one 5.73 um unit
+* alone have about 59 ohm.
+xrsnub_1 drn        snub       vss            sky130_fd_pr__res_high_po     w=5.73 l=1.0
+xrsnub_2 drn        snub       vss            sky130_fd_pr__res_high_po     w=5.73 l=1.0
+xcsnub   snub       vss                       sky130_fd_pr__cap_mim_m3_1    w=15 l=15
 
 * Cout, 2 pF, a DC block into the 50 ohm load
-xcout    drn        rf_out                    sky130_fd_pr__cap_mim_m3_1    w=32 l=32
+xcout_1  drn        rf_out                    sky130_fd_pr__cap_mim_m3_1    w=22.57 l=22.57
+xcout_2  drn        rf_out                    sky130_fd_pr__cap_mim_m3_1    w=22.57 l=22.57
 
 * ----------------------------------------------------------------------------
 * Sense copy
@@ -134,20 +144,5 @@ xmsoff   sense_gate sen_b      vss        vss sky130_fd_pr__nfet_01v8       l=0.
 
 xmvboff  vb         en_b       vss        vss sky130_fd_pr__nfet_01v8       l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmvcoff  vcas       en_b       vss        vss sky130_fd_pr__nfet_01v8       l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ----------------------------------------------------------------------------
-* Wire loads, estimated, removed when the block is drawn
-* ----------------------------------------------------------------------------
-
-cwire_rf_in    rf_in    vss     20f
-cwire_gate     gate     vss     15f
-cwire_src      src      vss     15f
-cwire_cascode  cascode  vss     20f
-cwire_drn      drn      vss     25f
-cwire_rf_out   rf_out   vss     20f
-cwire_vb       vb       vss     10f
-cwire_vcas     vcas     vss     10f
-cwire_sense    sense    vss     5f
-cwire_atest    atest    vss     10f
 
 .ends lna_core
