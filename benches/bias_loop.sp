@@ -38,7 +38,8 @@ xmbc_1   vb       vcas  replica  0   sky130_fd_pr__nfet_01v8      l=0.18 w=10 nf
 xmbc_2   vb       vcas  replica  0   sky130_fd_pr__nfet_01v8      l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmbc_3   vb       vcas  replica  0   sky130_fd_pr__nfet_01v8      l=0.18 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmvcas   vcas     vcas  0        0   sky130_fd_pr__nfet_01v8      l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xccas    vcas     0                  sky130_fd_pr__cap_mim_m3_1   w=32 l=32
+xccas_1  vcas     0                  sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
+xccas_2  vcas     0                  sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
 vib      src      0     0
 
 * ----------------------------------------------------------------------------

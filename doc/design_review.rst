@@ -92,7 +92,7 @@ The architecture of the macro was reviewed before design work began, a second re
    * - G2
      - RF_IN sits between the off-chip Lg and Cin. 100 fF there took S11 to -7.0 dB at tt and -6.8 dB at ss_hot, and 200 fF to -3.4 dB.
      - serious
-     - The sp, noise, p1db and system benches and design/pcno.tcl place 150 fF on RF_IN. Lg is 9 nH and Ls 0.9 nH (1.2 nH with the VSS_RF pin), from the sp bench with the pad. The sizing script derives the pad match of the ideal stage beside the old curves.
+     - The sp, noise, p1db and system benches and design/pcno.tcl place 150 fF on RF_IN. Lg is 8.2 nH and Ls 0.9 nH (1.2 nH with the VSS_RF pin), from sweeps of the sp bench with the pad on the schematic and then on the extracted core. The sizing script derives the pad match of the ideal stage beside the old curves.
      - s11, s21 and nf rows with the pad, every corner
      - G2_RESULT
    * - G3

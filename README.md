@@ -6,22 +6,22 @@ This is the first whole circuit. Every block exists as transistors and every tra
 
 ## 1 Block Diagram
 
-The macro consists of the blocks shown below. Ls and Ld are lumped coils outside the drawn core, and Lg is an off-chip part that benches place between the 50 ohm source and RF_IN.
+The macro consists of the blocks shown below. Ls and Ld are lumped coils outside the drawn core, and Lg is an off-chip part that benches place between the 50 ohm source and RF_IN. Ls, CCAS and the drain snubber return through their own ground pin VSS_RF, apart from VSS, which carries the substrate, the bias and the logic.
 
 ```
-     source --[Lg 10.8 nH, Q 30]-- RF_IN --||-- gate --+                 VDD_CORE
-                                        Cin 3p       |                      |
-                                                  RG 40k               [Ld 6 nH, Q 10]
-                                                     |                      |
-  VREF --> lna_bias --IB--> vb --+-- MBC/MB     vcas-+-- M2 (200 um) ------+--||-- RF_OUT
-  (OTA, RREF, lvt mirror,        |   replica    CCAS |                      |  Cout 2p
-   base + 4 trim branches,       |   (1:10)     2p   M1 (300 um)           |
-   ICAS copy)  --ICAS--> vcas    +-- M1S/M2S (1:10) --|------------------- ATEST (test mode)
-       ^                                             src
-  lna_ctrl <-- PD, TM, TRIM[3:0]                      |
-  (sky130_fd_sc_hd gates)                       [Ls 0.56 nH, Q 10]
-                                                      |
-                                                     VSS
+     source --[Lg 8.2 nH, Q 30]-- RF_IN --||-- gate --+                     VDD_CORE
+                                 |    Cin 3p        |                         |
+                              pad 150f           RG 40k                 [Ld 6 nH, Q 10]
+                                                    |                         |
+  VREF --> lna_bias --IB--> vb --+-- MBC/MB    vcas-+-- M2 (200 um) ---------+--||-- RF_OUT
+  (OTA, RREF, lvt mirror,        |   replica   CCAS |                 drn    |  Cout 2p
+   base + 4 trim branches,       |   (1:10)    2p   M1 (300 um)      snubber |
+   ICAS copy)  --ICAS--> vcas    +-- M1S/M2S (1:10) --|------------------------ ATEST (test mode)
+       ^                                            src
+  lna_ctrl <-- PD, TM, TRIM[3:0]                     |
+  (sky130_fd_sc_hd gates)                      [Ls 0.9 nH, Q 10]
+                                                     |
+                                       VSS_RF (CCAS and snubber return)    VSS (substrate)
 ```
 
 The blocks are listed in the following table.
@@ -44,14 +44,31 @@ The macro has the following pins.
 | RF_OUT | output | AC | 50 ohm output, DC-blocked on chip |
 | VDD_CORE | supply | 1.62 to 1.98 V | cascode current through Ld, read by the tester during the trim |
 | VDD | supply | 1.62 to 1.98 V | bias, control and sense copy |
-| VSS | ground | 0 V | common ground |
+| VSS | ground | 0 V | substrate, bias, logic and sense copy ground |
+| VSS_RF | ground | 0 V | return of Ls, CCAS and the drain snubber |
 | VREF | input | 1.0 V | reference voltage from the bench, high impedance |
 | PD | input | CMOS | power-down, active high, dominant over every other input |
 | TM | input | CMOS | test mode, connects the sense copy to ATEST |
 | TRIM[3:0] | input | CMOS | trim code, core current = I0 x (0.75 + code/30), code 8 untrimmed |
 | ATEST | analog | 0.9 V | sinks one tenth of the core current in test mode |
 
-## 3 Results
+## 3 Operating Conditions
+
+Every bench places the macro in the environment below, which benches/fixture.spice holds once for all of them. The ports and the supplies sit on the board ground, and the package lies between the board and the macro's pins. The stability factor, S11, S21 and NF are met with this model, and a package with more ground inductance needs its own check (with 0.5 nH on both ground pins the stability factor of the schematic falls to 0.95 at ff_cold, while 0.2 nH leaves it at 1.04).
+
+| Item | Model |
+|---|---|
+| RF source and load | 50 ohm, on the board ground |
+| gate coil Lg | 8.2 nH off chip, Q = 30 at 2.44 GHz, between the source and RF_IN |
+| source and load coils Ls and Ld | 0.9 nH and 6 nH lumped, Q = 10 at 2.44 GHz |
+| RF_IN pad | 150 fF from RF_IN to VSS |
+| ground pins VSS and VSS_RF | 0.3 nH and 50 mohm each to the board ground |
+| supply pins VDD and VDD_CORE | 1 nH bond each, from a source of 0.2 ohm with 1 nF on the board |
+| VREF | 1.0 V through 1 kohm |
+| ATEST | held at 0.9 V through 10 ohm |
+| PD, TM and TRIM[3:0] | CMOS levels at the corner's VDD through 50 ohm, 1 ns edges |
+
+## 4 Results
 
 The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over 20 fixed-seed mismatch samples. All figures come from `signoff sim` runs of each bench on schematic transistors on 2026-12-24. No figure is from an extracted layout, because nothing is drawn yet, so the rows that the specification holds on extracted transistors (s21, nf, s11) are met on the schematic only and stay open on the pending list under the layout of lna_core.
 
@@ -85,7 +102,7 @@ The locked sense row takes its mismatch samples at tt alone, so sense_corners re
 
 The system bench wakes the whole macro from power-down through the synthesised gates, trims it, toggles TM and then measures the gain at -40 dBm. The same runs gave a wake-up time (90% of the core current) of 0.31 to 0.54 us and a largest VCAS disturbance at the TM edges of 14 to 18 mV. The tester's trim chose codes 5 to 9 at tt, 9 to 13 at ss_cold and 0 to 3 at ff_cold over the mismatch samples. Two ff_cold samples reached code 0, the end of the range, and still trimmed within 3%, so that margin stands on the pending list as trim_reach.
 
-## 4 Input Device Sizing
+## 5 Input Device Sizing
 
 design/pcno.tcl repeats the power-constrained noise optimisation of "Optimal design of a CMOS low-noise amplifier under a power constraint" (Xu Yue, Nanjing University of Posts and Telecommunications), sections 1.1 and 1.2, with SKY130 device data from ngspice. At 4.5 mA and L = 0.15 um it sweeps the width, extracts gm, gd0, Cgs, Cgd, gamma and the kit's gate noise at each point, and evaluates the noise factor of the matched stage against Q_L = 1/(w0 Rs Cgs), once in closed form without and with the gate-coil resistance Rg = w0 Lg / 30, and once by ngspice .noise of the matched stage with the coil loss. The plot and design/pcno.csv are written by that script (tt, 27 C).
 
@@ -93,11 +110,11 @@ design/pcno.tcl repeats the power-constrained noise optimisation of "Optimal des
 
 The ngspice curve, which alone carries Cgd (a quarter of Cgs here), has its minimum at Q_L = 3.8 (W = 352 um, NF = 0.91 dB). M1 takes the smallest whole number of units within 0.05 dB of that minimum: 300 um as 20 units of three 5 um fingers, at Q_L = 4.4, so that MB and M1S are exactly two units each. The closed form with the customary long-channel gate noise puts its own optimum at Q_L = 2.4, a width that gives 3.3 dB less gain. With Cin, Cgd and the cascode node in the circuit, Lg is 10.8 nH and Ls 0.56 nH. The specification and the architecture (section 3) expect a gate coil of about 26 nH costing close to 1 dB, which corresponds to Q_L near 8.6 and 150 um. With the kit's noise data the coil loss pulls the optimum lower, so the coil here carries 5.5 ohm of loss, about 0.5 dB, and at 150 um the simulated NF would be 0.36 dB worse.
 
-## 5 Compression
+## 6 Compression
 
 The p1db bench steps a 2.44 GHz tone from -30 dBm in 2 dB steps through the 50 ohm source and Lg. At tt the input 1 dB compression point is -12.9 dBm, and the peak drain current of M1 at that point is 17.6 mA, read as the current of the source coil less the replica's DC share (`signoff sim`, schematic, 2026-12-24). The row asks for -22 dBm, and the low Q_L of the input network keeps the gate swing small.
 
-## 6 Use
+## 8 Use
 
 The project needs the sign-off command `signoff`, installed on the machine, which judges every bench against the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until signoff/pending is empty, the best verdict a whole run can give is SIGNOFF OPEN. ngspice and Yosys (with read_slang) are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
 
