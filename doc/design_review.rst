@@ -88,16 +88,16 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious
      - The RF benches carry a package model: 0.3 nH and 50 mohm on each ground pin, 1 nH bonds on VDD and VDD_CORE with 1 nF on the board. Ls and CCAS return through their own pin VSS_RF, and a 100 ohm and 0.3 pF snubber loads the drain above the band. A damping resistor in the M2 gate and a resistor across Ld were tried and did not serve (design notes 1.5).
      - project row mu on the sp bench with the package model, every corner, and the s21, s11 and nf rows
-     - G1_RESULT
+     - met on the extracted core with the package model: stability factor at least 1.044 (ff_cold) at every corner and at the crossings, S11 at most -11.3 dB, S21 at least 11.5 dB, NF at most 1.82 dB. With 0.5 nH on both ground pins the factor falls to 0.86 at ff_cold, outside the stated model.
    * - G2
      - RF_IN sits between the off-chip Lg and Cin. 100 fF there took S11 to -7.0 dB at tt and -6.8 dB at ss_hot, and 200 fF to -3.4 dB.
      - serious
      - The sp, noise, p1db and system benches and design/pcno.tcl place 150 fF on RF_IN. Lg is 8.2 nH and Ls 0.9 nH (1.2 nH with the VSS_RF pin), from sweeps of the sp bench with the pad on the schematic and then on the extracted core. The sizing script derives the pad match of the ideal stage beside the old curves.
      - s11, s21 and nf rows with the pad, every corner
-     - G2_RESULT
+     - met on the extracted core with 150 fF on RF_IN: S11 at most -11.3 dB (ff_cold), S21 at least 11.5 dB (ss_hot), NF at most 1.82 dB (ss_hot).
    * - G3
      - M1, MB and M1S share the source bus, which carries 5.4 mA. 0.3 ohm between the M1 sources and the MB and M1S taps moved the worst ff_cold sense error by about 2 points.
      - serious once drawn
-     - G3_FIX
+     - MB and M1S sit in the middle of the M1 row, where the src pin leaves the bus, so their sources tap the bus at the centroid of M1. By a hand estimate from the drawn bus the M1 sources sit about 0.1 mV above the taps on average, because capacitance extraction gives no resistance. The replica and sense drains were also aligned with the M1 drain (design notes 1.7), which centres the sense error.
      - a sense run at ff_cold, 20 samples, with 0.3 ohm placed each way in a scratch copy (``make source-bus``), and the sense row on the extracted core
      - G3_RESULT

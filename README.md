@@ -54,7 +54,7 @@ The macro has the following pins.
 
 ## 3 Operating Conditions
 
-Every bench places the macro in the environment below, which benches/fixture.spice holds once for all of them. The ports and the supplies sit on the board ground, and the package lies between the board and the macro's pins. The stability factor, S11, S21 and NF are met with this model, and a package with more ground inductance needs its own check (with 0.5 nH on both ground pins the stability factor of the schematic falls to 0.95 at ff_cold, while 0.2 nH leaves it at 1.04).
+Every bench places the macro in the environment below, which benches/fixture.spice holds once for all of them. The ports and the supplies sit on the board ground, and the package lies between the board and the macro's pins. The stability factor, S11, S21 and NF are met with this model, and a package with more ground inductance needs its own check (on the extracted core at ff_cold, 0.2 nH on both ground pins leaves the stability factor at 1.043, while 0.5 nH takes it to 0.86).
 
 | Item | Model |
 |---|---|
@@ -113,6 +113,34 @@ The ngspice curve, which alone carries Cgd (a quarter of Cgs here), has its mini
 ## 6 Compression
 
 The p1db bench steps a 2.44 GHz tone from -30 dBm in 2 dB steps through the 50 ohm source and Lg. At tt the input 1 dB compression point is -12.9 dBm, and the peak drain current of M1 at that point is 17.6 mA, read as the current of the source coil less the replica's DC share (`signoff sim`, schematic, 2026-12-24). The row asks for -22 dBm, and the low Q_L of the input network keeps the gate swing small.
+
+## 7 Layout
+
+lna_core and lna_bias are drawn by short Magic scripts (layout/lna_core.tcl and layout/lna_bias.tcl) that place the kit's generated devices and wire them with plain rectangles and vias, using the few drawing procedures of layout/draw.tcl. `make layout` writes their GDS into build/layout, and `make layout-plots` renders the pictures below. The coils and the RF_IN pad are not drawn. Each block has its own sign-off configuration of kind analog (signoff/lna_core.toml and signoff/lna_bias.toml), which holds zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, capacitance extraction and one row on the block alone, and every bench of signoff/lna.toml simulates the extracted netlists of both.
+
+The matching that the circuit needs is drawn as listed in the following table.
+
+| Block | Devices | Arrangement |
+|---|---|---|
+| lna_core | M1, MB and M1S | one row of 24 units of 15/0.15 um with a dummy at each end, MB and M1S in the middle (common centroid) |
+| lna_core | M2, MBC and M2S | one row of 26 units of 10/0.18 um with a dummy at each end and one on the centre line, MBC and M2S interleaved so that both first moments are zero |
+| lna_core | source bus | metal 2 to metal 5 along the M1 row, MB and M1S tapping it at the centroid of M1 where the src pin leaves |
+| lna_core | RF path | rf_in to Cin to gate bars that contact every M1 finger at both ends, drain fingers straight to Cout, src on a wide metal 4 and metal 5 neck |
+| lna_bias | lvt mirror | 87 units of 10/1 um in three rows with dummies, every branch point-symmetric about the centre unit |
+| lna_bias | OTA pair and load | ABBA rows with dummies |
+| lna_bias | RREF | four segments side by side with a dummy at each end |
+| both | substrate and wells | one substrate ground (VSS) with guard rings, n-wells on VDD, VSS_RF reaching only MIM bottom plates |
+
+The following table gives the size of each block from its sign-off run.
+
+| Block | Area | Extracted wiring capacitance |
+|---|---|---|
+| lna_core | 9998 um2 | 794 fF |
+| lna_bias | 8921 um2 | 1175 fF |
+
+![lna_core](doc/img/lna_core_layout.png)
+
+![lna_bias](doc/img/lna_bias_layout.png)
 
 ## 8 Use
 

@@ -73,3 +73,19 @@ Each note records a design failure met while the circuit was built and drawn, wi
 **5.4 Via pads made metal 2 notches.** Pads of one net 0.11 um apart on 0.3 um tracks broke met2.2. The tracks are 0.4 um wide.
 
 **5.5 The lvt array was too far from its n-taps.** 116 p-diffusion points lay more than 15 um from an n-tap (LU.3). n-tap strips now run between the rows of the mirror array, whose pitch went from 12.0 to 12.5 um.
+
+**5.6 The generator's width is per finger.** The first core placed units with w of 15 and 10 um, which the generator took as the width of each finger. The units are placed with w of 5 um and nf of 3 (M1 row) or 2 (M2 row).
+
+**5.7 The M1 fingers were fed from one end.** The generator contacts alternate fingers at alternate ends, so each 5 um finger of M1 had its gate resistance from one end only. A poly bar with a contact on every finger now feeds each finger from both ends. Contacts are added only where the generator has none, because doubled contacts broke the mcon spacing.
+
+**5.8 Small metal 1 heads and MIM spacing.** The bare gate heads of M2 and of the switches broke the metal 1 area rule (met1.6) and got bars and patches. The snubber capacitor sat too close to Cout, and the vcas via stack too close to CCAS (capm.11), so both were moved.
+
+**5.9 Two shorts of the script.** The switch loop reused the variable of the ring edge, so a locali strap ran through every M2 gate bar and shorted vcas and sense_gate to VSS. The snubber's metal 4 touched the bottom-plate strip of its capacitor. The variable was renamed and the metal 4 rerouted. Both were found by LVS.
+
+**5.10 The middle units split the cascode node.** MB, M1S, MBC and M2S in the middle of the rows cut the cascode node into a left and a right half. A metal 4 bar over the gap joins every strap.
+
+**5.11 The first extraction was unstable.** The stability factor of the first extracted core was 0.937 at tt. Inside the M2 fingers drn coupled to the cascode node by 52 fF, which bypasses the cascode. The M2 columns are drawn in locali with metal 1 only where a via lands, and the tracks are further apart, which brought the coupling to 21 fF. A drain plate that coupled drn to vb, atest and sense_gate was replaced by narrow fingers up to Cout.
+
+**5.12 MIMs over 30 um and short resistor bodies.** The MIM generator stops at 30 um a side, so CCAS, Cin and Cout are two units each of the same total area and perimeter. Magic refuses a high-resistance body under 0.6 um (poly.1a), so the snubber resistor is two parallel 5.73 by 2.3 um units.
+
+**5.13 Three MBC and M2S units cannot be mirrored.** Once MBC and M2S became three units each (note 1.7), no mirror image of the middle of the M2 row could centre them. A dummy now sits on the centre line, with M2S at -3, 1 and 2 pitches and MBC at -2, -1 and 3, so both first moments are zero. The M2S gates then lie between MBC gates, so they are joined on metal 4, and two drain fingers of Cout that crossed that line over the middle were shortened, because they land on no drain stack.
