@@ -5,7 +5,7 @@ Design Review of the LNA Macro
 1 Findings
 ==========
 
-The architecture of the macro was reviewed before design work began, a second review of it added one case later, and a review of the first whole circuit added three cases that lie between the macro and its package (G1 to G3). The table gives each finding with its severity, the fix that the circuit carries, and the row or run that covers it. Results are from ``signoff sim`` on schematic transistors, 2026-12-24, at every corner of the row and, where the row asks for it, over 20 fixed-seed mismatch samples.
+The architecture of the macro was reviewed before design work began, a second review of it added one case later, and a review of the first whole circuit added three cases that lie between the macro and its package (G1 to G3). The table gives each finding with its severity, the fix that the circuit carries, and the row or run that covers it. Results are from ``signoff sim`` on the extracted netlists of lna_core and lna_bias, 2026-12-24, at every corner of the row and, where the row asks for it, over 20 fixed-seed mismatch samples. Longer runs are named where they are used.
 
 .. list-table::
    :header-rows: 1
@@ -22,49 +22,49 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious
      - MB under MBC, a low-voltage cascode replica with its diode taken from the MBC drain, so M1 and MB share a drain voltage near 0.35 to 0.45 V. VCAS comes from its own diode at 1.2 to 1.26 V.
      - trim row over 1.62, 1.8 and 1.98 V, with the M1 and MB drain voltages printed
-     - met, worst error 2.93% after trim. At ss_cold the M1 drain is at least 0.325 V and MB at least 0.344 V.
+     - met, worst error 2.10% after trim over 20 samples and 2.30% over 200 (``make mc``). The lowest M1 drain at ss_cold is 0.305 V over 200 samples.
    * - R2
      - At ss with mismatch the untrimmed current sits below the low end of the trim reach, so code 15 still leaves -7.5%.
      - serious
      - Untrimmed current centred high (+3.4% at tt, code 8), MB of two 15/0.15 um units, and a pass device and base branch of 10/1 um units (60 and 450 um2).
      - trim row, 20 samples at tt, ss_cold and ff_cold, with the chosen code printed
-     - met. Codes 9 to 13 at ss_cold. The high side is now the tighter one: two ff_cold samples reached code 0 and still trimmed within 3%.
+     - met. Codes 10 to 13 at ss_cold and 2 to 4 at ff_cold over 20 samples, and no sample of 200 at code 0 or 15.
    * - R3
      - A sense copy one tenth of M1 has 2.3 to 2.7% of current mismatch at one sigma, and with the systematic terms one of 20 samples breaks 10% with a chance of 50 to 70%.
      - serious
      - M1S has its source on the top of Ls and its gate on VB. M2S (and MBC) are two tenths of M2, so the M1S drain follows the M1 drain with ATEST at 0.9 V.
-     - sense row, 20 samples at tt, and the project row sense_corners, 20 samples at every corner
-     - met, 5.00% at tt and 7.21% at ff_cold.
+     - sense row, 20 samples at every corner
+     - met, worst 9.79% at ss_cold (sample 10 of 20). Over 200 samples one sample exceeds 10% at each of tt, ss_cold and ff_cold, and the crossing of ss at 1.98 V and -40 C reads 10.67%, which stands on the pending list.
    * - R4
      - A rule that power-down opens every switch leaves the VB and VCAS pull-downs and the gate-line pull-up open, and M1 keeps about 4.5 mA in power-down.
      - serious
      - A table of each switch in normal, test and power-down modes, decoded by lna_ctrl with PD dominant.
      - logic_bench and logic_reset rows, the project row pd_current, and the system bench, which starts every corner in power-down
-     - pd_current met, 0.023 uA at ss_hot. The system bench wakes at every corner in 0.31 to 0.54 us. logic_bench and logic_reset are pending.
+     - pd_current met, 0.029 uA at ss_hot. The system bench wakes at every corner in 0.33 to 0.57 us. logic_bench and logic_reset are pending.
    * - R5
      - An L and C break at the high-impedance OTA output moves the dominant pole, and a Miller path bypasses the break, so the margin reads wrong.
      - serious
      - Double injection between the OTA output and the mirror gate line, which lna_macro keeps apart for the loop bench, with every load in place.
      - bias_loop row
-     - met, 72.4 to 76.2 degrees.
+     - met, 70.6 to 74.6 degrees with the extracted bias.
    * - R6
      - With VCAS from a diode stack of 1 to 4 kohm, the M2 source looks inductive, and through Cgd of M1 Re(Zin) turns negative.
      - serious
      - CCAS, a 2 pF MIM on the M2 gate inside lna_core.
      - project row mu, and the s11, s21 and nf rows
-     - met, mu at least 1.036 from 0.5 to 12 GHz, S11 at most -17.98 dB.
+     - met with the package model of G1, mu at least 1.044 from 0.5 to 12 GHz and S11 at most -11.3 dB.
    * - R7
      - Setting the gain by a small Cout raises the drain impedance to kilohms, and compression fails by tens of dB.
      - serious
      - Cout is a 2 pF DC block into the 50 ohm load, and the gain stays near 17 dB.
      - ip1db row, with the peak drain current printed
-     - met, -12.9 dBm at tt with 17.6 mA of peak drain current.
+     - met, -11.65 dBm at tt with 14.5 mA of peak drain current.
    * - R8
      - Complementary switches on the M2S gate can both conduct at a TM edge and pull VCAS.
      - minor
      - The M2S gate is fed from CCAS through 20 kohm.
      - system bench, largest VCAS disturbance at the TM edges
-     - 14 to 18 mV on a VCAS of 1.2 to 1.26 V.
+     - 17 to 21 mV on a VCAS of 1.18 to 1.26 V.
    * - R9
      - Trim units of 0.42 um2 give a code 7 to 8 step with a sigma of half an LSB.
      - minor
@@ -76,13 +76,13 @@ The architecture of the macro was reviewed before design work began, a second re
      - minor
      - Code 8 is the untrimmed state.
      - trim_untrimmed row, reported
-     - -14.3% to +31.7% over the three corners and their samples.
+     - -13.6% to +22.0% over the three corners and their 20 samples, -16.5% to +28.0% over 200.
    * - S1
      - No row fails if the M2S gate pull-down is missing, so that the gate stays near VCAS after TM goes high and low and ATEST sinks about 0.45 mA in normal mode, or if the OTA tail stays on with PD high.
      - serious
      - Project rows at every corner on the ATEST current at 0.9 V in normal mode after test mode (atest_normal, at most 1 uA), on the ATEST current in power-down (atest_pd, at most 1 uA), and on the supply current in power-down (pd_current, at most 1 uA), all measured in one transient of the power bench.
      - the three rows, and the planted fault that removes the M2S gate pull-down
-     - met, at most 0.0008 uA on ATEST and 0.023 uA in power-down. With the pull-down removed, atest_normal reads 478.6 uA. A scratch copy with the OTA tail left on read 3.1 to 4.2 uA of power-down current.
+     - met, at most 0.0008 uA on ATEST and 0.029 uA in power-down. With the pull-down left out of the schematic and the layout, atest_normal reads 466.5 uA. A scratch copy with the OTA tail left on read 3.1 to 4.2 uA of power-down current.
    * - G1
      - Every bench tied the macro's VSS to an ideal ground. With 0.1 nH between VSS and the board the stability factor fell from 1.036 to 0.82 at tt, with 0.3 nH to 0.38, and S11 degraded to -10.8 dB at ff_cold.
      - serious
@@ -100,4 +100,4 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious once drawn
      - MB and M1S sit in the middle of the M1 row, where the src pin leaves the bus, so their sources tap the bus at the centroid of M1. By a hand estimate from the drawn bus the M1 sources sit about 0.1 mV above the taps on average, because capacitance extraction gives no resistance. The replica and sense drains were also aligned with the M1 drain (design notes 1.7), which centres the sense error.
      - a sense run at ff_cold, 20 samples, with 0.3 ohm placed each way in a scratch copy (``make source-bus``), and the sense row on the extracted core
-     - G3_RESULT
+     - With 0.3 ohm either way the mean sense error at ff_cold moved from +0.71% to +2.83% and -1.42%, and the worst of 20 samples from 6.23% to 8.44% and 7.61% (schematic, doc/source_bus.md). On the extracted core the sense row is met at every corner (worst 9.79% at ss_cold).

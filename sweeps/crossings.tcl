@@ -320,17 +320,7 @@ signoff printed the following notes.
 [sweep::table {Bench Corner Note} $note_rows]
 "
 }
-if {[llength $problems]} {
-    append text "
-## 4 Unread Output
-
-The following output could not be read, so this record is incomplete.
-
-"
-    foreach problem $problems {
-        append text "- $problem\n"
-    }
-}
+append text [sweep::unread_section 4 $problems]
 
 sweep::write_text $doc $text
 puts "crossings.tcl: wrote $doc, [llength $miss_rows] misses, [llength $failure_rows] failed runs"

@@ -339,17 +339,7 @@ The flagged samples are listed below.
 No sample was flagged.
 "
 }
-if {[llength $problems]} {
-    append text "
-## 5 Unread Output
-
-The following output could not be read, so this record is incomplete.
-
-"
-    foreach problem $problems {
-        append text "- $problem\n"
-    }
-}
+append text [sweep::unread_section 5 $problems]
 
 sweep::write_text $doc $text
 puts "mc.tcl: wrote $doc"

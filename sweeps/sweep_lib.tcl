@@ -15,6 +15,21 @@ proc sweep::read_text {path} {
     return $text
 }
 
+# Closing section of a record that lists the output that could not be read
+proc sweep::unread_section {number problems} {
+    if {![llength $problems]} { return "" }
+    set text "
+## $number Unread Output
+
+The following output could not be read, so this record is incomplete.
+
+"
+    foreach problem $problems {
+        append text "- $problem\n"
+    }
+    return $text
+}
+
 proc sweep::write_text {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]

@@ -2,7 +2,7 @@
 
 This IP is the low-noise amplifier of a BLE and Wi-Fi receiver front end on SKY130. It is an inductively degenerated cascode of nfet_01v8 devices biased at 4.5 mA from its own supply VDD_CORE, with a resistor-referenced bias, a 4-bit trim that the tester sets from the VDD_CORE current, a 1:10 sense copy of the core on ATEST for production test, and power-down switches. The input device is sized by power-constrained noise optimisation with the loss of the off-chip gate coil included. The circuit is hand-written SPICE on the kit's devices, and the control logic is SystemVerilog synthesised to sky130_fd_sc_hd and simulated at transistor level.
 
-This is the first whole circuit. Every block exists as transistors and every transistor row of the specification has its bench, but nothing is drawn yet, so every figure below comes from schematic transistors.
+lna_core and lna_bias are drawn in Magic from the kit's device generators and signed off as analog blocks, and every RF, trim, sense and system figure below comes from their extracted netlists in a stated package and ground model. The behavioural model, the logic's own benches and flow, and the datasheet are not built yet and stand on the pending list.
 
 ## 1 Block Diagram
 
@@ -70,37 +70,49 @@ Every bench places the macro in the environment below, which benches/fixture.spi
 
 ## 4 Results
 
-The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over 20 fixed-seed mismatch samples. All figures come from `signoff sim` runs of each bench on schematic transistors on 2026-12-24. No figure is from an extracted layout, because nothing is drawn yet, so the rows that the specification holds on extracted transistors (s21, nf, s11) are met on the schematic only and stay open on the pending list under the layout of lna_core.
+lna_core and lna_bias are drawn, and every bench of the macro simulates their extracted netlists (capacitance only) with the coils, the package model and the control gates of lna_ctrl as schematics. The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over the 20 fixed-seed mismatch samples of the row. All figures come from `signoff sim` runs of each bench on 2026-12-24, the trim figures from the first 20 samples of the `make mc` run.
 
 | Row | Limit | Value | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| s21 | at least 8 dB | 16.63 dB | ss_hot | schematic | met on schematic, extraction pending |
-| nf | at most 4.0 dB | 1.28 dB | ss_hot | schematic | met on schematic, extraction pending |
-| s11 | at most -8 dB | -17.98 dB | ff_cold | schematic | met on schematic, extraction pending |
-| ip1db | at least -22 dBm | -12.9 dBm | tt only | schematic | met |
-| power | at most 18 mW | 9.09 mW | tt only | schematic | met |
-| trim | at most 5% | 2.93% | ff_cold, sample 9 of 20 | schematic | met |
-| trim_untrimmed | reported | -14.3% to +31.7% | ss_cold and ff_cold | schematic | reported |
-| trim_drift | reported | 1.7% to 3.5% | ff_cold | schematic | reported |
-| sense | at most 10% | 5.00% | tt, sample 15 of 20 | schematic | met |
-| function_tt | at least 8 dB | 17.26 dB | tt only | schematic | met |
-| function | at least 8 dB | 16.62 dB | ss_hot | schematic | met |
-| bias_loop | at least 60 deg | 72.4 deg | ss_cold | schematic | met |
+| s21 | at least 8 dB | 11.47 dB | ss_hot | extracted | met |
+| nf | at most 4.0 dB | 1.82 dB | ss_hot | extracted | met |
+| s11 | at most -8 dB | -11.30 dB | ff_cold | extracted | met |
+| ip1db | at least -22 dBm | -11.65 dBm | tt only | extracted | met |
+| power | at most 18 mW | 9.06 mW | tt only | extracted | met |
+| trim | at most 5% | 2.10% | ff_cold, sample 18 of 20 | extracted | met |
+| trim_untrimmed | reported | -13.6% to +22.0% | ss_cold and ff_cold | extracted | reported |
+| trim_drift | reported | 2.08% to 3.42% | ff_cold | extracted | reported |
+| sense | at most 10% | 9.79% | ss_cold, sample 10 of 20 | extracted | met |
+| function_tt | at least 8 dB | 12.20 dB | tt only | extracted | met |
+| function | at least 8 dB | 11.45 dB | ss_hot | extracted | met |
+| bias_loop | at least 60 deg | 70.65 deg | ss_cold | extracted | met |
 | model_s21 | at most 1 dB | none | | model | pending, no model yet |
 | iip3 (stretch) | at least -10 dBm | none | | model | not measured, no model yet |
-| nf_stretch (stretch) | at most 3.0 dB | 1.02 dB | tt only | schematic | met on schematic |
+| nf_stretch (stretch) | at most 3.0 dB | 1.42 dB | tt only | extracted | met |
 | logic_bench | 0 | none | | RTL | pending, no logic bench yet |
 | logic_reset | 0 | none | | RTL | pending, no reset test yet |
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | none | | flow | pending, no flow script yet |
-| mu (project) | at least 1 | 1.036 | ff_cold | schematic | met |
-| sense_corners (project) | at most 10% | 7.21% | ff_cold, sample 17 of 20 | schematic | met |
-| pd_current (project) | at most 1 uA | 0.023 uA | ss_hot | schematic | met |
-| atest_normal (project) | at most 1 uA | 0.0002 uA | ss_hot | schematic | met |
-| atest_pd (project) | at most 1 uA | 0.0008 uA | ss_hot | schematic | met |
+| mu (project) | at least 1 | 1.044 | ff_cold | extracted | met |
+| pd_current (project) | at most 1 uA | 0.029 uA | ss_hot | extracted | met |
+| atest_normal (project) | at most 1 uA | 0.0001 uA | ss_hot | extracted | met |
+| atest_pd (project) | at most 1 uA | 0.0008 uA | ss_hot | extracted | met |
+| s21 of lna_core alone | at least 8 dB | 11.77 dB | ss_hot | extracted | met |
+| bias_loop of lna_bias alone | at least 60 deg | 70.82 deg | ss_cold | extracted | met |
 
-The locked sense row takes its mismatch samples at tt alone, so sense_corners repeats it at every corner, as the specification asks. pd_current, atest_normal and atest_pd catch a sense copy or a bias path left on outside its mode. With the M2S gate pull-down removed (the planted fault tests/faults/missing_sense_pulldown.patch), atest_normal reads 478.6 uA at tt in `signoff sim` on a patched copy.
+pd_current, atest_normal and atest_pd catch a sense copy or a bias path left on outside its mode. With the M2S gate pull-down left out of the schematic and the layout of lna_core (the planted fault tests/faults/missing_sense_pulldown.patch), atest_normal reads 466.5 uA at tt in `signoff sim` on a patched copy. The last two rows are those of the blocks' own configurations, each block driven by its bench and loaded by its next stage.
 
-The system bench wakes the whole macro from power-down through the synthesised gates, trims it, toggles TM and then measures the gain at -40 dBm. The same runs gave a wake-up time (90% of the core current) of 0.31 to 0.54 us and a largest VCAS disturbance at the TM edges of 14 to 18 mV. The tester's trim chose codes 5 to 9 at tt, 9 to 13 at ss_cold and 0 to 3 at ff_cold over the mismatch samples. Two ff_cold samples reached code 0, the end of the range, and still trimmed within 3%, so that margin stands on the pending list as trim_reach.
+The drawn core changes the RF figures as given in the following table, from `signoff sim` of the sp and noise benches with and without `--schematic`. Lg was retuned to 8.2 nH on the extracted netlist, so the schematic's S11 is the worse one.
+
+| Corner | S21 schematic / extracted | S11 schematic / extracted | NF schematic / extracted | mu schematic / extracted |
+|---|---|---|---|---|
+| tt | 12.84 / 12.22 dB | -10.23 / -12.43 dB | 1.19 / 1.42 dB | 1.051 / 1.056 |
+| ss_hot | 12.12 / 11.47 dB | -10.63 / -12.62 dB | 1.53 / 1.82 dB | 1.066 / 1.072 |
+| ss_cold | 12.85 / 12.34 dB | -9.64 / -12.53 dB | 0.91 / 1.08 dB | 1.066 / 1.051 |
+| ff_cold | 13.37 / 12.75 dB | -9.42 / -11.30 dB | 0.87 / 1.03 dB | 1.039 / 1.044 |
+
+The system bench wakes the whole macro from power-down through the synthesised gates, trims it, toggles TM and then measures the gain at -40 dBm. The same runs gave a wake-up time (90% of the core current) of 0.33 to 0.57 us and a largest VCAS disturbance at the TM edges of 17 to 21 mV. The tester's trim chose codes 6 to 9 at tt, 10 to 13 at ss_cold and 2 to 4 at ff_cold over the 20 samples, and the M1 drain sat 0.1 to 13.4 mV below the MB drain at the trim point (4 to 8 mV without mismatch).
+
+Longer runs outside CI are recorded in doc/. The 200-sample `make mc` run (doc/mc.md) gives a worst trim error of 2.3% with no sample at code 0 or 15, and one sample of 200 (seed 134) above the 10% sense limit at each of tt, ss_cold and ff_cold (10.1% to 11.0%). The sense spread is the Vt mismatch of M1S against M1, about 3% at one sigma. `make crossings` (doc/crossings.md) runs every bench at ss with 1.98 V and -40 C, at ff with 1.62 V and 85 C, and the power bench at ff with 1.98 V and 85 C. Every row holds there but the sense row at the first crossing (10.67% in the worst of 20 samples), which stands on the pending list. `make source-bus` (doc/source_bus.md) shows what 0.3 ohm on the M1 source bus would do to the sense error.
 
 ## 5 Input Device Sizing
 
@@ -108,11 +120,13 @@ design/pcno.tcl repeats the power-constrained noise optimisation of "Optimal des
 
 ![NF against Q_L](doc/img/pcno_nf.png)
 
-The ngspice curve, which alone carries Cgd (a quarter of Cgs here), has its minimum at Q_L = 3.8 (W = 352 um, NF = 0.91 dB). M1 takes the smallest whole number of units within 0.05 dB of that minimum: 300 um as 20 units of three 5 um fingers, at Q_L = 4.4, so that MB and M1S are exactly two units each. The closed form with the customary long-channel gate noise puts its own optimum at Q_L = 2.4, a width that gives 3.3 dB less gain. With Cin, Cgd and the cascode node in the circuit, Lg is 10.8 nH and Ls 0.56 nH. The specification and the architecture (section 3) expect a gate coil of about 26 nH costing close to 1 dB, which corresponds to Q_L near 8.6 and 150 um. With the kit's noise data the coil loss pulls the optimum lower, so the coil here carries 5.5 ohm of loss, about 0.5 dB, and at 150 um the simulated NF would be 0.36 dB worse.
+The ngspice curve, which alone carries Cgd (a quarter of Cgs here), has its minimum at Q_L = 3.8 (W = 352 um, NF = 0.91 dB). M1 takes the smallest whole number of units within 0.05 dB of that minimum: 300 um as 20 units of three 5 um fingers, at Q_L = 4.4, so that MB and M1S are exactly two units each. The closed form with the customary long-channel gate noise puts its own optimum at Q_L = 2.4, a width that gives 3.3 dB less gain. The specification and the architecture (section 3) expect a gate coil of about 26 nH costing close to 1 dB, which corresponds to Q_L near 8.6 and 150 um. With the kit's noise data the coil loss pulls the optimum lower, so the coil here carries about 4.2 ohm of loss, which costs about 0.35 dB.
+
+The RF_IN pad sits between the off-chip Lg and Cin, so Lg and the pad capacitance form an L-section, and Ls must set a branch resistance above 50 ohm. The script therefore sweeps Ls for each width with 150 fF on RF_IN and takes the Ls and Lg that present 50 ohm, or the smallest reflection where no exact match exists (the fifth curve). At 300 um that ideal stage, whose drain is a short, needs Ls = 1.58 nH and Lg = 11.2 nH and reaches S11 = -22.5 dB and NF = 1.25 dB. With the pad the noise minimum moves to 120 to 150 um (1.14 dB), 0.11 dB below the figure at 300 um, and M1 keeps its width. In the macro, with the cascode node, the snubber and the extracted core, sweeps of the sp bench set Lg to 8.2 nH and Ls to 0.9 nH, which with the 0.3 nH of the VSS_RF pin gives 1.2 nH of degeneration.
 
 ## 6 Compression
 
-The p1db bench steps a 2.44 GHz tone from -30 dBm in 2 dB steps through the 50 ohm source and Lg. At tt the input 1 dB compression point is -12.9 dBm, and the peak drain current of M1 at that point is 17.6 mA, read as the current of the source coil less the replica's DC share (`signoff sim`, schematic, 2026-12-24). The row asks for -22 dBm, and the low Q_L of the input network keeps the gate swing small.
+The p1db bench steps a 2.44 GHz tone from -30 dBm in 2 dB steps through the 50 ohm source and Lg. At tt the input 1 dB compression point is -11.65 dBm, and the peak drain current of M1 at that point is 14.5 mA, read as the current of the source coil less the replica's DC share (`signoff sim`, extracted core and bias, 2026-12-24). The row asks for -22 dBm, and the low Q_L of the input network keeps the gate swing small.
 
 ## 7 Layout
 
@@ -144,9 +158,9 @@ The following table gives the size of each block from its sign-off run.
 
 ## 8 Use
 
-The project needs the sign-off command `signoff`, installed on the machine, which judges every bench against the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until signoff/pending is empty, the best verdict a whole run can give is SIGNOFF OPEN. ngspice and Yosys (with read_slang) are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
+The project needs the sign-off command `signoff`, installed on the machine, which judges every bench, layout and configuration against the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until signoff/pending is empty, the best verdict that the run of signoff/lna.toml can give is SIGNOFF OPEN. ngspice, Yosys (with read_slang), Magic, Netgen and KLayout are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
 
-Set-up and the main bench (the whole macro at tt):
+Set-up, layout and the main bench (the whole macro at tt):
 
     make
     make sim BENCH=system CORNER=tt
@@ -158,5 +172,9 @@ Tests of the project's own measurement code:
 The whole sign-off, as CI runs it:
 
     signoff run signoff/lna.toml
+    signoff run signoff/lna_core.toml
+    signoff run signoff/lna_bias.toml
+
+Runs too long for CI write their results into doc/: `make mc` (200 mismatch samples of the trim and sense benches), `make crossings` (every bench at the crossing corners), `make source-bus` (sense error against the resistance of the M1 source bus) and `make layout-plots` (the layout pictures).
 
 Open items, with their reasons, are listed in signoff/pending, which CI prints. Design failures met so far are in doc/design_notes.md, and the findings of the design review with the runs that cover them are in doc/design_review.rst.
