@@ -18,6 +18,8 @@ Each note records a design failure met while the circuit was built and drawn, wi
 
 **1.7 The replica drains moved apart from ss to ff.** With M2, MBC and M2S at L = 0.15 um, the M1 drain sat 23 mV below the MB drain at ss_cold and 14 mV above it at ff_cold, and the untrimmed current at ff_cold read +24% (+31.7% with mismatch). M2 works at a Vds near 1.4 V and its replicas near 0.4 to 0.5 V, and the difference in DIBL grows in ff, while the extra width of MBC lowers its Vgs most in ss. At L = 0.25 um with equal density the offset was +15 mV at every corner, within 2 mV. M2, MBC and M2S are now 0.18 um long, and MBC and M2S are three units each, which puts the offset at -4 to -8 mV at the trim point (27 C, 1.8 V) at every corner, and within 11 mV over 1.62 to 1.98 V. The untrimmed current then spans -13.7% to +27.7% over 20 samples at tt, ss_cold and ff_cold, inside the reach of -18.7% to +35.5% with about the same margin at each end, and the mean sense error is +0.4% to +0.7% at every corner (it was -3.0% at ff_cold).
 
+**1.8 The sense copy misses its limit in the tail of its spread.** On the extracted core the sense error has a sigma of about 3% (200 samples, `make mc`), and one sample of 200 reads 10.1% to 11.0% at tt, ss_cold and ff_cold. At the crossing of ss with 1.98 V and -40 C the worst of 20 samples reads 10.67% (mean -2.3%, sigma 4.3%), because M1 sees 6 mV more drain voltage between 1.62 and 1.98 V through the DIBL of M2, while the M1S drain follows ATEST. A scratch copy with twelve M2S units in place of three moved the mean by +5.3% and left the sigma at 3.7% (ss_cold, 20 samples, schematic), so the spread is the Vt mismatch of M1S, one tenth of M1, and not that of M2S. The crossing stands on the pending list. A smaller spread needs a larger M1 and M1S or a different ratio, which the input sizing and the specification's 1:10 fix.
+
 ## 2 Bias
 
 **2.1 The branch switches dropped 0.25 V at ss_cold.** pfet_01v8 switches on the drain side of the lvt mirror have their source about 0.4 V below VDD, so their overdrive was small. They are now pfet_01v8_lvt at L = 0.35 um with 2 um of width per mirror unit, which drops about 50 mV.
