@@ -2,6 +2,8 @@
 # source_bus.tcl : sense error with a resistive M1 source bus
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] sweep_lib.tcl]
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
@@ -15,19 +17,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # ----------------------------------------------------------------------------
 # Copies with the bus resistance
 # ----------------------------------------------------------------------------
@@ -36,7 +25,7 @@ proc write_file {path text} {
 # drawn as a voltage that follows the M1 current, which only a scratch copy
 # may hold.
 
-set schematic [read_file spice/lna_core.spice]
+set schematic [sweep::read_text spice/lna_core.spice]
 set m1_lines [regexp -all -line {^xm1_\d+\s+cascode\s+gate\s+src\s} $schematic]
 set tap_lines [regexp -all -line {^xm(b|1s)_\d+\s+\S+\s+vb\s+src\s} $schematic]
 if {$m1_lines != 20 || $tap_lines != 4} {
@@ -66,7 +55,7 @@ dict for {name text} $cases {
     }
     file mkdir [file join $copy build]
     file copy [file join $root build rtl] [file join $copy build rtl]
-    write_file [file join $copy spice lna_core.spice] $text
+    sweep::write_text [file join $copy spice lna_core.spice] $text
 
     set out [file join $copy build sense]
     if {[catch {exec sh -c "cd '$copy' && signoff sim signoff/lna.toml sense --corner $corner --schematic -j 2 --out '$out'" \
@@ -76,7 +65,7 @@ dict for {name text} $cases {
 
     set errors {}
     foreach folder [lsort -dictionary [glob -nocomplain -directory [file join $out spec sense] ${corner}_sample_*]] {
-        set log [read_file [file join $folder run.log]]
+        set log [sweep::read_text [file join $folder run.log]]
         if {![regexp -line {^atest_ua = (\S+)$} $log -> atest] ||
             ![regexp -line {^core_ma = (\S+)$} $log -> core]} {
             fail "$name: no test-pin or core current in $folder"
@@ -84,8 +73,8 @@ dict for {name text} $cases {
         lappend errors [expr {100.0 * ($atest / ($core * 100.0) - 1.0)}]
     }
     if {[llength $errors] != 20} { fail "$name: [llength $errors] samples, not 20" }
-    set mean [expr {[tcl::mathop::+ {*}$errors] / 20.0}]
-    set worst [lindex [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b)}}}} $errors] end]
+    set mean [dict get [sweep::statistics $errors] mean]
+    set worst [lindex $errors [sweep::worst $errors magnitude]]
     dict set results $name [list $mean $worst]
 }
 
@@ -105,5 +94,5 @@ foreach {name label} [list \
     lassign [dict get $results $name] mean worst
     lappend lines [format "| %s | %+.2f | %+.2f | 10 |" $label $mean $worst]
 }
-write_file $report "[join $lines \n]\n"
+sweep::write_text $report "[join $lines \n]\n"
 puts [join $lines \n]

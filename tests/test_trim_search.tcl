@@ -73,6 +73,14 @@ report error_low_first  [close_to [trim::worst_error_pct {4.37e-3 4.5e-3 4.55e-3
 report error_low_last   [close_to [trim::worst_error_pct {4.55e-3 4.5e-3 4.37e-3}] 2.888889 1e-5] "worst of 4.55, 4.5, 4.37 mA"
 expect_error error_empty {trim::worst_error_pct {}} "no currents*"
 
+# drain offsets, the largest below and above in both orders
+report offset_middle      [close_to [lindex [trim::drain_offsets_mv {0.30 0.32 0.33} {0.31 0.33 0.30}] 0] -10.0 1e-6] "offset at 1.8 V"
+report offset_below_first [close_to [lindex [trim::drain_offsets_mv {0.28 0.32 0.33} {0.30 0.33 0.32}] 1] -20.0 1e-6] "largest offset -20 mV first"
+report offset_below_last  [close_to [lindex [trim::drain_offsets_mv {0.33 0.32 0.28} {0.32 0.33 0.30}] 1] -20.0 1e-6] "largest offset -20 mV last"
+report offset_above_first [close_to [lindex [trim::drain_offsets_mv {0.36 0.32 0.31} {0.33 0.33 0.32}] 1] 30.0 1e-6] "largest offset +30 mV first"
+report offset_above_last  [close_to [lindex [trim::drain_offsets_mv {0.31 0.32 0.36} {0.32 0.33 0.33}] 1] 30.0 1e-6] "largest offset +30 mV last"
+expect_error offset_short {trim::drain_offsets_mv {0.3 0.3} {0.3 0.3}} "drain offsets need*"
+
 report drift_cold_worst [close_to [trim::drift_pct 4.5e-3 {4.62e-3 4.45e-3}] 2.666667 1e-5] "drift of 4.62 and 4.45 mA"
 report drift_hot_worst  [close_to [trim::drift_pct 4.5e-3 {4.45e-3 4.62e-3}] 2.666667 1e-5] "drift of 4.45 and 4.62 mA"
 report drift_reference  [close_to [trim::drift_pct 4.0e-3 {4.2e-3 3.9e-3}] 5.0 1e-6] "drift is taken against the 27 C current"
@@ -145,15 +153,15 @@ proc expect_search {case offset slope supply drift curve expected} {
 
 # codes 9 and 10 give 4.42 and 4.55 mA, and the worst is at 1.98 V and -40 C
 expect_search search_rising 3.25e-3 0.13e-3 0.5e-3 2e-6 0 \
-    {code 10 error_pct 3.1111 untrimmed_error_pct -4.6667 drift_pct 2.9451 vd_m1_v 0.282 vd_mb_v 0.341}
+    {code 10 error_pct 3.1111 untrimmed_error_pct -4.6667 drift_pct 2.9451 vd_m1_v 0.282 vd_mb_v 0.341 vd_offset_mv -50.0 vd_offset_worst_mv -59.0}
 
 # falling table with code 14 at 4.48 mA, and the worst is at 1.62 V and 85 C
 expect_search search_falling 6.3e-3 -0.13e-3 0.5e-3 2e-6 1e-8 \
-    {code 14 error_pct 2.4444 untrimmed_error_pct 16.8889 drift_pct 3.3402 vd_m1_v 0.282 vd_mb_v 0.341}
+    {code 14 error_pct 2.4444 untrimmed_error_pct 16.8889 drift_pct 3.3402 vd_m1_v 0.282 vd_mb_v 0.341 vd_offset_mv -50.0 vd_offset_worst_mv -59.0}
 
 # every code too high
 expect_search search_end 4.9e-3 0.1e-3 0 0 0 \
-    {code 0 error_pct 8.8889 untrimmed_error_pct 26.6667 drift_pct 0 vd_m1_v 0.282 vd_mb_v 0.341}
+    {code 0 error_pct 8.8889 untrimmed_error_pct 26.6667 drift_pct 0 vd_m1_v 0.282 vd_mb_v 0.341 vd_offset_mv -50.0 vd_offset_worst_mv -59.0}
 lassign [search search_end_log 4.9e-3 0.1e-3 0 0 0] status output
 report search_end_named [expr {!$status && [string match "*code 0 is the low end*" $output]}] "end of range not named"
 

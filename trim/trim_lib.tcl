@@ -64,6 +64,21 @@ proc trim::worst_error_pct {currents {target 4.5e-3}} {
     return $worst
 }
 
+# M1 less MB drain voltage in mV at the middle supply, and the one of the
+# largest magnitude over the supplies, sign kept
+proc trim::drain_offsets_mv {drains_m1 drains_mb} {
+    if {[llength $drains_m1] != 3 || [llength $drains_mb] != 3} {
+        error "drain offsets need three supplies of each drain"
+    }
+    set worst 0.0
+    foreach drain_m1 $drains_m1 drain_mb $drains_mb {
+        set offset [expr {1e3 * ($drain_m1 - $drain_mb)}]
+        if {abs($offset) > abs($worst)} { set worst $offset }
+    }
+    set middle [expr {1e3 * ([lindex $drains_m1 1] - [lindex $drains_mb 1])}]
+    return [list $middle $worst]
+}
+
 proc trim::drift_pct {reference currents} {
     if {[llength $currents] == 0} {
         error "no currents for the drift"

@@ -136,12 +136,7 @@ if {[catch {
     set drift_pct     [trim::drift_pct [dict get $at_supply 1.8] $drifted]
     set lowest_m1     [tcl::mathfunc::min {*}$vd_m1]
     set lowest_mb     [tcl::mathfunc::min {*}$vd_mb]
-    set offset_trim   [expr {1e3 * ([lindex $vd_m1 1] - [lindex $vd_mb 1])}]
-    set offset_worst  0.0
-    foreach drain_m1 $vd_m1 drain_mb $vd_mb {
-        set offset [expr {1e3 * ($drain_m1 - $drain_mb)}]
-        if {abs($offset) > abs($offset_worst)} { set offset_worst $offset }
-    }
+    lassign [trim::drain_offsets_mv $vd_m1 $vd_mb] offset_trim offset_worst
 } message]} {
     fail $message
 }

@@ -4,6 +4,6 @@ The MB and M1S sources must see the M1 source potential, because a millivolt bet
 
 | Case | Mean error (%) | Worst error (%) | Limit (%) |
 |---|---|---|---|
-| no bus resistance | +0.71 | +6.23 | 10 |
-| M1 sources 0.3 ohm above the taps | +2.83 | +8.44 | 10 |
-| taps 0.3 ohm of M1 current above the M1 sources | -1.42 | -7.61 | 10 |
+| no bus resistance | +1.66 | +6.36 | 10 |
+| M1 sources 0.3 ohm above the taps | +3.82 | +8.57 | 10 |
+| taps 0.3 ohm of M1 current above the M1 sources | -0.48 | -5.97 | 10 |
