@@ -28,7 +28,7 @@ The blocks are listed in the following table.
 
 | Block | Source | Contents |
 |---|---|---|
-| lna_core | spice/lna_core.spice | M1, M2, replica MB and MBC, VCAS diode, CCAS, RG, Cin, Cout, sense copy M1S and M2S, power-down and test switches |
+| lna_core | spice/lna_core.spice | M1, M2, replica MB and MBC, VCAS diode, CCAS, RG, Cin, Cout, drain snubber, sense copy M1S and M2S, power-down and test switches |
 | lna_bias | spice/lna_bias.spice | OTA, RREF on res_high_po, lvt pass device, base branch, four binary trim branches, VCAS copy |
 | lna_ctrl | rtl/lna_ctrl.sv | PD, TM and TRIM decoded into switch drives, synthesised by `make` to build/rtl/lna_ctrl.spice |
 | coils | spice/coils.spice | lumped Ls and Ld (Q = 10 at 2.44 GHz) and the off-chip Lg (Q = 30) |
