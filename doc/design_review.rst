@@ -34,7 +34,7 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious
      - M1S has its source on the top of Ls and its gate on VB. M2S (and MBC) are two tenths of M2, so the M1S drain follows the M1 drain with ATEST at 0.9 V.
      - sense row, 20 samples at every corner
-     - met, worst 9.79% at ss_cold (sample 10 of 20). Over 200 samples one sample exceeds 10% at each of tt, ss_cold and ff_cold, and the crossing of ss at 1.98 V and -40 C reads 10.67%, which stands on the pending list.
+     - met, worst 9.79% at ss_cold (sample 10 of 20). Over 200 samples one sample exceeds 10% at each of tt, ss_cold and ff_cold, and the crossing of ss at 1.98 V and -40 C reads 10.67%, which stands on the pending list after three recorded attempts (Design Notes of the LNA Macro, note 1.8).
    * - R4
      - A rule that power-down opens every switch leaves the VB and VCAS pull-downs and the gate-line pull-up open, and M1 keeps about 4.5 mA in power-down.
      - serious

@@ -112,7 +112,7 @@ The drawn core changes the RF figures as given in the following table, from `sig
 
 The system bench wakes the whole macro from power-down through the synthesised gates, trims it, toggles TM and then measures the gain at -40 dBm. The same runs gave a wake-up time (90% of the core current) of 0.33 to 0.57 us and a largest VCAS disturbance at the TM edges of 17 to 21 mV. The tester's trim chose codes 6 to 9 at tt, 10 to 13 at ss_cold and 2 to 4 at ff_cold over the 20 samples, and the M1 drain sat 0.1 to 13.4 mV below the MB drain at the trim point (4 to 8 mV without mismatch).
 
-Longer runs outside CI are recorded in doc/. The 200-sample `make mc` run (doc/mc.md) gives a worst trim error of 2.3% with no sample at code 0 or 15, and one sample of 200 (seed 134) above the 10% sense limit at each of tt, ss_cold and ff_cold (10.1% to 11.0%). The sense spread is the Vt mismatch of M1S against M1, about 3% at one sigma. `make crossings` (doc/crossings.md) runs every bench at ss with 1.98 V and -40 C, at ff with 1.62 V and 85 C, and the power bench at ff with 1.98 V and 85 C. Every row holds there but the sense row at the first crossing (10.67% in the worst of 20 samples), which stands on the pending list. `make source-bus` (doc/source_bus.md) shows what 0.3 ohm on the M1 source bus would do to the sense error.
+Longer runs outside CI are recorded in doc/. The 200-sample `make mc` run (doc/mc.md) gives a worst trim error of 2.3% with no sample at code 0 or 15, and one sample of 200 (seed 134) above the 10% sense limit at each of tt, ss_cold and ff_cold (10.1% to 11.0%). The sense spread is the Vt mismatch of M1S against M1, about 3% at one sigma. `make crossings` (doc/crossings.md) runs every bench at ss with 1.98 V and -40 C, at ff with 1.62 V and 85 C, and the power bench at ff with 1.98 V and 85 C. Every row holds there but the sense row at the first crossing (10.67% in the worst of 20 samples), which stands on the pending list after three attempts to narrow the spread of the copy, each run on a scratch copy of the schematic and none adopted (Design Notes of the LNA Macro, note 1.8). `make source-bus` (doc/source_bus.md) shows what 0.3 ohm on the M1 source bus would do to the sense error.
 
 ## 5 Input Device Sizing
 
