@@ -20,7 +20,7 @@ Each note records a design failure met while the circuit was built and drawn, wi
 
 **1.8 The sense copy misses its limit in the tail of its spread.** On the extracted core the sense error has a sigma of about 3% (200 samples, `make mc`), and one sample of 200 reads 10.1% to 11.0% at tt, ss_cold and ff_cold. At the crossing of ss with 1.98 V and -40 C the worst of 20 samples reads 10.67% (mean -2.3%, sigma 4.3%), because M1 sees 6 mV more drain voltage between 1.62 and 1.98 V through the DIBL of M2, while the M1S drain follows ATEST. A scratch copy with twelve M2S units in place of three moved the mean by +5.3% and left the sigma at 3.7% (ss_cold, 20 samples, schematic), so the spread is the Vt mismatch of M1S, one tenth of M1, and not that of M2S. That was the first of three attempts to narrow the spread. The other two were run on a scratch copy of the schematic with `signoff sim` on 2026-12-24, with 40 fixed-seed samples at each of tt, ss_cold, ff_cold and the crossing ss_cold_hv unless said otherwise.
 
-- Second attempt, a degenerated copy. Four M1S units in place of two, with two res_high_po units of 5.73 by 2.0 um in parallel between their sources and the top of Ls, so that the copy stays one tenth at tt. The sigma fell to 1.1 to 1.6%, but the mean followed the resistor corner and the temperature: -0.1% at tt, -10.6% at ss_cold, +0.7% at ff_cold, +0.3% at ss_cold_hv, -1.7% at ss_hot and +1.9% at the crossing ff_hot_lv. Six M2S units in place of three, to raise the M1S drain, moved every corner by about +2.4% and left ss_cold at -9.0% (20 samples). The copy then depends on a resistor that M1 does not have, and the kit's resistors move by about 15% between their corners, so the worst case grows. Not used.
+- Second attempt, a degenerated copy. Four M1S units in place of two, with two res_high_po units of 5.73 by 2.0 um in parallel between their sources and the top of Ls, so that the copy stays one tenth at tt. The sigma fell to 1.1 to 1.6%, but the mean followed the resistor corner and the temperature: -0.1% at tt, -10.6% at ss_cold, +0.7% at ff_cold, +0.3% at ss_cold_hv, -1.7% at ss_hot and +1.9% at the crossing ff_hot_lv. Six M2S units in place of three, to raise the M1S drain, moved the mean by +1.6% to +4.5% and left ss_cold at -9.0% (20 samples at each of the four). The copy then depends on a resistor that M1 does not have, and the kit's resistors move by about 15% between their corners, so the worst case grows. Not used.
 - Third attempt, a longer input device. M1, MB and M1S at L = 0.18 um in place of 0.15 um, 20% more gate area. The sigma was 2.3 to 2.7% against 2.5 to 2.9% at 0.15 um over the same corners and sample counts, with the mean at +0.6 to +1.3%. It cost 0.15 dB of NF and 0.4 dB of S21 at tt (sp and noise benches, schematic). A narrowing of 8% still leaves 10% at about 3.5 sigma, so it would not clear a 200-sample run. Not used.
 
 The kit's mismatch model sets the spread. It gives each nfet_01v8 a Vth0 spread of 3.356 mV um and a voff spread of 7 mV um over the square root of the gate area. A scratch deck of one 15/0.15 um unit at ss, -40 C, 0.88 V on the gate and 0.35 V on the drain gave a current spread of 4.05% over 100 seeds, so the two M1S units give 2.9%, as the benches show. M1S has 4.5 um2 of gate, one tenth of the 45 um2 of M1 that the noise derivation sets, and its gm/Id is that of M1 at 4.5 mA. A spread small enough for 10% at four sigma needs about twice that area or a much lower gm/Id, and both move the input match, the noise figure and the power that sections 1.1 and 1.2 derive. The crossing stands on the pending list with its best figure, 10.67%.
