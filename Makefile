@@ -10,13 +10,13 @@ CROSSINGS_JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist pcno layout layout-plots sim test signoff mc crossings source-bus clean
+.PHONY: all netlist model pcno layout layout-plots sim test signoff mc crossings source-bus clean
 
 LAYOUTS    := lna_core lna_bias
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-all: netlist pcno layout
+all: netlist model pcno layout
 
 # ----------------------------------------------------------------------------
 # Control logic to transistor-level SPICE
@@ -28,6 +28,16 @@ build/rtl/lna_ctrl.spice: rtl/lna_ctrl.sv synth/lna_ctrl.tcl synth/write_spice.t
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -c synth/lna_ctrl.tcl
 	tclsh synth/write_spice.tcl build/rtl/lna_ctrl.v build/rtl/lna_ctrl.spice
+
+# ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+
+model: build/model/lna_model.osdi
+
+build/model/lna_model.osdi: model/lna_model.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Input device sizing

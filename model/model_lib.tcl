@@ -1,0 +1,263 @@
+# ----------------------------------------------------------------------------
+# model_lib.tcl : model parameters from transistor runs
+# ----------------------------------------------------------------------------
+
+namespace eval model {}
+
+set model::pi 3.141592653589793
+set model::boltzmann 1.380649e-23
+
+# ----------------------------------------------------------------------------
+# Complex numbers as {real imaginary}
+# ----------------------------------------------------------------------------
+
+proc model::add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+proc model::sub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc model::mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]]
+}
+
+proc model::div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br*$br + $bi*$bi}]
+    if {$norm == 0} {
+        error "division by a zero complex number"
+    }
+    return [list [expr {($ar*$br + $ai*$bi)/$norm}] [expr {($ai*$br - $ar*$bi)/$norm}]]
+}
+
+proc model::magnitude {a} {
+    lassign $a ar ai
+    return [expr {hypot($ar, $ai)}]
+}
+
+proc model::parallel {a b} {
+    return [model::div [model::mul $a $b] [model::add $a $b]]
+}
+
+# ----------------------------------------------------------------------------
+# Reading an ngspice log
+# ----------------------------------------------------------------------------
+# Each wanted line is "name = number". A name missing, repeated with other
+# values or not a number is an error, so a failed measure never passes.
+
+proc model::figure {text name} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] == 0} {
+        error "no value of $name"
+    }
+    set value [lindex $found end]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+        error "$name is not a number: $value"
+    }
+    return $value
+}
+
+# A complex quantity printed as name_re and name_im.
+proc model::phasor {text name} {
+    return [list [model::figure $text ${name}_re] [model::figure $text ${name}_im]]
+}
+
+# ----------------------------------------------------------------------------
+# Pin current
+# ----------------------------------------------------------------------------
+# The RF_IN pad belongs to the bench, so the current of its capacitance is
+# taken off the current that reaches the pin.
+
+proc model::pin_current {current pad_voltage c_pad frequency} {
+    set w [expr {2*$model::pi*$frequency}]
+    set pad_current [model::mul [list 0 [expr {$w*$c_pad}]] $pad_voltage]
+    return [model::sub $current $pad_current]
+}
+
+# ----------------------------------------------------------------------------
+# Input network
+# ----------------------------------------------------------------------------
+# Zin = r + j(w l - 1/(w c)) with l the degeneration that the input device
+# sees (source coil and VSS_RF pin, from their own voltage and current).
+# r then holds gm Ls/Cgs and the losses, and c follows from the reactance
+# at f0. The pin's reactance rises more slowly across the band than any
+# series L and C can (Cin and the gate's own capacitance to the substrate
+# sit in front of Cgs), so the fit is exact at f0 only.
+
+proc model::input_network {frequency impedance degeneration} {
+    set w [expr {2*$model::pi*$frequency}]
+    set l [expr {[lindex $degeneration 1]/$w}]
+    if {$l <= 0} {
+        error "the source degeneration is not inductive at f0: [lindex $degeneration 1] ohm"
+    }
+    lassign $impedance r x
+    if {$r <= 0} {
+        error "input resistance $r ohm is not positive"
+    }
+    set capacitive [expr {$w*$l - $x}]
+    if {$capacitive <= 0} {
+        error "input reactance $x ohm leaves no series capacitance beside [format %.3g $l] H"
+    }
+    return [dict create r_in $r l_in $l c_in [expr {1/($w*$capacitive)}]]
+}
+
+# ----------------------------------------------------------------------------
+# Output tank and DC block
+# ----------------------------------------------------------------------------
+# The drain node is a parallel G, C and L. Its susceptance
+# b = w c - 1/(w l) is met exactly at f0, and its slope is taken from the
+# points either side. c_out is what lies between the drain and RF_OUT.
+
+proc model::susceptance_fit {frequencies susceptances} {
+    lassign $frequencies f_low f_centre f_high
+    lassign $susceptances b_low b_centre b_high
+    set w0 [expr {2*$model::pi*$f_centre}]
+    set slope [expr {($b_high - $b_low)/(2*$model::pi*($f_high - $f_low))}]
+    set c [expr {($b_centre/$w0 + $slope)/2}]
+    set inverse_l [expr {$w0*($w0*$slope - $b_centre)/2}]
+    if {$c <= 0 || $inverse_l <= 0} {
+        error "susceptance [format %.3g $b_centre] S with slope [format %.3g $slope] S s has no parallel L and C"
+    }
+    return [list $c [expr {1/$inverse_l}]]
+}
+
+proc model::output_network {frequencies tank_impedances output_impedances} {
+    set admittances {}
+    set susceptances {}
+    foreach z $tank_impedances {
+        set y [model::div {1 0} $z]
+        lappend admittances $y
+        lappend susceptances [lindex $y 1]
+    }
+    lassign [model::susceptance_fit $frequencies $susceptances] c_tank l_tank
+    set g [lindex $admittances 1 0]
+    if {$g <= 0} {
+        error "tank conductance $g S is not positive"
+    }
+    set w0 [expr {2*$model::pi*[lindex $frequencies 1]}]
+    set block [model::sub [lindex $output_impedances 1] [lindex $tank_impedances 1]]
+    if {[lindex $block 1] >= 0} {
+        error "drain to RF_OUT is not capacitive at f0: [lindex $block 1] ohm"
+    }
+    set c_out [expr {-1/($w0*[lindex $block 1])}]
+    return [dict create g_tank $g c_tank $c_tank l_tank $l_tank c_out $c_out]
+}
+
+# The model's own impedance of its tank at angular frequency w.
+proc model::tank_impedance {parameters w} {
+    set b [expr {$w*[dict get $parameters c_tank] - 1/($w*[dict get $parameters l_tank])}]
+    return [model::div {1 0} [list [dict get $parameters g_tank] $b]]
+}
+
+# ----------------------------------------------------------------------------
+# Transconductance
+# ----------------------------------------------------------------------------
+# transfer is v(RF_OUT)/i(RF_IN) at f0 into the load. The model's control
+# voltage is i/(j w c_in), and its drain current reaches RF_OUT through the
+# tank and c_out, so gm is what makes the two agree in magnitude.
+
+proc model::transconductance {parameters frequency transfer load} {
+    set w [expr {2*$model::pi*$frequency}]
+    set tank [model::tank_impedance $parameters $w]
+    set block [list 0 [expr {-1/($w*[dict get $parameters c_out])}]]
+    set branch [model::add $block [list $load 0]]
+    set divided [model::div [model::mul $tank [list $load 0]] [model::add $tank $branch]]
+    set gain_per_volt [model::magnitude $divided]
+    set control_per_amp [expr {1/($w*[dict get $parameters c_in])}]
+    return [expr {[model::magnitude $transfer]/($gain_per_volt*$control_per_amp)}]
+}
+
+# ----------------------------------------------------------------------------
+# Third-order term
+# ----------------------------------------------------------------------------
+# A cubic i = gm v + gm3 v^3 driven by v cos(wt) has the fundamental
+# (gm + 0.75 gm3 v^2) v. The ratio of each step's transimpedance to the
+# first step's is therefore 1 + 0.75 (gm3/gm) v^2, and gm3 is the least
+# squares slope over the steps down to 1 dB of compression.
+
+proc model::cubic_term {gm c_in frequency input_amplitudes output_amplitudes} {
+    if {[llength $input_amplitudes] != [llength $output_amplitudes]
+            || [llength $input_amplitudes] < 3} {
+        error "at least three steps of input and output amplitude are needed"
+    }
+    set w [expr {2*$model::pi*$frequency}]
+    set reference [expr {[lindex $output_amplitudes 0]/[lindex $input_amplitudes 0]}]
+    set sum_xy 0.0
+    set sum_xx 0.0
+    set used 0
+    foreach current $input_amplitudes voltage $output_amplitudes {
+        if {$current <= 0 || $voltage <= 0} {
+            error "a step has no tone"
+        }
+        set ratio [expr {$voltage/$current/$reference}]
+        if {$ratio < pow(10, -1/20.0)} {
+            break
+        }
+        set control [expr {$current/($w*$c_in)}]
+        set x [expr {0.75*$control*$control}]
+        set sum_xy [expr {$sum_xy + $x*($ratio - 1)}]
+        set sum_xx [expr {$sum_xx + $x*$x}]
+        incr used
+    }
+    if {$used < 3} {
+        error "fewer than three steps lie above 1 dB of compression"
+    }
+    return [expr {$gm*$sum_xy/$sum_xx}]
+}
+
+# ----------------------------------------------------------------------------
+# Channel noise
+# ----------------------------------------------------------------------------
+# Noise powers add, so the noise factor is linear in gamma. Two model runs
+# (gamma 0 and 1) give the line, and gamma is where it meets the
+# transistors' noise factor.
+
+proc model::noise_gamma {nf_db_without nf_db_unit nf_db_target} {
+    set f0 [expr {pow(10, $nf_db_without/10.0)}]
+    set f1 [expr {pow(10, $nf_db_unit/10.0)}]
+    set target [expr {pow(10, $nf_db_target/10.0)}]
+    if {$f1 <= $f0} {
+        error "the channel noise source adds no noise"
+    }
+    set gamma [expr {($target - $f0)/($f1 - $f0)}]
+    if {$gamma < 0} {
+        error "the model without channel noise is already noisier than the transistors"
+    }
+    return $gamma
+}
+
+# ----------------------------------------------------------------------------
+# Intercept from two tones
+# ----------------------------------------------------------------------------
+# Powers in dBm at the output, input power per tone in dBm.
+
+proc model::amplitude_dbm {amplitude load} {
+    if {$amplitude <= 0} {
+        error "tone amplitude $amplitude is not positive"
+    }
+    return [expr {10*log10($amplitude*$amplitude/(2.0*$load)/1e-3)}]
+}
+
+proc model::iip3_dbm {input_dbm fundamental intermodulation load} {
+    set p1 [model::amplitude_dbm $fundamental $load]
+    set p3 [model::amplitude_dbm $intermodulation $load]
+    if {$p3 >= $p1} {
+        error "the intermodulation tone is not below the fundamental"
+    }
+    return [expr {$input_dbm + ($p1 - $p3)/2.0}]
+}
