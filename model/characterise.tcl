@@ -237,32 +237,9 @@ if {[catch {
 # Parameters
 # ----------------------------------------------------------------------------
 
-proc point_lines {text kind count} {
-    set rows {}
-    foreach line [split $text \n] {
-        if {[regexp "^$kind\\s+(\\S+)\\s+(.*)$" $line -> index values]} {
-            lappend rows $values
-        }
-    }
-    if {[llength $rows] != 3} {
-        error "expected three $kind points, found [llength $rows]"
-    }
-    foreach row $rows {
-        if {[llength $row] != $count} {
-            error "garbled $kind point: $row"
-        }
-        foreach value $row {
-            if {![string is double -strict $value]} {
-                error "garbled $kind point: $row"
-            }
-        }
-    }
-    return $rows
-}
-
 if {[catch {
-    set forward [point_lines $network_log forward 12]
-    set reverse [point_lines $network_log reverse 6]
+    set forward [model::points $network_log forward 12]
+    set reverse [model::points $network_log reverse 6]
     set c_pad   [model::figure $network_log c_pad]
 
     set input_impedances  {}
@@ -288,17 +265,7 @@ if {[catch {
         [model::output_network $band $tank_impedances $output_impedances]]
     dict set parameters gm [model::transconductance $parameters $frequency $transfer $load]
 
-    set inputs  {}
-    set outputs {}
-    foreach line [split $signal_log \n] {
-        if {[regexp {^step\s+\S+\s+(\S+)\s+(\S+)\s*$} $line -> current voltage]} {
-            lappend inputs $current
-            lappend outputs $voltage
-        }
-    }
-    if {[llength $inputs] != $step_count} {
-        error "expected $step_count power steps, found [llength $inputs]"
-    }
+    lassign [model::steps $signal_log $step_count] inputs outputs
     dict set parameters gm3 [model::cubic_term [dict get $parameters gm] \
         [dict get $parameters c_in] $frequency $inputs $outputs]
 

@@ -51,8 +51,8 @@ proc model::parallel {a b} {
 # ----------------------------------------------------------------------------
 # Reading an ngspice log
 # ----------------------------------------------------------------------------
-# Each wanted line is "name = number". A name missing, repeated with other
-# values or not a number is an error, so a failed measure never passes.
+# Each wanted line is "name = number", and the last one counts. A name
+# missing or not a number is an error, so a failed measure never passes.
 
 proc model::figure {text name} {
     set found {}
@@ -75,6 +75,52 @@ proc model::figure {text name} {
 # A complex quantity printed as name_re and name_im.
 proc model::phasor {text name} {
     return [list [model::figure $text ${name}_re] [model::figure $text ${name}_im]]
+}
+
+# Rows "KIND index value ..." of the three frequency points, each with
+# count numbers.
+proc model::points {text kind count} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp "^$kind\\s+(\\S+)\\s+(.*)$" $line -> index values]} {
+            lappend rows $values
+        }
+    }
+    if {[llength $rows] != 3} {
+        error "expected three $kind points, found [llength $rows]"
+    }
+    foreach row $rows {
+        if {[llength $row] != $count} {
+            error "garbled $kind point: $row"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "garbled $kind point: $row"
+            }
+        }
+    }
+    return $rows
+}
+
+# Rows "step index input output" of the power steps, as two lists.
+proc model::steps {text count} {
+    set inputs  {}
+    set outputs {}
+    foreach line [split $text \n] {
+        if {[regexp {^step\s} $line]} {
+            if {![regexp {^step\s+\S+\s+(\S+)\s+(\S+)\s*$} $line -> current voltage]
+                    || ![string is double -strict $current]
+                    || ![string is double -strict $voltage]} {
+                error "garbled power step: $line"
+            }
+            lappend inputs $current
+            lappend outputs $voltage
+        }
+    }
+    if {[llength $inputs] != $count} {
+        error "expected $count power steps, found [llength $inputs]"
+    }
+    return [list $inputs $outputs]
 }
 
 # ----------------------------------------------------------------------------
@@ -186,9 +232,10 @@ proc model::transconductance {parameters frequency transfer load} {
 # Third-order term
 # ----------------------------------------------------------------------------
 # A cubic i = gm v + gm3 v^3 driven by v cos(wt) has the fundamental
-# (gm + 0.75 gm3 v^2) v. The ratio of each step's transimpedance to the
-# first step's is therefore 1 + 0.75 (gm3/gm) v^2, and gm3 is the least
-# squares slope over the steps down to 1 dB of compression.
+# (gm + 0.75 gm3 v^2) v. Each step's transimpedance is therefore
+# t0 (1 + 0.75 (gm3/gm) v^2), a straight line in 0.75 v^2 whose intercept
+# and slope give gm3/gm. The line is fitted over the steps down to 1 dB
+# below the first.
 
 proc model::cubic_term {gm c_in frequency input_amplitudes output_amplitudes} {
     if {[llength $input_amplitudes] != [llength $output_amplitudes]
@@ -196,28 +243,35 @@ proc model::cubic_term {gm c_in frequency input_amplitudes output_amplitudes} {
         error "at least three steps of input and output amplitude are needed"
     }
     set w [expr {2*$model::pi*$frequency}]
-    set reference [expr {[lindex $output_amplitudes 0]/[lindex $input_amplitudes 0]}]
-    set sum_xy 0.0
-    set sum_xx 0.0
-    set used 0
+    set xs {}
+    set ys {}
     foreach current $input_amplitudes voltage $output_amplitudes {
         if {$current <= 0 || $voltage <= 0} {
             error "a step has no tone"
         }
-        set ratio [expr {$voltage/$current/$reference}]
-        if {$ratio < pow(10, -1/20.0)} {
+        set transimpedance [expr {$voltage/$current}]
+        if {[llength $ys] > 0 && $transimpedance < [lindex $ys 0]*pow(10, -1/20.0)} {
             break
         }
         set control [expr {$current/($w*$c_in)}]
-        set x [expr {0.75*$control*$control}]
-        set sum_xy [expr {$sum_xy + $x*($ratio - 1)}]
-        set sum_xx [expr {$sum_xx + $x*$x}]
-        incr used
+        lappend xs [expr {0.75*$control*$control}]
+        lappend ys $transimpedance
     }
-    if {$used < 3} {
+    set count [llength $xs]
+    if {$count < 3} {
         error "fewer than three steps lie above 1 dB of compression"
     }
-    return [expr {$gm*$sum_xy/$sum_xx}]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs]/$count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys]/$count}]
+    set sum_xy 0.0
+    set sum_xx 0.0
+    foreach x $xs y $ys {
+        set sum_xy [expr {$sum_xy + ($x - $mean_x)*($y - $mean_y)}]
+        set sum_xx [expr {$sum_xx + ($x - $mean_x)*($x - $mean_x)}]
+    }
+    set slope [expr {$sum_xy/$sum_xx}]
+    set intercept [expr {$mean_y - $slope*$mean_x}]
+    return [expr {$gm*$slope/$intercept}]
 }
 
 # ----------------------------------------------------------------------------
