@@ -96,3 +96,7 @@ The kit's mismatch model sets the spread. It gives each nfet_01v8 a Vth0 spread 
 **5.12 MIMs over 30 um and short resistor bodies.** The MIM generator stops at 30 um a side, so CCAS, Cin and Cout are two units each of the same total area and perimeter. Magic refuses a high-resistance body under 0.6 um (poly.1a), so the snubber resistor is two parallel 5.73 by 2.3 um units.
 
 **5.13 Three MBC and M2S units cannot be mirrored.** Once MBC and M2S became three units each (note 1.7), no mirror image of the middle of the M2 row could centre them. A dummy now sits on the centre line, with M2S at -3, 1 and 2 pitches and MBC at -2, -1 and 3, so both first moments are zero. The M2S gates then lie between MBC gates, so they are joined on metal 4, and two drain fingers of Cout that crossed that line over the middle were shortened, because they land on no drain stack.
+
+## 6 Behavioural Model
+
+**6.1 The pin's reactance has no series L and C.** The first characterisation fitted the input network as a series R, L and C to the pin impedance at 2.34, 2.44 and 2.54 GHz, with the reactance exact at 2.44 GHz and its slope from the points either side. At tt the reactance was -128 ohm with a slope of 6.4 nH (ohm per rad/s), below the 8.4 nH that a lone capacitor of that reactance gives, so the fit asked for a negative inductance. Taking the RF_IN pad's current off the pin current moved the reactance to -177 ohm with a slope of 7.6 nH, still below the 11.5 nH of a capacitor. Cin and the gate's own capacitance to the substrate sit in front of Cgs, so the network is not a plain series circuit. The inductance is now the degeneration that M1 sees, read from the voltage and current of the source coil in the same run (1.15 nH at tt, the coil and the VSS_RF pin), and the capacitance follows from the reactance at 2.44 GHz. The fit is exact at 2.44 GHz and the model's S21 lies 0.08 to 0.12 dB below the transistors' at the four corners.
