@@ -26,9 +26,12 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 10 10 50 50
 
-# Timing repair
-export HOLD_SLACK_MARGIN       = 0.1
-export SKIP_CTS_REPAIR_TIMING  = 1
+# Buffers and repair
+# Left to choose, buffer_ports puts the delay cell clkdlybuf4s15_1 on every
+# port, which left 1.35 ns of setup slack at the slow corner against 2.21 ns
+# with buf_2.
+export BUFFER_PORTS_ARGS     = -buffer_cell sky130_fd_sc_hd__buf_2
+export HOLD_SLACK_MARGIN     = 0.1
 
 # Per-corner slack after the final extraction
 export POST_FINAL_REPORT_TCL = $(LNA_FLOW)/corner_slack.tcl
