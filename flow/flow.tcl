@@ -10,15 +10,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    if {[catch {open $path r} handle]} {
-        fail "cannot read $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 foreach name {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
@@ -34,7 +25,7 @@ foreach name {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
 set work [file join [file normalize $env(SIGNOFF_DIR)] orfs]
 file delete -force $work
 file mkdir $work
-set log [file join $work make.log]
+set log     [file join $work make.log]
 set logs    [file join $work logs sky130hd lna_ctrl base]
 set reports [file join $work reports sky130hd lna_ctrl base]
 
@@ -48,7 +39,8 @@ set status [catch {
 }]
 set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 if {$status} {
-    set lines [split [string trim [read_text $log]] \n]
+    catch {flow_read $log} text
+    set lines [split [string trim $text] \n]
     fail "the flow failed after [format %.0f $seconds] s:\n[join [lrange $lines end-14 end] \n]"
 }
 
@@ -56,21 +48,16 @@ if {$status} {
 # Reports
 # ----------------------------------------------------------------------------
 
-if {[catch {
-    set slacks [flow_corner_slack [read_text [file join $reports 6_corner_slack.rpt]]]
-    set worst  [flow_worst_slack $slacks {slow fast}]
-    set violations [flow_route_violations \
-        [read_text [file join $logs 5_2_route.json]] \
-        [read_text [file join $reports 5_route_drc.rpt]]]
-} message]} {
-    fail $message
+if {[catch {flow_results $logs $reports {slow fast}} results]} {
+    fail $results
 }
 
+set slacks [dict get $results slacks]
 foreach corner {slow fast} {
     puts [format "lna_ctrl flow %s corner: setup slack %.4f ns, hold slack %.4f ns" $corner \
         [dict get $slacks $corner setup] [dict get $slacks $corner hold]]
 }
 puts [format "lna_ctrl flow wall time: %.0f s" $seconds]
-puts [format "setup_slack_ns = %.4f" [dict get $worst setup]]
-puts [format "hold_slack_ns = %.4f" [dict get $worst hold]]
-puts "route_violations = $violations"
+puts [format "setup_slack_ns = %.4f" [dict get $results setup]]
+puts [format "hold_slack_ns = %.4f" [dict get $results hold]]
+puts "route_violations = [dict get $results violations]"

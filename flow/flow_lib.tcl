@@ -57,3 +57,24 @@ proc flow_route_violations {metrics_text report_text} {
     set listed [regexp -all -line {^\s*violation type:} $report_text]
     return [expr {max([scan $count %d], $listed)}]
 }
+
+proc flow_read {path} {
+    if {[catch {open $path r} handle]} {
+        error "cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Figures of a finished run from its log and report folders, as a dict of
+# setup, hold and violations.
+proc flow_results {logs reports corners} {
+    set slacks [flow_corner_slack [flow_read [file join $reports 6_corner_slack.rpt]]]
+    set worst  [flow_worst_slack $slacks $corners]
+    dict set worst violations [flow_route_violations \
+        [flow_read [file join $logs 5_2_route.json]] \
+        [flow_read [file join $reports 5_route_drc.rpt]]]
+    dict set worst slacks $slacks
+    return $worst
+}
