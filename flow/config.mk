@@ -30,8 +30,8 @@ export CORE_AREA = 10 10 50 50
 # Left to choose, buffer_ports puts the delay cell clkdlybuf4s15_1 on every
 # port, which left 1.35 ns of setup slack at the slow corner against 2.21 ns
 # with buf_2.
-export BUFFER_PORTS_ARGS     = -buffer_cell sky130_fd_sc_hd__buf_2
-export HOLD_SLACK_MARGIN     = 0.1
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+export HOLD_SLACK_MARGIN = 0.1
 
 # Per-corner slack after the final extraction
 export POST_FINAL_REPORT_TCL = $(LNA_FLOW)/corner_slack.tcl

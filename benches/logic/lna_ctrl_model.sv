@@ -117,6 +117,8 @@ package lna_ctrl_model;
             closed[TRIM0 + bit_index] = (mode != POWER_DOWN) && trim[bit_index];
 
         // VB and VCAS: biased, biased, pulled to VSS
+        // Their feeds open in power-down so that the pull-downs do not
+        // fight the mirror.
         closed[BASE_FEED]     = (mode != POWER_DOWN);
         closed[VCAS_FEED]     = (mode != POWER_DOWN);
         closed[VB_PULLDOWN]   = (mode == POWER_DOWN);
