@@ -1,6 +1,6 @@
 S-parameter bench: gain, input match and stability of the trimmed macro
 * ----------------------------------------------------------------------------
-* sp.sp : S21 and S11 across the band, mu from 0.5 to 12 GHz
+* sp.sp : S-parameters across the band, mu from 0.5 to 12 GHz
 * ----------------------------------------------------------------------------
 
 .include spice/lna_top.spice
@@ -35,6 +35,8 @@ sp lin 9 2.40e9 2.48e9
 source benches/lib/rf_band.ngs
 echo "s21_db = $rf_s21_db"
 echo "s11_max_db = $rf_s11_max_db"
+echo "s22_db = $rf_s22_db"
+echo "s12_db = $rf_s12_db"
 
 * ----------------------------------------------------------------------------
 * Stability, 100 MHz steps

@@ -9,6 +9,21 @@ set pi [expr {acos(-1)}]
 proc db20 {ratio} { expr {20 * log10($ratio)} }
 proc db10 {ratio} { expr {10 * log10($ratio)} }
 
+# S-parameters in dB of a real Y matrix in 50 ohm, as s11 s21 s12 s22
+proc s_from_y {y11 y12 y21 y22} {
+    foreach name {y11 y12 y21 y22} { set $name [expr {50.0 * [set $name]}] }
+    set delta [expr {(1 + $y11) * (1 + $y22) - $y12 * $y21}]
+    set s11 [expr {((1 - $y11) * (1 + $y22) + $y12 * $y21) / $delta}]
+    set s22 [expr {((1 + $y11) * (1 - $y22) + $y12 * $y21) / $delta}]
+    set s21 [expr {-2 * $y21 / $delta}]
+    set s12 [expr {-2 * $y12 / $delta}]
+    set result {}
+    foreach value [list $s11 $s21 $s12 $s22] {
+        lappend result [db20 [expr {abs($value)}]]
+    }
+    return $result
+}
+
 # Compares each named figure of a deck with its expected value
 proc expect {text case name expected tolerance} {
     if {[catch {figure $text $name} value]} {
@@ -60,9 +75,35 @@ expect $text mu_least_first rising_mu [expr {1 + $x * $x}] 0.001
 set x [expr {1 / (2 * $pi * 12e9 * 0.5e-12 * 50)}]
 expect $text mu_least_last falling_mu [expr {1 + $x * $x}] 0.001
 
+# S22 and S12 of a one-way two-port: 1/100 and 1/25 S across the ports,
+# 1/200 S between them, 20 mS forward
+set text [run_deck tests/cases/rf_band_two_port.sp]
+clean $text two_port_runs
+lassign [s_from_y 0.015 -0.005 0.015 0.045] s11 s21 s12 s22
+expect $text two_port_s11 two_port_s11_db $s11 0.001
+expect $text two_port_s21 two_port_s21_db $s21 0.001
+expect $text two_port_s22 two_port_s22_db $s22 0.001
+expect $text two_port_s12 two_port_s12_db $s12 0.001
+
+# 100 ohm series, 50 ohm across port 2; then a refused sweep
+set text [run_deck tests/cases/rf_band_stale.sp]
+lassign [s_from_y 0.01 -0.01 -0.01 0.03] s11 s21 s12 s22
+expect $text series_shunt_s22 first_s22_db $s22 0.001
+expect $text series_shunt_s12 first_s12_db $s12 0.001
+refused $text band_stale_plot stale_s21_db
+refused $text band_stale_plot_s22 stale_s22_db
+refused $text band_stale_plot_s12 stale_s12_db
+
+set text [run_deck tests/cases/rf_band_not_sp.sp]
+refused $text band_ac_plot ac_s21_db
+refused $text band_ac_plot_s22 ac_s22_db
+refused $text band_ac_plot_s12 ac_s12_db
+
 set text [run_deck tests/cases/rf_band_no_carrier.sp]
 refused $text band_without_carrier no_carrier_s21_db
 refused $text band_without_carrier_s11 no_carrier_s11_db
+refused $text band_without_carrier_s22 no_carrier_s22_db
+refused $text band_without_carrier_s12 no_carrier_s12_db
 
 set text [run_deck tests/cases/rf_mu_short_span.sp]
 refused $text mu_short_span short_mu

@@ -15,5 +15,7 @@ set rf_band_high = 2.48e9
 source benches/lib/rf_band.ngs
 echo "no_carrier_s21_db = $rf_s21_db"
 echo "no_carrier_s11_db = $rf_s11_max_db"
+echo "no_carrier_s22_db = $rf_s22_db"
+echo "no_carrier_s12_db = $rf_s12_db"
 .endc
 .end
