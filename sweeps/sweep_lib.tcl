@@ -348,7 +348,8 @@ proc sweep::run_signoff {arguments output} {
 }
 
 # Reads what signoff sim printed: its row lines, the figure summary of each
-# run, failure messages, notes and the netlists line. Lines of no known form
+# run (with the settings of --at after the corner), failure messages, notes
+# and the netlists line. Lines of no known form
 # are returned under unread.
 proc sweep::read_output {path} {
     set result [dict create rows {} summaries {} failures {} notes {} netlists "" unread {}]
@@ -374,7 +375,7 @@ proc sweep::read_output {path} {
             dict set result netlists $netlists
         } elseif {[regexp {^note: } $line]} {
             dict lappend result notes $line
-        } elseif {[regexp {^(\S+) (\S+?)( mismatch)?: (.*)$} $line -> bench corner mismatch content]} {
+        } elseif {[regexp {^(\S+) (\S+?)((?: \w+=\S+?)*)( mismatch)?: (.*)$} $line -> bench corner at mismatch content]} {
             if {[regexp {^\w+=} $content]} {
                 dict lappend result summaries $line
             } else {

@@ -128,6 +128,13 @@ report output_stray [expr {[dict get [sweep::read_output tests/cases/sweep_signo
     eq [list "Traceback (most recent call last):"]}] "an unknown line is not kept as unread"
 expect_error output_missing {sweep::read_output tests/cases/sweep_no_such.out} "cannot read *"
 
+# runs with --at name their settings after the corner
+set output [sweep::read_output tests/cases/sweep_signoff_at.out]
+report output_at_summary [expr {[dict get $output summaries] eq
+    [list "curves_trim ss_cold temp=27.0 vdd=1.8 vdd_core=1.8: code8_ma=4.116"]}] "summaries [dict get $output summaries]"
+report output_at_failure [expr {[sweep::failed_runs $output] == 1 && [dict get $output unread] eq ""}] \
+    "failures [dict get $output failures], unread [dict get $output unread]"
+
 # ----------------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------------
