@@ -10,7 +10,7 @@ CROSSINGS_JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist pcno layout layout-plots sim test signoff mc crossings source-bus clean
+.PHONY: all netlist pcno layout layout-plots sim test signoff mc crossings source-bus datasheet-plots clean
 
 LAYOUTS    := lna_core lna_bias
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -81,6 +81,10 @@ crossings: netlist
 
 source-bus: netlist
 	tclsh sweeps/source_bus.tcl
+
+# Curves of the extracted core and bias, committed as doc/img/*.png
+datasheet-plots: netlist layout
+	tclsh sweeps/datasheet_plots.tcl -jobs 2
 
 clean:
 	rm -rf build
