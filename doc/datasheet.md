@@ -1,0 +1,222 @@
+# LNA Macro for 2.4 GHz BLE and Wi-Fi on SKY130: Datasheet
+
+## 1 Description
+
+The macro is the low-noise amplifier of a 2.40 to 2.48 GHz receiver front end on SKY130. It is an inductively degenerated cascode of nfet_01v8 devices biased at 4.5 mA from its own supply VDD_CORE. The input device M1 (300 um) is sized by power-constrained noise optimisation with the loss of the off-chip gate coil included. A resistor-referenced current on res_high_po sets the bias, and a 4-bit binary trim spanning -25% to +25% of the nominal current is set at production test from the VDD_CORE current. In test mode a 1:10 copy of the cascode sinks one tenth of the core current into ATEST, which the tester holds at 0.9 V. PD powers every branch down. The core and the bias are drawn in Magic from the kit's generated devices, the control logic is SystemVerilog synthesised to sky130_fd_sc_hd, and a Verilog-A model describes the macro for system simulation.
+
+The macro consists of the blocks shown below. Lg is an off-chip part, and Ls and Ld are lumped coils outside the drawn core.
+
+```
+     source --[Lg 8.2 nH, Q 30]-- RF_IN --||-- gate --+                     VDD_CORE
+                                 |    Cin 3p        |                         |
+                              pad 150f           RG 40k                 [Ld 6 nH, Q 10]
+                                                    |                         |
+  VREF --> lna_bias --IB--> vb --+-- MBC/MB    vcas-+-- M2 (200 um) ---------+--||-- RF_OUT
+  (OTA, RREF, lvt mirror,        |   replica   CCAS |                 drn    |  Cout 2p
+   base + 4 trim branches,       |   (1:10)    2p   M1 (300 um)      snubber |
+   ICAS copy)  --ICAS--> vcas    +-- M1S/M2S (1:10) --|------------------------ ATEST (test mode)
+       ^                                            src
+  lna_ctrl <-- PD, TM, TRIM[3:0]                     |
+  (sky130_fd_sc_hd gates)                      [Ls 0.9 nH, Q 10]
+                                                     |
+                                       VSS_RF (CCAS and snubber return)    VSS (substrate)
+```
+
+## 2 Pins
+
+The macro has the following pins.
+
+| Pin       | Direction | Level          | Function |
+|-----------|-----------|----------------|----------|
+| RF_IN     | input     | AC             | RF input after the off-chip gate coil, DC-blocked on chip |
+| RF_OUT    | output    | AC             | 50 ohm output, DC-blocked on chip |
+| VDD_CORE  | supply    | 1.62 to 1.98 V | cascode current through Ld, read by the tester during the trim |
+| VDD       | supply    | 1.62 to 1.98 V | bias, control logic and sense copy |
+| VSS       | ground    | 0 V            | substrate, bias, logic and sense copy |
+| VSS_RF    | ground    | 0 V            | return of Ls, CCAS and the drain snubber |
+| VREF      | input     | 1.0 V          | reference voltage from the bench, high impedance |
+| PD        | input     | CMOS           | power-down, active high, dominant over every other input |
+| TM        | input     | CMOS           | test mode, connects the sense copy to ATEST |
+| TRIM[3:0] | input     | CMOS           | trim code, core current = I0 x (0.75 + code/30), code 8 untrimmed |
+| ATEST     | analog    | 0.9 V          | sinks one tenth of the core current in test mode |
+
+## 3 Modes
+
+The macro has three modes, selected by PD and TM as given in the following table.
+
+| PD | TM | Mode       | Core  | ATEST |
+|----|----|------------|-------|-------|
+| 0  | 0  | normal     | on    | open |
+| 0  | 1  | test       | on    | sinks Icore/10 at 0.9 V |
+| 1  | x  | power-down | off   | open |
+
+PD acts as the reset of the control logic. With PD high every switch drive is known and at its power-down state, whatever TM and TRIM are. The state of every switch in each mode is given in the following table.
+
+| Node or path           | Normal    | Test mode | Power-down |
+|------------------------|-----------|-----------|------------|
+| OTA tail and RREF path | on        | on        | open |
+| lvt mirror gate        | OTA       | OTA       | pulled to VDD |
+| trim branch switches   | per TRIM  | per TRIM  | open |
+| VB and VCAS            | biased    | biased    | pulled to VSS |
+| M2S gate               | VSS       | VCAS      | VSS |
+
+## 4 Operating Conditions
+
+Every figure of this datasheet holds in the environment below, which every bench places around the macro. The ports and the supplies sit on the board ground, and the package lies between the board and the macro's pins.
+
+| Item                           | Model |
+|--------------------------------|-------|
+| RF source and load             | 50 ohm, on the board ground |
+| gate coil Lg                   | 8.2 nH off chip, Q = 30 at 2.44 GHz, between the source and RF_IN |
+| source and load coils Ls, Ld   | 0.9 nH and 6 nH lumped, Q = 10 at 2.44 GHz, series loss also carrying DC |
+| RF_IN pad                      | 150 fF from RF_IN to VSS |
+| ground pins VSS and VSS_RF     | 0.3 nH and 50 mohm each to the board ground |
+| supply pins VDD and VDD_CORE   | 1 nH bond each, from a source of 0.2 ohm with 1 nF on the board |
+| VREF                           | 1.0 V through 1 kohm |
+| ATEST                          | held at 0.9 V through 10 ohm |
+| PD, TM and TRIM[3:0]           | CMOS levels at the corner's VDD through 50 ohm, 1 ns edges |
+| supplies and temperature       | 1.62 to 1.98 V, -40 to 85 C |
+
+The corners are given in the following table. RF parts are trimmed at 27 C and 1.8 V before each RF figure is taken, as the tester would trim them.
+
+| Corner  | Process | VDD and VDD_CORE | Temperature | Passives |
+|---------|---------|------------------|-------------|----------|
+| tt      | tt      | 1.8 V            | 27 C        | typical |
+| ss_hot  | ss      | 1.62 V           | 85 C        | high resistance, high capacitance |
+| ss_cold | ss      | 1.62 V           | -40 C       | high resistance, high capacitance |
+| ff_cold | ff      | 1.98 V           | -40 C       | low resistance, low capacitance |
+
+A package with more ground inductance needs its own check. On the extracted core at ff_cold, 0.2 nH on both ground pins leaves the stability factor at 1.043, while 0.5 nH takes it to 0.86.
+
+## 5 Electrical Characteristics
+
+The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). Unless the table says otherwise, the figures come from one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model -j 2` on 2026-12-24 (run D1), on the extracted netlists of lna_core and lna_bias (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics.
+
+| Row | Parameter | Min | Typ | Max | Unit | Limit | Source |
+|-----|-----------|-----|-----|-----|------|-------|--------|
+| s21 | S21 at 2.44 GHz | 11.47 | 12.22 | 12.75 | dB | at least 8 | extracted |
+| nf | noise figure at 2.44 GHz, source at 290 K | 1.03 | 1.42 | 1.82 | dB | at most 4.0 | extracted |
+| s11 | worst S11 from 2.40 to 2.48 GHz | -12.62 | -12.43 | -11.30 | dB | at most -8 | extracted |
+| ip1db | input 1 dB compression at 2.44 GHz |  | -11.65 |  | dBm | at least -22, tt | extracted |
+| power | VDD and VDD_CORE power, normal mode |  | 9.06 |  | mW | at most 18, tt | extracted |
+| trim | core current error after trim, 1.62 to 1.98 V | 0.17 | 1.04 | 2.10 | % | at most 5 | extracted |
+| trim_untrimmed | core current error at code 8, 27 C, 1.8 V | -13.56 | 3.06 | 22.00 | % | reported | extracted |
+| trim_drift | core current change from 27 C to -40 C and 85 C | 2.08 | 2.90 | 3.42 | % | reported | extracted |
+| sense | ATEST current against Icore/10 | 0.16 | 2.99 | 9.79 | % | at most 10 | extracted |
+| function_tt | gain of the whole macro woken from power-down |  | 12.20 |  | dB | at least 8, tt | extracted |
+| function | gain of the whole macro woken from power-down | 11.45 | 12.20 | 12.73 | dB | at least 8 | extracted |
+| bias_loop | phase margin of the reference current loop | 70.65 | 74.43 | 74.63 | deg | at least 60 | extracted |
+| model_s21 | model S21 against transistor S21 at 2.44 GHz | 0.08 | 0.11 | 0.12 | dB | at most 1 | model and extracted |
+| iip3 (stretch) | input third-order intercept | -4.04 | -2.71 | -1.97 | dBm | at least -10 | model |
+| nf_stretch (stretch) | noise figure at 2.44 GHz, tt |  | 1.42 |  | dB | at most 3.0 | extracted |
+| logic_bench | mismatches against the reference model |  | 0 |  |  | 0 | RTL (run L1) |
+| logic_reset | outputs left unknown after reset |  | 0 |  |  | 0 | RTL (run L1) |
+| flow_setup | worst setup slack, slow and fast, 5% derate |  | 2.21 |  | ns | at least 0 | routed lna_ctrl (run F1) |
+| flow_hold | worst hold slack, slow and fast, 5% derate |  | 16.22 |  | ns | at least 0 | routed lna_ctrl (run F1) |
+| flow_route | violations after detailed routing |  | 0 |  |  | 0 | routed lna_ctrl (run F1) |
+| mu | stability factor, worst from 0.5 to 12 GHz | 1.043 | 1.056 | 1.072 |  | at least 1 | extracted |
+| pd_current | VDD and VDD_CORE current in power-down | 0.0013 | 0.018 | 0.029 | uA | at most 1 | extracted |
+| atest_normal | ATEST current in normal mode after test mode | 0.00001 | 0.00001 | 0.0001 | uA | at most 1 | extracted |
+| atest_pd | ATEST current in power-down | 0.00001 | 0.0003 | 0.0008 | uA | at most 1 | extracted |
+| model_gain | S21 of the model at 2.44 GHz | 11.35 | 12.11 | 12.67 | dB | at least 8 | model |
+
+Run L1 is `signoff sim signoff/lna.toml logic` and run F1 is `signoff sim signoff/lna.toml flow`, both on 2026-12-24. The flow's setup slack is 2.21 ns at the slow corner (ss, -40 C, 1.60 V) and 3.36 ns at the fast corner (ff, -40 C, 1.95 V), and its hold slack is 16.91 ns and 16.22 ns. The slow corner of the flow is the cold library because these gates are slower cold at 1.60 V (1.11 ns against 1.58 ns of setup slack on the same routed design).
+
+Each drawn block also holds a row of its own in its configuration of kind analog, with zero DRC errors and an LVS match. The following table gives those rows from `signoff sim` of each configuration on 2026-12-24.
+
+| Block    | Row       | Worst     | Corner  | Limit | Area |
+|----------|-----------|-----------|---------|-------|------|
+| lna_core | s21       | 11.77 dB  | ss_hot  | at least 8 dB | 9998 um2 |
+| lna_bias | bias_loop | 70.82 deg | ss_cold | at least 60 deg | 8921 um2 |
+
+The following figures have no limit and are reported from the sp bench in the run of `make datasheet-plots` on 2026-12-24 (extracted).
+
+| Corner  | S22 at 2.44 GHz | S12 at 2.44 GHz | Power, normal mode (run D1) |
+|---------|-----------------|-----------------|-----------------------------|
+| tt      | -2.77 dB        | -37.20 dB       | 9.06 mW |
+| ss_hot  | -3.19 dB        | -37.02 dB       | 7.93 mW |
+| ss_cold | -3.15 dB        | -37.39 dB       | 8.36 mW |
+| ff_cold | -2.48 dB        | -37.35 dB       | 10.36 mW |
+
+The output is not matched. Cout and Ld are chosen for the most S21 into 50 ohm, so a following stage that needs a matched source must add its own network.
+
+## 6 Typical Curves
+
+The curves below come from `make datasheet-plots` on 2026-12-24 (extracted core and bias, trimmed part). Their figures at 2.44 GHz agree with those of the benches within 0.01 dB, and each corner's figures are tabulated in RF Curves of the LNA Macro, which the same run writes.
+
+![S11 against frequency](img/rf_s11.png)
+
+![S21 against frequency](img/rf_s21.png)
+
+![S22 against frequency](img/rf_s22.png)
+
+![Noise figure against frequency](img/rf_nf.png)
+
+The response is broad and centred below the band. S21 is highest near 1.7 GHz and falls by 0.4 dB across the band at tt (12.41 dB at 2.40 GHz to 12.01 dB at 2.48 GHz), and the noise figure is lowest near 2.16 GHz. Signals from 1.5 to 2.4 GHz therefore see up to 1.6 dB more gain than the band does, which the receiver's blocker plan must allow for.
+
+![Gain against input power at tt](img/rf_compression.png)
+
+The trim transfer is the VDD_CORE current at every code with both supplies at 1.8 V and 27 C, without mismatch, at one corner of each process. The tester picks code 7 at tt, 11 at ss_cold and 3 at ff_cold.
+
+![Trim transfer](img/trim_transfer.png)
+
+## 7 Noise Model
+
+The kit's nfet_01v8 model is BSIM4 with the holistic thermal noise model (tnoimod = 1), flicker noise (fnoimod = 1), no gate resistance network (rgatemod = 0) and no gate tunnelling current (igcmod = igbmod = 0). It therefore carries the channel thermal noise, of which only a small part reaches the gate, and no induced gate noise in the long-channel sense. design/pcno.tcl measures the gate noise that the kit does give as a delta of only 0.17 to 0.41, against the customary 2 gamma (about 4 here). Resistors, the coil losses and the MIM losses make their own thermal noise.
+
+The following table sets the closed-form estimate of design/pcno.tcl beside the simulated figures. The closed form is that of "Optimal design of a CMOS low-noise amplifier under a power constraint" (Xu Yue, Nanjing University of Posts and Telecommunications), sections 1.1 and 1.2, evaluated for the 300 um device at 4.5 mA (tt, 27 C) with the gate coil at Q = 30 and no pad.
+
+| Figure at 2.44 GHz, tt | NF |
+|------------------------|----|
+| closed form, customary gate noise (delta = 2 gamma, c = 0.395) | 1.77 dB |
+| closed form, the kit's gate noise | 0.83 dB |
+| ngspice .noise of the same ideal stage | 0.93 dB |
+| macro, extracted, in the environment of section 4 (run D1) | 1.42 dB |
+
+With the customary gate noise the ideal stage reads 0.94 dB higher than with the kit's. Adding that difference to the macro's figures puts them near 2.4 dB at tt and 2.8 dB at ss_hot, which is still inside the specification's 4.0 dB. This is an estimate, not a simulation, and the datasheet's rows stand on the kit's model as it is.
+
+## 8 Behavioural Model
+
+model/lna_model.va is a Verilog-A two-port of the macro in its package, compiled by OpenVAF and loaded by ngspice through OSDI. It holds the input network as a series R, L and C (r_in carries the gm Ls/Cgs term), a transconductance gm v + gm3 v^3 driven by the voltage across that C, channel noise 4kT gamma gm and the tank's thermal noise, the drain tank as a parallel G, C and L, the DC block c_out into the load, and the two supply currents. model/characterise.tcl takes every parameter from transistor runs at the same corner: the input network and tank from AC runs with the drive at each port, gm from the transfer into 50 ohm, gm3 from the transimpedance of the p1db bench's power steps, gamma from the transistors' noise figure, and the currents from the operating point. The model is then compared with the transistors on S21 (row model_s21) and gives the intercept (row iip3). The parameters at each corner and the model's own curves are in Behavioural Model of the LNA Macro, written by `make model-records`.
+
+The following table gives the model beside the transistors in run D1.
+
+| Corner  | S21 model / extracted | IP1dB model / extracted | IIP3 model |
+|---------|-----------------------|-------------------------|------------|
+| tt      | 12.11 / 12.22 dB      | -12.31 / -11.65 dBm     | -2.71 dBm |
+| ss_hot  | 11.35 / 11.47 dB      | -12.66 / -11.90 dBm     | -3.02 dBm |
+| ss_cold | 12.22 / 12.34 dB      | -13.63 / -13.19 dBm     | -4.04 dBm |
+| ff_cold | 12.67 / 12.75 dB      | -11.61 / -11.02 dBm     | -1.97 dBm |
+
+The model is unilateral (S12 is zero), and its input network is exact at 2.44 GHz only, because the pin's reactance rises more slowly across the band than a series L and C can follow.
+
+## 9 Production Test
+
+### 9.1 Bias Trim
+
+The tester trims the part at 27 C with VDD and VDD_CORE at 1.8 V, in normal mode. It steps TRIM through all 16 codes, reads the VDD_CORE current at each, and keeps the code whose current is nearest 4.5 mA. trim/trim_search.tcl holds that search. It drives one ngspice process through its pipe interface, so a mismatch sample keeps its draw across codes, and it then checks the chosen code at 1.62, 1.8 and 1.98 V and at -40 and 85 C. One step is I0/30, which is 0.13 to 0.17 mA (3.0% to 3.8% of 4.5 mA) by process, so the error at the trim point is at most half of that, and the rest of the trim row's 5% covers supply and mismatch. Over 200 samples (`make mc`) the trim never reached code 0 or 15.
+
+### 9.2 Test-Mode Read of ATEST
+
+With PD low and TM high, the sense copy M1S/M2S sinks one tenth of the core current into ATEST. The tester holds ATEST at 0.9 V, reads its current and compares ten times that current with the VDD_CORE current. In a transient of the whole macro at every corner ATEST settled within 10 ns of the TM edge, and the sense bench reads it 0.5 us after the edge. In normal mode and in power-down ATEST is open (rows atest_normal and atest_pd). The ratio holds within 10% at every corner over 20 samples (row sense). At the crossing of ss with 1.98 V and -40 C and low passives, outside the corners of the specification, one of 20 samples reads 10.67%, and one sample of 200 exceeds 10% at tt, ss_cold and ff_cold in `make mc`, so the test limit on ATEST must allow for about 11%.
+
+## 10 Layout
+
+lna_core and lna_bias are drawn by Magic scripts from the kit's generated devices, with common-centroid arrays, dummies, guard rings and one substrate ground on VSS. The coils and the RF_IN pad are not drawn. lna_ctrl is placed and routed by the stock OpenROAD flow for its timing rows, and the macro simulates its synthesised gates as transistors.
+
+![lna_core](img/lna_core_layout.png)
+
+![lna_bias](img/lna_bias_layout.png)
+
+## 11 Verification
+
+Every row above is held by `signoff run` on each configuration in signoff/ in CI, and only a run whose last line is SIGNOFF PASS is signed off. Four planted faults, each a patch applied to a copy, show that the rows catch a designer's slip, as given in the following table.
+
+| Fault | Slip | Caught by |
+|-------|------|-----------|
+| missing_sense_pulldown | the M2S gate pull-down left out of the schematic and layout of lna_core | atest_normal |
+| load_coil_decimal | Ld typed as 0.6 nH instead of 6 nH (model S21 7.20 dB at tt) | model_gain |
+| trim_unit_in_base | one unit of trim bit 2 drawn into the base branch of lna_bias | LVS of lna_bias |
+| sense_on_in_power_down | the power-down gate left out of the sense switch drive of lna_ctrl | logic_bench |
+
+One item stays open. The sense row at the crossing ss, 1.98 V, -40 C reads 10.67% after three recorded attempts to narrow the spread of the copy, and stands on the pending list with that figure (Design Notes of the LNA Macro, note 1.8).
