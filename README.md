@@ -2,7 +2,7 @@
 
 This IP is the low-noise amplifier of a BLE and Wi-Fi receiver front end on SKY130. It is an inductively degenerated cascode of nfet_01v8 devices biased at 4.5 mA from its own supply VDD_CORE, with a resistor-referenced bias, a 4-bit trim that the tester sets from the VDD_CORE current, a 1:10 sense copy of the core on ATEST for production test, and power-down switches. The input device is sized by power-constrained noise optimisation with the loss of the off-chip gate coil included. The circuit is hand-written SPICE on the kit's devices, and the control logic is SystemVerilog synthesised to sky130_fd_sc_hd and simulated at transistor level.
 
-lna_core and lna_bias are drawn in Magic from the kit's device generators and signed off as analog blocks, and every RF, trim, sense and system figure below comes from their extracted netlists in a stated package and ground model. The behavioural model, the logic's own benches and flow, and the datasheet are not built yet and stand on the pending list.
+lna_core and lna_bias are drawn in Magic from the kit's device generators and signed off as analog blocks, and every RF, trim, sense and system figure below comes from their extracted netlists in a stated package and ground model. A Verilog-A model takes its parameters from transistor runs at each corner, and the control logic has its own Icarus benches and goes through the stock OpenROAD flow. The datasheet (doc/datasheet.md) gives every figure with its conditions, source and run.
 
 ## 1 Block Diagram
 
@@ -70,7 +70,7 @@ Every bench places the macro in the environment below, which benches/fixture.spi
 
 ## 4 Results
 
-lna_core and lna_bias are drawn, and every bench of the macro simulates their extracted netlists (capacitance only) with the coils, the package model and the control gates of lna_ctrl as schematics. The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over the 20 fixed-seed mismatch samples of the row. All figures come from `signoff sim` runs of each bench on 2026-12-24, the trim figures from the first 20 samples of the `make mc` run.
+lna_core and lna_bias are drawn, and every bench of the macro simulates their extracted netlists (capacitance only) with the coils, the package model and the control gates of lna_ctrl as schematics. The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over the 20 fixed-seed mismatch samples of the row. The analog and model figures come from one `signoff sim` run of every bench on 2026-12-24 (run D1 of the datasheet), and those of the logic and the flow from `signoff sim` of their own benches on the same day.
 
 | Row | Limit | Value | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -86,20 +86,23 @@ lna_core and lna_bias are drawn, and every bench of the macro simulates their ex
 | function_tt | at least 8 dB | 12.20 dB | tt only | extracted | met |
 | function | at least 8 dB | 11.45 dB | ss_hot | extracted | met |
 | bias_loop | at least 60 deg | 70.65 deg | ss_cold | extracted | met |
-| model_s21 | at most 1 dB | none | | model | pending, no model yet |
-| iip3 (stretch) | at least -10 dBm | none | | model | not measured, no model yet |
+| model_s21 | at most 1 dB | 0.12 dB | ss_cold | model and extracted | met |
+| iip3 (stretch) | at least -10 dBm | -4.04 dBm | ss_cold | model | met |
 | nf_stretch (stretch) | at most 3.0 dB | 1.42 dB | tt only | extracted | met |
-| logic_bench | 0 | none | | RTL | pending, no logic bench yet |
-| logic_reset | 0 | none | | RTL | pending, no reset test yet |
-| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | none | | flow | pending, no flow script yet |
+| logic_bench | 0 | 0 | no corners | RTL | met |
+| logic_reset | 0 | 0 | no corners | RTL | met |
+| flow_setup | at least 0 ns | 2.21 ns | slow (ss, -40 C, 1.60 V) | routed lna_ctrl | met |
+| flow_hold | at least 0 ns | 16.22 ns | fast (ff, -40 C, 1.95 V) | routed lna_ctrl | met |
+| flow_route | 0 | 0 | | routed lna_ctrl | met |
 | mu (project) | at least 1 | 1.044 | ff_cold | extracted | met |
 | pd_current (project) | at most 1 uA | 0.029 uA | ss_hot | extracted | met |
 | atest_normal (project) | at most 1 uA | 0.0001 uA | ss_hot | extracted | met |
 | atest_pd (project) | at most 1 uA | 0.0008 uA | ss_hot | extracted | met |
+| model_gain (project) | at least 8 dB | 11.35 dB | ss_hot | model | met |
 | s21 of lna_core alone | at least 8 dB | 11.77 dB | ss_hot | extracted | met |
 | bias_loop of lna_bias alone | at least 60 deg | 70.82 deg | ss_cold | extracted | met |
 
-pd_current, atest_normal and atest_pd catch a sense copy or a bias path left on outside its mode. With the M2S gate pull-down left out of the schematic and the layout of lna_core (the planted fault tests/faults/missing_sense_pulldown.patch), atest_normal reads 466.5 uA at tt in `signoff sim` on a patched copy. The last two rows are those of the blocks' own configurations, each block driven by its bench and loaded by its next stage.
+pd_current, atest_normal and atest_pd catch a sense copy or a bias path left on outside its mode. With the M2S gate pull-down left out of the schematic and the layout of lna_core (the planted fault tests/faults/missing_sense_pulldown.patch), atest_normal reads 466.5 uA at tt in `signoff sim` on a patched copy. model_gain holds the model's own S21, so that a circuit slip that moves the model is caught where the model still follows the transistors. With Ld typed as 0.6 nH (tests/faults/load_coil_decimal.patch) the model's S21 reads 7.20 dB at tt. With the power-down gate left out of the sense switch drive of lna_ctrl (tests/faults/sense_on_in_power_down.patch) the logic bench counts 57 failures. The last two rows are those of the blocks' own configurations, each block driven by its bench and loaded by its next stage.
 
 The drawn core changes the RF figures as given in the following table, from `signoff sim` of the sp and noise benches with and without `--schematic`. Lg was retuned to 8.2 nH on the extracted netlist, so the schematic's S11 is the worse one.
 
@@ -158,7 +161,7 @@ The following table gives the size of each block from its sign-off run.
 
 ## 8 Use
 
-The project needs the sign-off command `signoff`, installed on the machine, which judges every bench, layout and configuration against the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until signoff/pending is empty, the best verdict that the run of signoff/lna.toml can give is SIGNOFF OPEN. ngspice, Yosys (with read_slang), Magic, Netgen and KLayout are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
+The project needs the sign-off command `signoff`, installed on the machine, which judges every bench, layout and configuration against the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until signoff/pending is empty, the best verdict that the run of signoff/lna.toml can give is SIGNOFF OPEN. ngspice, OpenVAF, Icarus Verilog, Yosys (with read_slang), the OpenROAD flow scripts at $FLOW_HOME, Magic, Netgen and KLayout are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
 
 Set-up, layout and the main bench (the whole macro at tt):
 
@@ -175,6 +178,8 @@ The whole sign-off, as CI runs it:
     signoff run signoff/lna_core.toml
     signoff run signoff/lna_bias.toml
 
-Runs too long for CI write their results into doc/: `make mc` (200 mismatch samples of the trim and sense benches), `make crossings` (every bench at the crossing corners), `make source-bus` (sense error against the resistance of the M1 source bus) and `make layout-plots` (the layout pictures).
+Runs too long for CI write their results into doc/: `make mc` (200 mismatch samples of the trim and sense benches), `make crossings` (every bench at the crossing corners), `make source-bus` (sense error against the resistance of the M1 source bus), `make datasheet-plots` (S-parameter, noise, compression and trim curves of the extracted blocks), `make model-records` (the model's curves, two-tone spectrum and intercept) and `make layout-plots` (the layout pictures).
+
+synth/write_spice.tcl types the gate-level SPICE of lna_ctrl from the Yosys netlist, and neither stock writer replaces it. Yosys's write_spice takes the pin order of the Liberty or Verilog cell views rather than that of the kit's SPICE models, leaves the supply pins VPWR, VGND, VPB and VNB unconnected and writes no lna_ctrl subcircuit for the top. OpenROAD's write_cdl maps the cells and supplies correctly, but writes the ports of lna_ctrl in alphabetical order with bus bits as trim[0] and without vdd and vss ports, so either would need its own rewriting step.
 
 Open items, with their reasons, are listed in signoff/pending, which CI prints. Design failures met so far are in doc/design_notes.md, and the findings of the design review with the runs that cover them are in doc/design_review.rst.
