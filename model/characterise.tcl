@@ -61,6 +61,14 @@ proc macro_includes {} {
         ".include \"[file join $root benches fixture.spice]\""] \n]
 }
 
+# S21 over the band as the sp bench takes it
+set band_control "
+set rf_frequency = $frequency
+set rf_band_low = 2.40e9
+set rf_band_high = 2.48e9
+sp lin 9 2.40e9 2.48e9
+source benches/lib/rf_band.ngs"
+
 # ----------------------------------------------------------------------------
 # Transistors: operating point, S21 and the small-signal network
 # ----------------------------------------------------------------------------
@@ -96,11 +104,7 @@ let supply_bias = -i(vvdd)
 echo \"i_core = \$&supply_core\"
 echo \"i_bias = \$&supply_bias\"
 
-set rf_frequency = $frequency
-set rf_band_low = 2.40e9
-set rf_band_high = 2.48e9
-sp lin 9 2.40e9 2.48e9
-source benches/lib/rf_band.ngs
+$band_control
 echo \"transistor_s21_db = \$rf_s21_db\"
 
 * drive at RF_IN, then at RF_OUT
@@ -377,11 +381,7 @@ op
 let model_supply = -i(vdd_core_model) - i(vdd_model)
 echo \"model_supply = \$&model_supply\"
 
-set rf_frequency = $frequency
-set rf_band_low = 2.40e9
-set rf_band_high = 2.48e9
-sp lin 9 2.40e9 2.48e9
-source benches/lib/rf_band.ngs
+$band_control
 echo \"model_s21_db = \$rf_s21_db\"
 $noise_control
 echo \"model_nf_db = \$rf_nf_db\"
