@@ -347,6 +347,56 @@ proc sweep::run_signoff {arguments output} {
     return [list $status [expr {([clock milliseconds] - $start)/1000.0}]]
 }
 
+# Runs signoff once for each {arguments output} of runs, at most jobs at
+# once, and returns {status seconds} of each in the order given.
+proc sweep::run_signoff_jobs {runs jobs {program signoff}} {
+    variable finished {}
+    set results [lrepeat [llength $runs] {}]
+    set next 0
+    set active 0
+    while {$next < [llength $runs] || $active > 0} {
+        while {$active < $jobs && $next < [llength $runs]} {
+            lassign [lindex $runs $next] arguments output
+            file mkdir [file dirname $output]
+            set log [open $output w]
+            if {[catch {open |[list $program {*}$arguments 2>@1] r} pipe]} {
+                close $log
+                error "signoff did not run: $pipe"
+            }
+            fconfigure $pipe -blocking 0 -translation binary
+            fconfigure $log -translation binary
+            fileevent $pipe readable [list sweep::job_output $pipe $log $next [clock milliseconds]]
+            incr next
+            incr active
+        }
+        vwait sweep::finished
+        foreach done $finished {
+            lassign $done index status seconds
+            lset results $index [list $status $seconds]
+            incr active -1
+        }
+        set finished {}
+    }
+    return $results
+}
+
+proc sweep::job_output {pipe log index start} {
+    variable finished
+    puts -nonewline $log [read $pipe]
+    if {![eof $pipe]} { return }
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        if {$status == -1} {
+            puts $log "sweep: $message"
+        }
+    }
+    close $log
+    lappend finished [list $index $status [expr {([clock milliseconds] - $start)/1000.0}]]
+}
+
 # Reads what signoff sim printed: its row lines, the figure summary of each
 # run, failure messages, notes and the netlists line. Lines of no known form
 # are returned under unread.

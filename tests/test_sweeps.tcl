@@ -156,4 +156,20 @@ report outside_below [expr {[sweep::outside $window -15.5] && ![sweep::outside $
 expect_error config_missing {sweep::configuration tests/cases/sweep_no_such.toml} "cannot read *"
 expect_error config_garbled {sweep::configuration tests/cases/sweep_config_garbled.toml} "*:7: unparsed line*"
 
+# ----------------------------------------------------------------------------
+# Jobs of the signoff runner
+# ----------------------------------------------------------------------------
+# sh stands in for signoff. The first job ends last, and the statuses must
+# still come back in the order given.
+
+set folder [file join $root build tests sweep_jobs]
+file mkdir $folder
+set results [sweep::run_signoff_jobs [list \
+    [list {-c "sleep 1; echo first"} [file join $folder first.out]] \
+    [list {-c "echo second; exit 3"} [file join $folder second.out]] \
+    [list {-c "echo third"} [file join $folder third.out]]] 2 sh]
+report jobs_status [expr {[lmap result $results {lindex $result 0}] eq {0 3 0}}] "statuses $results"
+report jobs_output [expr {[string trim [sweep::read_text [file join $folder first.out]]] eq "first"
+    && [string trim [sweep::read_text [file join $folder third.out]]] eq "third"}] "output of each job in its own file"
+
 finish
