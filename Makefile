@@ -10,7 +10,7 @@ CROSSINGS_JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist model pcno layout layout-plots sim test signoff mc crossings source-bus clean
+.PHONY: all netlist model pcno layout layout-plots sim test signoff mc crossings source-bus model-records clean
 
 LAYOUTS    := lna_core lna_bias
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -91,6 +91,9 @@ crossings: netlist
 
 source-bus: netlist
 	tclsh sweeps/source_bus.tcl
+
+model-records: netlist model layout
+	tclsh sweeps/model_records.tcl
 
 clean:
 	rm -rf build
