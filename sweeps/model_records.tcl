@@ -533,7 +533,7 @@ if {[catch {
         set result [expr {[llength [dict get $run failed]] ? "failed" : "card read"}]
         lappend run_rows [list $corner "`signoff [join [dict get $run arguments]]`" $status $seconds $netlists $result]
     }
-    lappend page "These records were made by `$command` (sweeps/model_records.tcl) on $date, in [format %.0f $wall] s of wall time. It ran the model bench at each corner, [lindex {{} one two} $jobs] at a time, as listed in the following table, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card, the gate coil coil_gate from the run's netlist, the card's RF_IN pad capacitance, a 50 ohm source and a 50 ohm load, at the corner's temperature and supplies." ""
+    lappend page "This page and its plots are written by `$command` (sweeps/model_records.tcl), here from the run of $date, which took [format %.0f $wall] s of wall time. It ran the model bench at each corner, [lindex {{} one two} $jobs] at a time, as listed in the following table, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card, the gate coil coil_gate from the run's netlist, the card's RF_IN pad capacitance, a 50 ohm source and a 50 ohm load, at the corner's temperature and supplies." ""
     lappend page [sweep::table {Corner Command "Exit status" "Wall time" Netlists Result} $run_rows] ""
     lappend page "Every figure on this page comes from the model with its fitted card, except the transistor rows of section 3. Those come from the model bench's own runs of the extracted lna_core and lna_bias with the schematics of the coils, coil_gate and lna_ctrl, in the package model of the macro's benches." ""
 
