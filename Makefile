@@ -97,5 +97,9 @@ source-bus: netlist
 datasheet-plots: netlist layout
 	tclsh sweeps/datasheet_plots.tcl -jobs 2
 
+# The model alone from each corner's card, committed as doc/model.md
+model-records: netlist model layout
+	tclsh sweeps/model_records.tcl
+
 clean:
 	rm -rf build
