@@ -276,7 +276,7 @@ if {[catch {
         # S-parameters and noise figure
         if {[catch {
             set log [run_deck sweeps/decks/model_small_signal.sp [file join $folder small_signal.sp] $fields]
-            set table [records::read_columns [file join $folder $corner.sp.dat] {frequency s21_db s11_db}]
+            set table [curve::read_wrdata [file join $folder $corner.sp.dat] {frequency s21_db s11_db}]
             set points [figure_of [file join $folder small_signal.log] s_points]
             if {$points != [llength [dict get $table frequency]]} {
                 error "the S-parameter table has [llength [dict get $table frequency]] rows, the sweep $points"
@@ -349,7 +349,7 @@ if {[catch {
             if {$step_stray > 1e-3} {
                 error "the transient steps stray by up to $step_stray of their length"
             }
-            set columns [records::read_columns [file join $folder tt.two_tone.dat] [linsert $outputs 0 time]]
+            set columns [curve::read_wrdata [file join $folder tt.two_tone.dat] [linsert $outputs 0 time]]
             set times [dict get $columns time]
             if {[llength $times] != $samples} {
                 error "the waveform table has [llength $times] rows, the run $samples"

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] sweep_lib.tcl]
+source [file join [file dirname [info script]] curve_lib.tcl]
 source [file join [file dirname [info script]] .. model model_lib.tcl]
 
 namespace eval records {
@@ -96,39 +97,6 @@ proc records::subcircuit {text name} {
 # ----------------------------------------------------------------------------
 # ngspice output
 # ----------------------------------------------------------------------------
-
-# Reads a table that wrdata writes with wr_singlescale and wr_vecnames.
-# The header must name exactly the scale and the expected vectors. Returns
-# a dict of column name to list of numbers.
-proc records::read_columns {path names} {
-    set lines [split [string trim [sweep::read_text $path]] \n]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne $names} {
-        error "$path:1: columns \"$header\", expected \"$names\""
-    }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    set index 1
-    foreach line [lrange $lines 1 end] {
-        incr index
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "$path:$index: unparsed line: $line"
-        }
-        foreach name $names value $fields {
-            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-                error "$path:$index: unparsed line: $line"
-            }
-            dict lappend columns $name $value
-        }
-    }
-    if {$index < 3} {
-        error "$path: fewer than two rows"
-    }
-    return $columns
-}
 
 # Lines "KIND value value ..." of a log, each with count numbers.
 proc records::point_lines {text kind count} {

@@ -47,13 +47,13 @@ expect_error coil_open {records::subcircuit [sweep::read_text tests/cases/model_
 # ----------------------------------------------------------------------------
 
 set names {frequency s21_db s11_db}
-set table [records::read_columns tests/cases/model_columns.dat $names]
+set table [curve::read_wrdata tests/cases/model_columns.dat $names]
 report columns_read [expr {[llength [dict get $table frequency]] == 3
     && [lindex [dict get $table s11_db] 1] == -13.4543085}] "read as $table"
-expect_error columns_garbled {records::read_columns tests/cases/model_columns_garbled.dat $names} "*:3: unparsed line*"
-expect_error columns_short {records::read_columns tests/cases/model_columns_short.dat $names} "*:3: unparsed line*"
-expect_error columns_header {records::read_columns tests/cases/model_columns.dat {frequency s21_db}} "*columns*"
-expect_error columns_missing {records::read_columns tests/cases/model_columns_none.dat $names} "cannot read *"
+expect_error columns_garbled {curve::read_wrdata tests/cases/model_columns_garbled.dat $names} "*:3: unparsed line*"
+expect_error columns_short {curve::read_wrdata tests/cases/model_columns_short.dat $names} "*:3: unparsed line*"
+expect_error columns_header {curve::read_wrdata tests/cases/model_columns.dat {frequency s21_db}} "*columns*"
+expect_error columns_missing {curve::read_wrdata tests/cases/model_columns_none.dat $names} "cannot read *"
 
 set frequencies [dict get $table frequency]
 report value_at_carrier [expr {[records::value_at $frequencies [dict get $table s21_db] 2.44e9] == 12.1117265}] \

@@ -22,14 +22,14 @@ The drain node holds g_tank, c_tank and l_tank in parallel to ground, and c_out 
 
 ## 2 Run
 
-This page and its plots are written by `make model-records` (sweeps/model_records.tcl), here from the run of 2026-12-24 15:37 UTC, which took 127 s of wall time. It ran the model bench at each corner, two at a time, as listed in the following table, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card, the gate coil coil_gate from the run's netlist, the card's RF_IN pad capacitance, a 50 ohm source and a 50 ohm load, at the corner's temperature and supplies.
+This page and its plots are written by `make model-records` (sweeps/model_records.tcl), here from the run of 2026-12-24 15:40 UTC, which took 119 s of wall time. It ran the model bench at each corner, two at a time, as listed in the following table, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card, the gate coil coil_gate from the run's netlist, the card's RF_IN pad capacitance, a 50 ohm source and a 50 ohm load, at the corner's temperature and supplies.
 
 | Corner  | Command                                                                                      | Exit status | Wall time | Netlists                                | Result    |
 | ------- | -------------------------------------------------------------------------------------------- | ----------- | --------- | --------------------------------------- | --------- |
-| tt      | `signoff sim signoff/lna.toml model --corner tt -j 1 --out build/model_records/tt`           | 0           | 46 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ss_hot  | `signoff sim signoff/lna.toml model --corner ss_hot -j 1 --out build/model_records/ss_hot`   | 0           | 48 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ss_cold | `signoff sim signoff/lna.toml model --corner ss_cold -j 1 --out build/model_records/ss_cold` | 0           | 47 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ff_cold | `signoff sim signoff/lna.toml model --corner ff_cold -j 1 --out build/model_records/ff_cold` | 0           | 48 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
+| tt      | `signoff sim signoff/lna.toml model --corner tt -j 1 --out build/model_records/tt`           | 0           | 48 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
+| ss_hot  | `signoff sim signoff/lna.toml model --corner ss_hot -j 1 --out build/model_records/ss_hot`   | 0           | 49 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
+| ss_cold | `signoff sim signoff/lna.toml model --corner ss_cold -j 1 --out build/model_records/ss_cold` | 0           | 44 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
+| ff_cold | `signoff sim signoff/lna.toml model --corner ff_cold -j 1 --out build/model_records/ff_cold` | 0           | 44 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
 
 Every figure on this page comes from the model with its fitted card, except the transistor rows of section 3. Those come from the model bench's own runs of the extracted lna_core and lna_bias with the schematics of the coils, coil_gate and lna_ctrl, in the package model of the macro's benches.
 
