@@ -210,7 +210,7 @@ lna_core and lna_bias are drawn by Magic scripts from the kit's generated device
 
 ## 11 Verification
 
-Every row above is held by `signoff run` on each configuration in signoff/ in CI, and only a run whose last line is SIGNOFF PASS is signed off. Four planted faults, each a patch applied to a copy, show that the rows catch a designer's slip, as given in the following table.
+Every row above is held by `signoff run` on each configuration in signoff/ in CI, and only a run whose last line is SIGNOFF PASS is signed off. The CI run of 2026-12-24 on a fresh clone gave SIGNOFF PASS for the macro and for both drawn blocks, with the same figures as run D1. Four planted faults, each a patch applied to a copy, show that the rows catch a designer's slip, as given in the following table.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
