@@ -41,6 +41,8 @@ The kit's mismatch model sets the spread. It gives each nfet_01v8 a Vth0 spread 
 
 **3.3 abc chose a low-power cell.** Without restrictions abc picked lpflow_isobufsrc_1 for sen, a cell with an extra supply pin. The lpflow, probe and physical-only cells are kept out of the mapping.
 
+**3.4 The flow buffered the ports with a delay cell.** Left to choose, the stock flow's buffer_ports put clkdlybuf4s15_1 on every port of lna_ctrl, which left 1.35 ns of setup slack at the slow corner. The flow now names buf_2 for the port buffers, and the slack is 2.21 ns.
+
 ## 4 Benches
 
 **4.1 A temperature set in a sourced script was ignored.** `option temp=27` takes effect in a deck's own control section but not inside a script run with `source`. The trim script now uses `set temp = 27`, and its test checks the code chosen on a table that moves with temperature.
@@ -100,3 +102,5 @@ The kit's mismatch model sets the spread. It gives each nfet_01v8 a Vth0 spread 
 ## 6 Behavioural Model
 
 **6.1 The pin's reactance has no series L and C.** The first characterisation fitted the input network as a series R, L and C to the pin impedance at 2.34, 2.44 and 2.54 GHz, with the reactance exact at 2.44 GHz and its slope from the points either side. At tt the reactance was -128 ohm with a slope of 6.4 nH (ohm per rad/s), below the 8.4 nH that a lone capacitor of that reactance gives, so the fit asked for a negative inductance. Taking the RF_IN pad's current off the pin current moved the reactance to -177 ohm with a slope of 7.6 nH, still below the 11.5 nH of a capacitor. Cin and the gate's own capacitance to the substrate sit in front of Cgs, so the network is not a plain series circuit. The inductance is now the degeneration that M1 sees, read from the voltage and current of the source coil in the same run (1.15 nH at tt, the coil and the VSS_RF pin), and the capacitance follows from the reactance at 2.44 GHz. The fit is exact at 2.44 GHz and the model's S21 lies 0.08 to 0.12 dB below the transistors' at the four corners.
+
+**6.2 The two-tone run needs a fixed time step.** The first long two-tone record of the model used 5 ps steps, and its spectrum floor lay only about 97 dB below the tones, which moved the intercept at -45 dBm a tone by about 1.3 dB. The record now takes fixed 1 ps steps and fails if a step strays, which puts the floor 161 dB below the tones. The bench's 100 ns run at -30 dBm a tone agrees with the long record within 0.01 dB, so it keeps its 5 ps steps.
