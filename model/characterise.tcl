@@ -61,6 +61,17 @@ proc macro_includes {} {
         ".include \"[file join $root benches fixture.spice]\""] \n]
 }
 
+# The macro in normal mode, with the RF_IN pad's value for the decks
+set macro_block "
+vpd  pd_source 0 dc 0
+rpd  pd_source pd 50
+vtm  tm_source 0 dc 0
+rtm  tm_source tm 50
+
+xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss
++ vss_rf lna_top
+.csparam pad_capacitance = {c_pad}"
+
 # S21 over the band as the sp bench takes it
 set band_control "
 set rf_frequency = $frequency
@@ -77,21 +88,13 @@ source benches/lib/rf_band.ngs"
 
 set network_deck "model network runs on transistors, written by model/characterise.tcl
 [macro_includes]
-
-vpd  pd_source 0 dc 0
-rpd  pd_source pd 50
-vtm  tm_source 0 dc 0
-rtm  tm_source tm 50
+$macro_block
 
 vport1  rf_board  0        dc 0 ac 1 portnum 1 z0 50
 xlg     rf_board  rf_coil  coil_gate
 vin     rf_coil   rf_in    dc 0
 vout    rf_out    rf_port  dc 0
 vport2  rf_port   0        dc 0 ac 0 portnum 2 z0 50
-
-xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss
-+ vss_rf lna_top
-.csparam pad_capacitance = {c_pad}
 
 .control
 set num_threads=1
@@ -204,16 +207,8 @@ source benches/lib/rf_noise.ngs"
 
 set signal_deck "model noise and compression runs on transistors, written by model/characterise.tcl
 [macro_includes]
-
-vpd  pd_source 0 dc 0
-rpd  pd_source pd 50
-vtm  tm_source 0 dc 0
-rtm  tm_source tm 50
+$macro_block
 $stepped_source
-
-xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss
-+ vss_rf lna_top
-.csparam pad_capacitance = {c_pad}
 
 .control
 set num_threads=1

@@ -104,12 +104,9 @@ foreach crossing $crossings {
     lappend lines [format "%-7s = %s" params "{vdd_core = [dict get $crossing vdd]}"]
 }
 file mkdir $out_root
-sweep::write_text $scratch "[join $lines \n]\n"
-
-if {[catch {exec signoff validate $scratch 2>@1} message]} {
-    fail "signoff validate rejected $scratch: $message"
+if {[catch {sweep::write_configuration $scratch $lines} validated]} {
+    fail $validated
 }
-set validated [string trim $message]
 puts "crossings.tcl: $validated"
 
 if {[catch {sweep::configuration $scratch} configuration]} {

@@ -160,12 +160,7 @@ guarded {
     }
     file delete -force $out_root
     file mkdir $out_root
-    sweep::write_text $scratch "[join $lines \n]\n"
-
-    if {[catch {exec signoff validate $scratch 2>@1} message]} {
-        error "signoff validate rejected $scratch: $message"
-    }
-    set validated [string trim $message]
+    set validated [sweep::write_configuration $scratch $lines]
     puts "datasheet_plots.tcl: $validated"
     set corner_records [dict get [sweep::configuration $scratch] corner]
 }

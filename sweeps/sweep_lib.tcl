@@ -37,6 +37,16 @@ proc sweep::write_text {path text} {
     close $handle
 }
 
+# Writes a scratch configuration from its lines and returns what
+# `signoff validate` says of it. A refusal is an error.
+proc sweep::write_configuration {path lines} {
+    sweep::write_text $path "[join $lines \n]\n"
+    if {[catch {exec signoff validate $path 2>@1} message]} {
+        error "signoff validate rejected $path: $message"
+    }
+    return [string trim $message]
+}
+
 # ----------------------------------------------------------------------------
 # Figures printed by a run
 # ----------------------------------------------------------------------------

@@ -179,4 +179,17 @@ report jobs_status [expr {[lmap result $results {lindex $result 0}] eq {0 3 0}}]
 report jobs_output [expr {[string trim [sweep::read_text [file join $folder first.out]]] eq "first"
     && [string trim [sweep::read_text [file join $folder third.out]]] eq "third"}] "output of each job in its own file"
 
+
+# ----------------------------------------------------------------------------
+# Scratch configurations
+# ----------------------------------------------------------------------------
+
+set scratch_folder [file join $root build tests sweep_configuration]
+set accepted [sweep::write_configuration [file join $scratch_folder good.toml] \
+    [list {include = "signoff/lna.toml"} {name = "lna_scratch"}]]
+report configuration_accepted [string match "*valid*" $accepted] "signoff validate said: $accepted"
+expect_error configuration_unknown_key {sweep::write_configuration \
+    [file join $scratch_folder bad.toml] [list {include = "signoff/lna.toml"} {colour = "blue"}]} \
+    "signoff validate rejected *"
+
 finish
