@@ -3,12 +3,10 @@
 * ----------------------------------------------------------------------------
 * Decks add vpd, vtm, the RF source and load, and the macro instance. Bench
 * ground is node 0. The macro's pins vdd, vdd_core, vss and vss_rf reach it
-* through the package below.
+* through the package below, and the gate coil ends on rf_bond.
 
 .param l_ground = 0.3n
 .param l_supply = 1n
-.param c_pad    = 150f
-.param r_damp   = 30
 
 * supplies, decoupled on the board
 vvdd   vdd_source   0           {vdd}
@@ -26,8 +24,8 @@ rpkg_vss     vss_pkg     0         0.05
 lpkg_vss_rf  vss_rf      rf_pkg    {l_ground}
 rpkg_vss_rf  rf_pkg      0         0.05
 
-* RF_IN bond pad, to the substrate
-cpad  rf_in  vss  {c_pad}
+* RF_IN bond, from the gate coil on the board to the pad of rf_pad
+lpkg_rf      rf_bond     rf_in     {l_supply}
 
 * reference and test pin
 vvref   vref_source   0       1.0

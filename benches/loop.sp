@@ -14,7 +14,7 @@ rtm  tm_source tm 50
 
 * RF ports terminated
 rsource  rf_board 0 50
-xlg      rf_board rf_in coil_gate
+xlg      rf_board rf_bond coil_gate
 rload    rf_out   0 50
 
 * Both injections sit between the OTA output and the mirror gate line, so

@@ -29,7 +29,7 @@ rtm  tm_source tm 50
 
 * board terminations, no RF drive
 rsource  rf_board  0      50
-xlg      rf_board  rf_in  coil_gate
+xlg      rf_board  rf_bond  coil_gate
 rload    rf_out    0      50
 
 xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss

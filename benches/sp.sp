@@ -1,6 +1,6 @@
 S-parameter bench: gain, input match and stability of the trimmed macro
 * ----------------------------------------------------------------------------
-* sp.sp : S-parameters across the band, mu from 0.5 to 12 GHz
+* sp.sp : S-parameters across the band, mu from 0.1 to 30 GHz
 * ----------------------------------------------------------------------------
 
 .include spice/lna_top.spice
@@ -14,7 +14,7 @@ rtm  tm_source tm 50
 
 * 50 ohm ports, the input through the off-chip gate coil
 vport1  rf_board  0      dc 0 ac 1 portnum 1 z0 50
-xlg     rf_board  rf_in  coil_gate
+xlg     rf_board  rf_bond  coil_gate
 vport2  rf_out    0      dc 0 ac 0 portnum 2 z0 50
 
 xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss
@@ -42,9 +42,9 @@ echo "s12_db = $rf_s12_db"
 * Stability, 100 MHz steps
 * ----------------------------------------------------------------------------
 
-set rf_mu_low = 0.5e9
-set rf_mu_high = 12e9
-sp lin 116 0.5e9 12e9
+set rf_mu_low = 0.1e9
+set rf_mu_high = 30e9
+sp lin 300 0.1e9 30e9
 source benches/lib/rf_mu.ngs
 echo "mu_min = $rf_mu_min"
 .endc

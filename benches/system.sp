@@ -33,7 +33,7 @@ rtm  tm_source tm 50
 * RF source, -40 dBm available, and 50 ohm load
 vrf      rf_source 0 dc 0 sin(0 {rf_emf} 2.44g {t_rf})
 rsource  rf_source rf_board 50
-xlg      rf_board  rf_in coil_gate
+xlg      rf_board  rf_bond coil_gate
 rload    rf_out    0 50
 
 * Forces a time point every 10 ps in the RF window only, so the microseconds

@@ -25,8 +25,8 @@ set cin_units     2
 set cin_side      27.17
 set cout_units    2
 set cout_side     22.57
-set csnub_side    12
-set rsnub_units   2
+set csnub_side    15.8
+set rsnub_units   4
 set rsnub_width   5.73
 set rsnub_length  2.3
 
@@ -630,11 +630,13 @@ lassign [mim_top $csnub_x $csnub_y $csnub_side] x1 y1 x2 y2
 rect m4 $rsnub_left [expr {$rsnub_y + $rsnub_end + 0.1}] $rsnub_right [expr {$rsnub_y + $rsnub_end + 1.9}]
 rect m4 $x1 [expr {$rsnub_y + $rsnub_end + 0.1}] [expr {$x1 + 6.0}] [expr {$y1 + 1.0}]
 
-set csnub_left [expr {$csnub_x - $csnub_half_x}]
-set return_y   {15.0 16.6}
-rect m3 [expr {$csnub_left - 1.0}] [lindex $return_y 0] $csnub_left [expr {$csnub_y - $csnub_half_y + 0.5}]
-rect m3 [expr {$csnub_left - 1.0}] [expr {$csnub_y - $csnub_half_y}] [expr {$csnub_left + 0.5}] [expr {$csnub_y - $csnub_half_y + 0.5}]
-stack m3 m5 [expr {$csnub_left - 1.9}] [lindex $return_y 0] [expr {$csnub_left - 0.1}] [expr {[lindex $return_y 1] + 0.2}]
+# the return strap passes left of the resistor row, whose stacks carry metal3
+set csnub_left  [expr {$csnub_x - $csnub_half_x}]
+set return_left [expr {min($csnub_left, $rsnub_left - 0.6)}]
+set return_y    {15.0 16.6}
+rect m3 [expr {$return_left - 1.0}] [lindex $return_y 0] $return_left [expr {$csnub_y - $csnub_half_y + 0.5}]
+rect m3 [expr {$return_left - 1.0}] [expr {$csnub_y - $csnub_half_y}] [expr {$csnub_left + 0.5}] [expr {$csnub_y - $csnub_half_y + 0.5}]
+stack m3 m5 [expr {$return_left - 1.9}] [lindex $return_y 0] [expr {$return_left - 0.1}] [expr {[lindex $return_y 1] + 0.2}]
 
 # ----------------------------------------------------------------------------
 # CCAS and vcas
@@ -658,7 +660,7 @@ rect m3 [expr {$ccas_tab - 2.0}] [expr {$ccas_bottom - 3.1}] [expr {$ccas_tab + 
 stack m3 m5 [expr {$ccas_tab - 1.0}] [expr {$ccas_bottom - 3.1}] [expr {$ccas_tab + 1.0}] [expr {$ccas_bottom - 1.3}]
 rect m5 [expr {$ccas_tab - 1.0}] [expr {$ccas_bottom - 3.1}] [lindex $return_x 1] [expr {$ccas_bottom - 1.5}]
 rect m5 [lindex $return_x 0] [expr {$ccas_bottom - 3.1}] [lindex $return_x 1] [lindex $return_y 1]
-rect m5 [expr {$csnub_left - 1.9}] [lindex $return_y 0] [lindex $return_x 1] [lindex $return_y 1]
+rect m5 [expr {$return_left - 1.9}] [lindex $return_y 0] [lindex $return_x 1] [lindex $return_y 1]
 
 set vcas_bar {-5.0 -4.2}
 set vcas_x   34.2
@@ -793,6 +795,7 @@ rect m2 [expr {$rsense_x - 0.4}] [expr {$rsense_y + 9.65}] [expr {$rsense_x + 0.
 # ----------------------------------------------------------------------------
 
 draw::label rf_in  m4 [expr {[lindex $cin_x 0] - 5.0}] $rf_in_y
+draw::label gate   m3 $rg_x [expr {$rg_y - 20.5}]
 draw::label rf_out m3 0 [expr {$cout_top - 0.5}]
 draw::label src    m4 0 [expr {$block_bottom + 0.5}]
 draw::label drn    m4 [lindex $drn_fingers 0] [expr {$drn_top - 0.5}]

@@ -61,6 +61,43 @@ proc macro_includes {} {
         ".include \"[file join $root benches fixture.spice]\""] \n]
 }
 
+# ----------------------------------------------------------------------------
+# RF_IN pad
+# ----------------------------------------------------------------------------
+# The diodes of rf_pad sit on the pin in front of the input network, whose
+# reactance a series L and C then cannot follow. Their capacitance is read
+# here, at the corner's supplies, and its current is taken off the pin's.
+
+set pad_deck "model pad capacitance run, written by model/characterise.tcl
+[includes]
+
+vpad_vdd   pad_vdd   0  {vdd}
+vpad_vddc  pad_vddc  0  {vdd_core}
+vpad_in    pad_in    0  dc 0 ac 1
+vpad_gate  pad_gate  0  dc 0.8
+xpad pad_in pad_gate pad_vdd pad_vddc 0 0 rf_pad
+
+.control
+set num_threads=1
+ac lin 1 $frequency $frequency
+let pad_c = imag(-i(vpad_in))/(2*pi*$frequency)
+echo \"pad_c = \$&pad_c\"
+echo \"deck_end = 1\"
+.endc
+.end"
+
+if {[catch {
+    set c_pad [model::figure [run_deck pad $pad_deck] pad_c]
+} message]} {
+    fail $message
+}
+if {!($c_pad > 10e-15 && $c_pad < 2e-12)} {
+    fail "pad capacitance $c_pad F is outside 10 fF to 2 pF"
+}
+
+# the fixture's RF_IN bond, for the model's own decks
+set bond 1n
+
 # The macro in normal mode, with the RF_IN pad's value for the decks
 set macro_block "
 vpd  pd_source 0 dc 0
@@ -70,7 +107,7 @@ rtm  tm_source tm 50
 
 xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss
 + vss_rf lna_top
-.csparam pad_capacitance = {c_pad}"
+.csparam pad_capacitance = $c_pad"
 
 # S21 over the band as the sp bench takes it
 set band_control "
@@ -92,7 +129,7 @@ $macro_block
 
 vport1  rf_board  0        dc 0 ac 1 portnum 1 z0 50
 xlg     rf_board  rf_coil  coil_gate
-vin     rf_coil   rf_in    dc 0
+vin     rf_coil   rf_bond  dc 0
 vout    rf_out    rf_port  dc 0
 vport2  rf_port   0        dc 0 ac 0 portnum 2 z0 50
 
@@ -173,7 +210,7 @@ set rf_settle_cycles = $settle_cycles
 source benches/lib/rf_steps.ngs
 source benches/lib/rf_p1db.ngs"
 
-# The RF_IN pad is the bench's, so its current is taken off the pin's.
+# The RF_IN pad's current is taken off the pin's.
 set input_tones "
 let step = 0
 while step < $step_count
@@ -194,7 +231,7 @@ brf      rf_tone    0          v = sqrt(0.4*pow(10, v(pin_level)/10))*sin(2*pi*$
 vrf      rf_source  rf_tone    dc 0 ac 1
 rsource  rf_source  rf_board   50
 xlg      rf_board   rf_coil    coil_gate
-vin      rf_coil    rf_in      dc 0
+vin      rf_coil    rf_bond    dc 0
 rload    rf_out     0          $load noisy=0"
 
 set noise_control "
@@ -315,14 +352,16 @@ set gamma_cards "[model_card lna_quiet $parameters 0]\n[model_card lna_unit $par
 set gamma_instances "
 vrf      rf_source  0          dc 0 ac 1
 rsource  rf_source  rf_board   50
-xlg      rf_board   rf_in      coil_gate
+xlg      rf_board   rf_pin     coil_gate
+lbond    rf_pin     rf_in      $bond
 cpad     rf_in      0          $c_pad
 nquiet   rf_in      rf_out     vdd_model  vddc_model  0  lna_quiet
 rload    rf_out     0          $load noisy=0
 
 vrf_unit      rf_source_unit  0              dc 0 ac 1
 rsource_unit  rf_source_unit  rf_board_unit  50
-xlg_unit      rf_board_unit   rf_in_unit     coil_gate
+xlg_unit      rf_board_unit   rf_pin_unit    coil_gate
+lbond_unit    rf_pin_unit     rf_in_unit     $bond
 cpad_unit     rf_in_unit      0              $c_pad
 nunit         rf_in_unit      rf_out_unit    vdd_model  vddc_model  0  lna_unit
 rload_unit    rf_out_unit     0              $load noisy=0"
@@ -356,17 +395,20 @@ set tone_stop  [expr {$tone_start + 100e-9}]
 
 set model_instances "
 vport1  rf_board_sp  0            dc 0 ac 1 portnum 1 z0 50
-xlg_sp  rf_board_sp  rf_in_sp     coil_gate
+xlg_sp  rf_board_sp  rf_pin_sp    coil_gate
+lbond_sp rf_pin_sp   rf_in_sp     $bond
 cpad_sp rf_in_sp     0            $c_pad
 nsp     rf_in_sp     rf_out_sp    vdd_model  vddc_model  0  lna_fitted
 vport2  rf_out_sp    0            dc 0 ac 0 portnum 2 z0 50
 $stepped_source
+lbond   rf_bond rf_in   $bond
 cpad    rf_in   0       $c_pad
 nsteps  rf_in   rf_out  vdd_model  vddc_model  0  lna_fitted
 
 btwo      rf_two     0           v = sqrt(0.4*pow(10, $tone_dbm/10))*(sin(2*pi*$tone_low*time) + sin(2*pi*$tone_high*time))
 rtwo      rf_two     rf_board_2  50
-xlg_two   rf_board_2 rf_in_two   coil_gate
+xlg_two   rf_board_2 rf_pin_two  coil_gate
+lbond_two rf_pin_two rf_in_two   $bond
 cpad_two  rf_in_two  0           $c_pad
 ntwo      rf_in_two  rf_out_two  vdd_model  vddc_model  0  lna_fitted
 rload_two rf_out_two 0           $load"

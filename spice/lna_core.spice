@@ -2,7 +2,8 @@
 * lna_core.spice : inductively degenerated cascode and its replica
 * ----------------------------------------------------------------------------
 
-.subckt lna_core rf_in rf_out src drn vb vcas atest en_b sen sen_b vdd vss vss_rf
+.subckt lna_core rf_in gate rf_out src drn vb vcas atest en_b sen sen_b vdd vss
++ vss_rf
 
 * ----------------------------------------------------------------------------
 * Input device M1
@@ -98,15 +99,17 @@ xrg      vb         gate       vss            sky130_fd_pr__res_high_po     w=0.
 xcin_1   rf_in      gate                      sky130_fd_pr__cap_mim_m3_1    w=27.17 l=27.17
 xcin_2   rf_in      gate                      sky130_fd_pr__cap_mim_m3_1    w=27.17 l=27.17
 
-* Drain snubber, 100 ohm and 0.3 pF. Above the band the output stage is
-* nearly lossless, and with the package ground inductance the stability
-* factor fell below 1 from 4 to 12 GHz. It costs about 1.3 dB of S21. It
-* returns to vss_rf, because its current on the VSS pin moves the bulk of
-* M1 and M2. The resistor is two parallel units, because the heads of one
-* 5.73 um unit alone have about 59 ohm.
+* Drain snubber, 50 ohm and 0.5 pF. Above the band the output stage is
+* nearly lossless, and with the package ground inductance and the pad's
+* supply diodes the stability factor fell below 1 from 4 to 20 GHz. It
+* costs about 2 dB of S21. It returns to vss_rf, because its current on
+* the VSS pin moves the bulk of M1 and M2. The resistor is four parallel
+* units, because the heads of one 5.73 um unit alone have about 59 ohm.
 xrsnub_1 drn        snub       vss_rf         sky130_fd_pr__res_high_po     w=5.73 l=2.3
 xrsnub_2 drn        snub       vss_rf         sky130_fd_pr__res_high_po     w=5.73 l=2.3
-xcsnub   snub       vss_rf                    sky130_fd_pr__cap_mim_m3_1    w=12 l=12
+xrsnub_3 drn        snub       vss_rf         sky130_fd_pr__res_high_po     w=5.73 l=2.3
+xrsnub_4 drn        snub       vss_rf         sky130_fd_pr__res_high_po     w=5.73 l=2.3
+xcsnub   snub       vss_rf                    sky130_fd_pr__cap_mim_m3_1    w=15.8 l=15.8
 
 * Cout, 2 pF, a DC block into the 50 ohm load
 xcout_1  drn        rf_out                    sky130_fd_pr__cap_mim_m3_1    w=22.57 l=22.57
