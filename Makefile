@@ -10,10 +10,10 @@ CROSSINGS_JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist model pcno layout layout-plots sim test signoff mc crossings source-bus datasheet-plots \
+.PHONY: all netlist model pcno layout layout-plots sim test signoff mc crossings source-bus stability-span datasheet-plots \
 	model-records clean
 
-LAYOUTS    := lna_core lna_bias
+LAYOUTS    := lna_core lna_bias rf_pad
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -92,6 +92,10 @@ crossings: netlist
 
 source-bus: netlist
 	tclsh sweeps/source_bus.tcl
+
+# mu to 60 GHz on the schematic with estimated gate resistance
+stability-span: netlist model
+	tclsh sweeps/stability_span.tcl
 
 # Curves of the extracted core and bias, committed as doc/img/*.png
 datasheet-plots: netlist layout

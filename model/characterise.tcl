@@ -74,7 +74,7 @@ set pad_deck "model pad capacitance run, written by model/characterise.tcl
 vpad_vdd   pad_vdd   0  {vdd}
 vpad_vddc  pad_vddc  0  {vdd_core}
 vpad_in    pad_in    0  dc 0 ac 1
-vpad_gate  pad_gate  0  dc 0.8
+vpad_gate  pad_gate  0  dc 0.8 ac 0
 xpad pad_in pad_gate pad_vdd pad_vddc 0 0 rf_pad
 
 .control
@@ -82,12 +82,19 @@ set num_threads=1
 ac lin 1 $frequency $frequency
 let pad_c = imag(-i(vpad_in))/(2*pi*$frequency)
 echo \"pad_c = \$&pad_c\"
+alter vpad_in ac = 0
+alter vpad_gate ac = 1
+ac lin 1 $frequency $frequency
+let gate_c = imag(-i(vpad_gate))/(2*pi*$frequency)
+echo \"gate_c = \$&gate_c\"
 echo \"deck_end = 1\"
 .endc
 .end"
 
 if {[catch {
-    set c_pad [model::figure [run_deck pad $pad_deck] pad_c]
+    set pad_log [run_deck pad $pad_deck]
+    set c_pad  [model::figure $pad_log pad_c]
+    set c_gate [model::figure $pad_log gate_c]
 } message]} {
     fail $message
 }
@@ -473,6 +480,8 @@ puts [format "ip1db_dbm = %.3f" $model_p1db]
 puts [format "transistor_ip1db_dbm = %.3f" $transistor_p1db]
 puts [format "nf_db = %.3f" $model_nf]
 puts [format "transistor_nf_db = %.3f" $transistor_nf]
+puts [format "pad_rf_in_ff = %.2f" [expr {$c_pad*1e15}]]
+puts [format "pad_gate_ff = %.2f" [expr {$c_gate*1e15}]]
 puts [format "r_in_ohm = %.3f" [dict get $parameters r_in]]
 puts [format "l_in_nh = %.4f" [expr {[dict get $parameters l_in]*1e9}]]
 puts [format "c_in_pf = %.4f" [expr {[dict get $parameters c_in]*1e12}]]

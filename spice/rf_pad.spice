@@ -5,46 +5,35 @@
 .subckt rf_pad rf_in gate vdd vdd_core vss vss_rf
 
 * ----------------------------------------------------------------------------
-* Primary diodes at the pad
+* Junction devices
 * ----------------------------------------------------------------------------
-* They carry the whole zap. Their 140 fF is what the L-section through Lg
-* and the bond can absorb beside the gate branch, so they are smaller than
-* a 2 kV zap needs with the series resistance of the kit's ngspice library
-* (600 and 981 ohm um2 over the area).
+* Every diode of this block is the drain junction of a MOS device held off,
+* n+ in the substrate or p+ in an n-well, as in a CMOS I/O cell. The kit's
+* pw2nd and pd2nw subcircuits are not used. In the sign-off model set their
+* series resistance is about 1e-11 ohm, and ngspice then lost several uA of
+* KCL on any node away from ground (80 mV at the gate through RG) and
+* stopped the macro's transients on a time step too small. The channel
+* also conducts once a drain passes its gate by a threshold.
 
-xdup     rf_in      vdd         sky130_fd_pr__diode_pd2nw_05v5  area=60  perim=32
-xddown   vss        rf_in       sky130_fd_pr__diode_pw2nd_05v5  area=80  perim=36
+* primary pair at the pad, which carries the zap. Their 100 um suits about
+* 13 mA/um at 1.33 A, and with the pad they leave RF_IN near 0.15 pF.
+xmpad_up     rf_in     vdd       vdd       vdd       sky130_fd_pr__pfet_01v8  l=0.15 w=150 nf=15 ad=21.75 as=24.65 pd=158.7 ps=179.9
+xmpad_down   rf_in     vss       vss       vss       sky130_fd_pr__nfet_01v8  l=0.15 w=100 nf=10 ad=14.5 as=17.4 pd=105.8 ps=127
 
-* ----------------------------------------------------------------------------
-* Secondary diodes at the M1 gate
-* ----------------------------------------------------------------------------
-* Cin is the series element, so these carry only its displacement current,
-* some 10 to 20 mA, and hold the gate within a diode of VSS and VDD. The
-* upper one is the drain junction of a pfet held off by VDD on its gate. A
-* pd2nw diode there has its near-zero model resistance on the gate side,
-* and ngspice then loses several uA of KCL at the gate, 80 mV through RG.
+* secondary pair at the M1 gate. Cin is the series element, so these carry
+* only its displacement current, some 10 to 20 mA.
+xmgate_up    gate      vdd       vdd       vdd       sky130_fd_pr__pfet_01v8  l=0.5 w=5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmgate_down  gate      vss       vss       vss       sky130_fd_pr__nfet_01v8  l=0.5 w=5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-xmgate_up    gate   vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdgate_down  vss    gate        sky130_fd_pr__diode_pw2nd_05v5  area=10  perim=13
+* VSS_RF both ways to VSS, the pfet in its own well on VSS
+xmrf_down    vss_rf    vss       vss       vss       sky130_fd_pr__nfet_01v8  l=0.15 w=400 nf=40 ad=58   as=60.9 pd=423.2 ps=444.4
+xmrf_up      vss_rf    vss       vss       vss       sky130_fd_pr__pfet_01v8  l=0.15 w=600 nf=60 ad=87   as=89.9 pd=634.8 ps=656
 
-* ----------------------------------------------------------------------------
-* Ground and core supply diodes
-* ----------------------------------------------------------------------------
-* VSS_RF has no path of its own to the substrate, so a pair joins it to VSS
-* both ways. The pd2nw well sits on VSS. VDD_CORE and VDD are joined both
-* ways, not VDD_CORE to VSS: a diode from VSS to VDD_CORE coupled the drain
-* supply into the substrate and took the stability factor to 0.43.
-*
-* The supply pair are pfets held off, each with its well and gate on one
-* supply and its drain on the other: the drain junction is the diode, and
-* the channel conducts too once the drain is a threshold above the well.
-* pd2nw diodes there have their near-zero model resistance at 1.8 V, and
-* every transient then stopped on a time step too small at VDD.
-
-xdrf_down    vss       vss_rf   sky130_fd_pr__diode_pw2nd_05v5  area=400  perim=80
-xdrf_up      vss_rf    vss      sky130_fd_pr__diode_pd2nw_05v5  area=400  perim=80
-xmcore_up    vdd_core  vdd       vdd       vdd       sky130_fd_pr__pfet_01v8  l=0.5 w=40 nf=8 ad=11.6 as=14.5 pd=51.3 ps=64.2
-xmcore_back  vdd       vdd_core  vdd_core  vdd_core  sky130_fd_pr__pfet_01v8  l=0.5 w=40 nf=8 ad=11.6 as=14.5 pd=51.3 ps=64.2
+* VDD_CORE both ways to VDD, each pfet with its well on one supply. A path
+* from VSS to VDD_CORE coupled the drain supply into the substrate and took
+* the stability factor to 0.43, so VDD_CORE reaches VSS through the clamp.
+xmcore_up    vdd_core  vdd       vdd       vdd       sky130_fd_pr__pfet_01v8  l=0.15 w=400 nf=40 ad=58   as=60.9 pd=423.2 ps=444.4
+xmcore_back  vdd       vdd_core  vdd_core  vdd_core  sky130_fd_pr__pfet_01v8  l=0.15 w=400 nf=40 ad=58   as=60.9 pd=423.2 ps=444.4
 
 * ----------------------------------------------------------------------------
 * Rail clamp

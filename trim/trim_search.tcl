@@ -47,7 +47,7 @@ vtm  tm_source 0 0
 rtm  tm_source tm 50
 
 * RF ports terminated, no gate coil because only DC is solved
-rsource  rf_in    0 50
+rsource  rf_bond  0 50
 rload    rf_out   0 50
 
 xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss vss_rf lna_top

@@ -10,6 +10,9 @@ trim rule of the decks on a known current table
 .temp 85
 .include ../../benches/fixture.spice
 
+* the fixture's RF_IN bond ends in 50 ohm
+rbond rf_bond 0 50
+
 bcore vdd_core 0 i = offset + slope*(v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/1.8
 + + 1m*(temper - 27)/100
 rload_vdd   vdd   0 10k

@@ -9,6 +9,9 @@ supply measures with a sourcing test pin and an idle core
 .param vdd=1.8 vdd_core=1.8
 .include benches/fixture.spice
 
+* the fixture's RF_IN bond ends in 50 ohm
+rbond rf_bond 0 50
+
 * ideal loads
 ivdd    vdd       0      dc 0 pwl(0 0.5m  2.2u 0.5m  2.3u 2u)
 icore   vdd_core  0      dc 0 pwl(0 4.5m  2.2u 4.5m  2.3u 0)

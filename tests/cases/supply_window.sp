@@ -8,6 +8,9 @@ supply measures on a window given by the test
 .param vdd=1.8 vdd_core=1.8
 .include benches/fixture.spice
 
+* the fixture's RF_IN bond ends in 50 ohm
+rbond rf_bond 0 50
+
 ivdd    vdd       0  1m
 icore   vdd_core  0  2m
 iatest  atest     0  1u

@@ -28,15 +28,21 @@ rog   og   vss 1meg
 rvcas vcas vss 1meg
 .ends lna_bias
 
-.subckt lna_core rf_in rf_out src drn vb vcas atest en_b sen sen_b vdd vss vss_rf
+.subckt lna_core rf_in gate rf_out src drn vb vcas atest en_b sen sen_b vdd vss
++ vss_rf
 bcore   drn      src i = offset + slope*v(vb,vss)/0.1 + supply*(v(vdd,vss) - 1.8)
 + + drift*(temper - 27) + curve*(temper - 27)*(temper - 27)
 bm1     cascode  vss v = 0.3 + 0.1*(v(vdd,vss) - 1.8)
 bmb     replica  vss v = 0.35 + 0.05*(v(vdd,vss) - 1.8)
 rrf_in  rf_in    vss 1meg
+rgate   gate     vss 1meg
 rrf_out rf_out   vss 1meg
 ratest  atest    vss 1meg
 .ends lna_core
+
+.subckt rf_pad rf_in gate vdd vdd_core vss vss_rf
+rpad rf_in vss 1meg
+.ends rf_pad
 
 .subckt coils src drn vdd_core vss
 rsource_coil src      vss 0.5

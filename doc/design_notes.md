@@ -25,6 +25,12 @@ Each note records a design failure met while the circuit was built and drawn, wi
 
 The kit's mismatch model sets the spread. It gives each nfet_01v8 a Vth0 spread of 3.356 mV um and a voff spread of 7 mV um over the square root of the gate area. A scratch deck of one 15/0.15 um unit at ss, -40 C, 0.88 V on the gate and 0.35 V on the drain gave a current spread of 4.05% over 100 seeds, so the two M1S units give 2.9%, as the benches show. M1S has 4.5 um2 of gate, one tenth of the 45 um2 of M1 that the noise derivation sets, and its gm/Id is that of M1 at 4.5 mA. A spread small enough for 10% at four sigma needs about twice that area or a much lower gm/Id, and both move the input match, the noise figure and the power that sections 1.1 and 1.2 derive. The crossing stands on the pending list with its best figure, 10.67%.
 
+**1.9 The stage was only conditionally stable above the old span.** With the stability factor taken from 0.1 to 30 GHz, the stage read 0.816 at 16.7 GHz (ss_cold) and 0.92 to 0.96 at 12.5 to 20 GHz at the other corners, where the input behind the gate coil is almost lossless (|S11| of 0.9987). Once rf_pad was in place its supply and ground junctions moved the dip to 4 to 9 GHz and took it down to 0.43 at tt. Three cures were tried on scratch copies of the sp deck before the one adopted. A series RC from the gate to VSS_RF (25 to 200 ohm with 30 to 100 fF) or from RF_IN to VSS (25 to 100 ohm with 30 to 100 fF) lifted the factor to 0.96 at best and cost up to 4 dB of S11. On-chip decoupling of 5 to 20 pF from VDD_CORE to VSS_RF resonated with the 1 nH VDD_CORE bond near 1.5 GHz, where the factor turned negative. The drain snubber went from 100 ohm and 0.3 pF to 50 ohm and 0.5 pF, four resistor units in place of two and a MIM of 15.8 um in place of 12 um. The factor is then at least 1.0014 at every corner from 0.1 to 30 GHz, and its lowest point is the 0.1 GHz end of the sweep. On the same netlists at tt the change costs 0.71 dB of S21 (12.18 to 11.47 dB) and 0.02 dB of NF (1.28 to 1.30 dB), from scratch copies of the sp and noise runs of 2026-12-24 (extracted core and bias, rf_pad as schematic).
+
+**1.10 Supply and ground junctions of the pad coupled the output into the input.** A diode from VSS to VDD_CORE and a pd2nw from VDD_CORE to VDD, both 900 um2, with 1600 um2 diodes between VSS_RF and VSS, took the stability factor to 0.43 near 4.9 GHz and S21 down by 1.6 dB at tt. The drain supply then reached the substrate and the source return through the junction capacitance and the clamp. VDD_CORE is now joined to VDD both ways and reaches VSS only through the clamp, and the devices between VSS_RF and VSS are 200 um wide, which with the new snubber (note 1.9) keeps the factor above 1.
+
+**1.11 The pad diodes sized for 2 kV did not fit the match.** With the series resistance of the kit's ngspice library (600 and 981 ohm um2 over the area), a pd2nw of 120 um2 and a pw2nd of 150 um2 keep the pad inside 11.7 V at 1.33 A, but they add about 260 fF on RF_IN. The L-section through Lg and the bond can absorb only about 650 fF in all, and the gate branch alone takes about 330 fF (5.1 mS at 2.44 GHz). Three attempts on scratch copies of the sp deck (tt) did not match it: those sizes with Lg from 4 to 8 nH (S11 -5.4 dB at best), the same with Ls from 0.9 to 3 nH (no better, because the real part of the branch falls as Ls rises against the capacitance of the source node), and 80 and 110 um2 (S11 -7.1 dB). The primary pair is now 100 um of junction each (note 4.14), about 107 fF on RF_IN with the gate secondaries at 6 fF (schematic), and Lg is 7 nH with the 1 nH bond.
+
 ## 2 Bias
 
 **2.1 The branch switches dropped 0.25 V at ss_cold.** pfet_01v8 switches on the drain side of the lvt mirror have their source about 0.4 V below VDD, so their overdrive was small. They are now pfet_01v8_lvt at L = 0.35 um with 2 um of width per mirror unit, which drops about 50 mV.
@@ -71,6 +77,8 @@ The kit's mismatch model sets the spread. It gives each nfet_01v8 a Vth0 spread 
 
 **4.13 The branch impedance of the sizing script is not linear in Ls.** The first cut of the pad derivation took the branch impedance as linear in Ls from two runs, and its solution for Ls jumped between passes at 250 um. The real part rises to a maximum near 2 nH and then falls. The script now sweeps Ls in steps of 25 pH in one ngspice run for each width and takes the first crossing of the match condition, or the smallest reflection where the pad allows no exact match.
 
+**4.14 The kit's junction diodes could not be simulated in the macro.** The sign-off model set gives diode_pw2nd_05v5 and diode_pd2nw_05v5 a series resistance of 981e-12 and 600e-12 ohm over the area in um2, a factor of 1e12 below the kit's own ngspice library, where 100 um2 of pw2nd drops 14.0 V at 1.33 A against 0.99 V. With that resistance ngspice loses several uA of KCL at any node away from ground. A pd2nw on the M1 gate put the gate 80 mV above vb through RG (core current 7.9 mA at code 0), pd2nw diodes between VDD and VDD_CORE stopped every transient on a time step too small at VDD, and the pw2nd diodes left the p1db and model transients stopping at random corners (ss_cold), where removing any one diode let the run pass. No ngspice option tried (gmin, rshunt, abstol, reltol, KLU, Gear, trtol) helped. Every junction of rf_pad is now the drain of a MOS device held off, and no kit diode subcircuit is used. The MOS junction models carry no series resistance either, so the HBM figures leave out the spreading resistance of the junctions (datasheet, ESD section).
+
 ## 5 Layout
 
 **5.1 Magic's commands were not found inside a namespace.** Magic printed only "Error parsing" while the layout procedures called `box` from inside their own namespace. The procedures call `magic::box` and `magic::label`.
@@ -98,6 +106,8 @@ The kit's mismatch model sets the spread. It gives each nfet_01v8 a Vth0 spread 
 **5.12 MIMs over 30 um and short resistor bodies.** The MIM generator stops at 30 um a side, so CCAS, Cin and Cout are two units each of the same total area and perimeter. Magic refuses a high-resistance body under 0.6 um (poly.1a), so the snubber resistor is two parallel 5.73 by 2.3 um units.
 
 **5.13 Three MBC and M2S units cannot be mirrored.** Once MBC and M2S became three units each (note 1.7), no mirror image of the middle of the M2 row could centre them. A dummy now sits on the centre line, with M2S at -3, 1 and 2 pitches and MBC at -2, -1 and 3, so both first moments are zero. The M2S gates then lie between MBC gates, so they are joined on metal 4, and two drain fingers of Cout that crossed that line over the middle were shortened, because they land on no drain stack.
+
+**5.14 The snubber's return strap ran through the resistor row.** With four snubber resistor units the row reached past the left edge of the larger snubber MIM, and the VSS_RF strap from its bottom plate crossed the metal 3 of a resistor stack on drn, which LVS reported as drn shorted to vss_rf. The strap now passes left of the whole row.
 
 ## 6 Behavioural Model
 
