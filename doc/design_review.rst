@@ -5,7 +5,7 @@ Design Review of the LNA Macro
 1 Findings
 ==========
 
-The architecture of the macro was reviewed before design work began, a second review of it added one case later, and a review of the first whole circuit added three cases that lie between the macro and its package (G1 to G3). The table gives each finding with its severity, the fix that the circuit carries, and the row or run that covers it. Results are from ``signoff sim`` on the extracted netlists of lna_core and lna_bias, 2026-12-24, at every corner of the row and, where the row asks for it, over 20 fixed-seed mismatch samples. Longer runs are named where they are used.
+The architecture of the macro was reviewed before design work began, a second review of it added one case later, a review of the first whole circuit added three cases that lie between the macro and its package (G1 to G3), and a review of the drawn macro and of the pad and protection plan added H1 and E1 to E4. E3 belongs to the on-chip gate coil variant, which is not built yet. The table gives each finding with its severity, the fix that the circuit carries, and the row or run that covers it. Results are from ``signoff sim`` on the extracted netlists of lna_core, lna_bias and (for H1 and E1 to E4) rf_pad, 2026-12-24, at every corner of the row and, where the row asks for it, over 20 fixed-seed mismatch samples. Longer runs are named where they are used.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious
      - A table of each switch in normal, test and power-down modes, decoded by lna_ctrl with PD dominant.
      - logic_bench and logic_reset rows, the project row pd_current, and the system bench, which starts every corner in power-down
-     - pd_current met, 0.029 uA at ss_hot. The system bench wakes at every corner in 0.33 to 0.57 us. logic_bench and logic_reset are pending.
+     - pd_current met, 0.062 uA at ss_hot with rf_pad in place. The system bench wakes at every corner in 0.33 to 0.57 us. logic_bench and logic_reset met, with no failure and no unknown output in Icarus.
    * - R5
      - An L and C break at the high-impedance OTA output moves the dominant pole, and a Miller path bypasses the break, so the margin reads wrong.
      - serious
@@ -101,3 +101,27 @@ The architecture of the macro was reviewed before design work began, a second re
      - MB and M1S sit in the middle of the M1 row, where the src pin leaves the bus, so their sources tap the bus at the centroid of M1. By a hand estimate from the drawn bus the M1 sources sit about 0.1 mV above the taps on average, because capacitance extraction gives no resistance. The replica and sense drains were also aligned with the M1 drain (design notes 1.7), which centres the sense error.
      - a sense run at ff_cold, 20 samples, with 0.3 ohm placed each way in a scratch copy (``make source-bus``), and the sense row on the extracted core
      - With 0.3 ohm either way the mean sense error at ff_cold moved from +1.66% to +3.82% and -0.48%, and the worst of 20 samples from 6.36% to 8.57% and 5.97% (schematic, doc/source_bus.md). On the extracted core the sense row is met at every corner (worst 9.79% at ss_cold).
+   * - H1
+     - The stability factor was checked only from 0.5 to 12 GHz. From 0.1 to 30 GHz it fell to 0.816 at 16.7 GHz (ss_cold), where the input behind the gate coil is almost lossless, and M1 still has gain there.
+     - serious
+     - The mu row runs from 0.1 to 30 GHz. The drain snubber is 50 ohm and 0.5 pF in place of 100 ohm and 0.3 pF, which costs 0.71 dB of S21 and 0.02 dB of NF at tt. Input RC networks and on-chip decoupling of VDD_CORE were tried and did not serve (design notes 1.9).
+     - project row mu, every corner, with the package model and rf_pad in place
+     - @H1@
+   * - E1
+     - The kit's pad diodes need about 1200 and 850 um2 to hold 2 V at 1.33 A, about 2 pF, while the L-section through Lg absorbs at most about 650 fF.
+     - serious
+     - Two-stage network in rf_pad: a primary pair at the pad, Cin as the series element and a small secondary pair on the M1 gate. The junctions are MOS drains, because the sign-off models made the kit's diodes unusable in transients (design notes 4.14). The primary pair is sized to the match, so the macro is rated 1 kV, and 2 kV stands on the pending list after three recorded attempts (design notes 1.11).
+     - project rows hbm_oxide, hbm_junction and hbm_gate, the s11 row, and the planted fault that leaves out the gate's pull-down device
+     - @E1@
+   * - E2
+     - VDD_CORE and VSS_RF had no discharge path, so a zap from RF_IN to VSS_RF returned through the M1 source junction and one to VDD_CORE waited for the breakdown of the M2 drain.
+     - serious
+     - rf_pad joins VSS_RF to VSS both ways and VDD_CORE to VDD both ways, and the RC-triggered clamp (3.2 mm) joins VDD to VSS. A path from VSS to VDD_CORE coupled the drain supply into the substrate and was left out (design notes 1.10).
+     - HBM bench against VSS, VSS_RF, VDD and VDD_CORE in both polarities, the mu row with the ground devices in place, the supply ramp rows and the pd_current row
+     - @E2@
+   * - E4
+     - The kit's MOS model has no gate resistance, so a stability dip between the fT of M1 (about 30 GHz) and fmax would pass a row that ends at 30 GHz.
+     - serious
+     - A sweep outside CI runs mu to 60 GHz with the gate resistance of M1 and M2 estimated from the drawn fingers (3.6 and 15.2 ohm per array) in series, in a scratch copy.
+     - ``make stability-span`` (Stability to 60 GHz with Estimated Gate Resistance)
+     - @E4@

@@ -2,28 +2,28 @@
 
 This IP is the low-noise amplifier of a BLE and Wi-Fi receiver front end on SKY130. It is an inductively degenerated cascode of nfet_01v8 devices biased at 4.5 mA from its own supply VDD_CORE, with a resistor-referenced bias, a 4-bit trim that the tester sets from the VDD_CORE current, a 1:10 sense copy of the core on ATEST for production test, and power-down switches. The input device is sized by power-constrained noise optimisation with the loss of the off-chip gate coil included. The circuit is hand-written SPICE on the kit's devices, and the control logic is SystemVerilog synthesised to sky130_fd_sc_hd and simulated at transistor level.
 
-lna_core and lna_bias are drawn in Magic from the kit's device generators and signed off as analog blocks, and every RF, trim, sense and system figure below comes from their extracted netlists in a stated package and ground model. A Verilog-A model takes its parameters from transistor runs at each corner, and the control logic has its own Icarus benches and goes through the stock OpenROAD flow. The datasheet (doc/datasheet.md) gives every figure with its conditions, source and run.
+RF_IN enters through rf_pad, a drawn bond pad with a two-stage protection network and an RC-triggered rail clamp, rated for 1 kV HBM. lna_core, lna_bias and rf_pad are drawn in Magic from the kit's device generators and signed off as analog blocks, and every RF, trim, sense, ESD and system figure below comes from their extracted netlists in a stated package and ground model. A Verilog-A model takes its parameters from transistor runs at each corner, and the control logic has its own Icarus benches and goes through the stock OpenROAD flow. The datasheet (doc/datasheet.md) gives every figure with its conditions, source and run.
 
 ## 1 Block Diagram
 
-The macro consists of the blocks shown below. Ls and Ld are lumped coils outside the drawn core, and Lg is an off-chip part that benches place between the 50 ohm source and RF_IN. Ls, CCAS and the drain snubber return through their own ground pin VSS_RF, apart from VSS, which carries the substrate, the bias and the logic.
+The macro consists of the blocks shown below. Ls and Ld are lumped coils outside the drawn core, and Lg is an off-chip part that benches place between the 50 ohm source and the RF_IN bond. Ls, CCAS and the drain snubber return through their own ground pin VSS_RF, apart from VSS, which carries the substrate, the bias and the logic.
 
 ```
-     source --[Lg 8.2 nH, Q 30]-- RF_IN --||-- gate --+                     VDD_CORE
-                                 |    Cin 3p        |                         |
-                              pad 150f           RG 40k                 [Ld 6 nH, Q 10]
-                                                    |                         |
+  source --[Lg 7 nH, Q 30]--[bond 1 nH]-- RF_IN pad --||-- gate --+                 VDD_CORE
+                                           |       Cin 3p     |    |                     |
+                               rf_pad: primary pair    secondary pair RG 40k      [Ld 6 nH, Q 10]
+                               to VDD and VSS          to VDD and VSS  |                 |
   VREF --> lna_bias --IB--> vb --+-- MBC/MB    vcas-+-- M2 (200 um) ---------+--||-- RF_OUT
   (OTA, RREF, lvt mirror,        |   replica   CCAS |                 drn    |  Cout 2p
-   base + 4 trim branches,       |   (1:10)    2p   M1 (300 um)      snubber |
+   base + 4 trim branches,       |   (1:10)    2p   M1 (300 um)      snubber |  50 ohm, 0.5 pF
    ICAS copy)  --ICAS--> vcas    +-- M1S/M2S (1:10) --|------------------------ ATEST (test mode)
        ^                                            src
   lna_ctrl <-- PD, TM, TRIM[3:0]                     |
   (sky130_fd_sc_hd gates)                      [Ls 0.9 nH, Q 10]
                                                      |
-                                       VSS_RF (CCAS and snubber return)    VSS (substrate)
+            VSS_RF (CCAS and snubber return) <-- rf_pad both ways --> VSS (substrate)
+            VDD_CORE <-- rf_pad both ways --> VDD <-- RC-triggered clamp --> VSS
 ```
-
 The blocks are listed in the following table.
 
 | Block | Source | Contents |
@@ -31,7 +31,8 @@ The blocks are listed in the following table.
 | lna_core | spice/lna_core.spice | M1, M2, replica MB and MBC, VCAS diode, CCAS, RG, Cin, Cout, drain snubber, sense copy M1S and M2S, power-down and test switches |
 | lna_bias | spice/lna_bias.spice | OTA, RREF on res_high_po, lvt pass device, base branch, four binary trim branches, VCAS copy |
 | lna_ctrl | rtl/lna_ctrl.sv | PD, TM and TRIM decoded into switch drives, synthesised by `make` to build/rtl/lna_ctrl.spice |
-| coils | spice/coils.spice | lumped Ls and Ld (Q = 10 at 2.44 GHz) and the off-chip Lg (Q = 30) |
+| coils | spice/coils.spice | lumped Ls and Ld (Q = 10 at 2.44 GHz) and the off-chip Lg of 7 nH (Q = 30) |
+| rf_pad | spice/rf_pad.spice | RF_IN bond pad, primary and secondary protection, VSS_RF to VSS and VDD_CORE to VDD pairs, RC-triggered clamp from VDD to VSS |
 | lna_top | spice/lna_top.spice | wiring of the blocks and coils, with the pins below |
 
 ## 2 Pins
@@ -54,14 +55,14 @@ The macro has the following pins.
 
 ## 3 Operating Conditions
 
-Every bench places the macro in the environment below, which benches/fixture.spice holds once for all of them. The ports and the supplies sit on the board ground, and the package lies between the board and the macro's pins. The stability factor, S11, S21 and NF are met with this model, and a package with more ground inductance needs its own check (on the extracted core at ff_cold, 0.2 nH on both ground pins leaves the stability factor at 1.043, while 0.5 nH takes it to 0.86).
+Every bench places the macro in the environment below, which benches/fixture.spice holds once for all of them. The ports and the supplies sit on the board ground, and the package lies between the board and the macro's pins. The stability factor, S11, S21 and NF are met with this model, and a package with more ground inductance needs its own check.
 
 | Item | Model |
 |---|---|
 | RF source and load | 50 ohm, on the board ground |
-| gate coil Lg | 8.2 nH off chip, Q = 30 at 2.44 GHz, between the source and RF_IN |
+| gate coil Lg | 7 nH off chip, Q = 30 at 2.44 GHz, between the source and the RF_IN bond |
 | source and load coils Ls and Ld | 0.9 nH and 6 nH lumped, Q = 10 at 2.44 GHz |
-| RF_IN pad | 150 fF from RF_IN to VSS |
+| RF_IN bond | 1 nH from the gate coil to the pad of rf_pad, whose capacitance is drawn and extracted |
 | ground pins VSS and VSS_RF | 0.3 nH and 50 mohm each to the board ground |
 | supply pins VDD and VDD_CORE | 1 nH bond each, from a source of 0.2 ohm with 1 nF on the board |
 | VREF | 1.0 V through 1 kohm |
@@ -125,7 +126,7 @@ design/pcno.tcl repeats the power-constrained noise optimisation of "Optimal des
 
 The ngspice curve, which alone carries Cgd (a quarter of Cgs here), has its minimum at Q_L = 3.8 (W = 352 um, NF = 0.91 dB). M1 takes the smallest whole number of units within 0.05 dB of that minimum: 300 um as 20 units of three 5 um fingers, at Q_L = 4.4, so that MB and M1S are exactly two units each. The closed form with the customary long-channel gate noise puts its own optimum at Q_L = 2.4, a width that gives 3.3 dB less gain. The specification and the architecture (section 3) expect a gate coil of about 26 nH costing close to 1 dB, which corresponds to Q_L near 8.6 and 150 um. With the kit's noise data the coil loss pulls the optimum lower, so the coil here carries about 4.2 ohm of loss, which costs about 0.35 dB.
 
-The RF_IN pad sits between the off-chip Lg and Cin, so Lg and the pad capacitance form an L-section, and Ls must set a branch resistance above 50 ohm. The script therefore sweeps Ls for each width with 150 fF on RF_IN and takes the Ls and Lg that present 50 ohm, or the smallest reflection where no exact match exists (the fifth curve). At 300 um that ideal stage, whose drain is a short, needs Ls = 1.58 nH and Lg = 11.2 nH and reaches S11 = -22.5 dB and NF = 1.25 dB. With the pad the noise minimum moves to 120 to 150 um (1.14 dB), 0.11 dB below the figure at 300 um, and M1 keeps its width. In the macro, with the cascode node, the snubber and the extracted core, sweeps of the sp bench set Lg to 8.2 nH and Ls to 0.9 nH, which with the 0.3 nH of the VSS_RF pin gives 1.2 nH of degeneration.
+The RF_IN pad sits between the off-chip Lg and Cin, so Lg and the pad capacitance form an L-section, and Ls must set a branch resistance above 50 ohm. The script therefore sweeps Ls for each width with 150 fF on RF_IN and takes the Ls and Lg that present 50 ohm, or the smallest reflection where no exact match exists (the fifth curve). At 300 um that ideal stage, whose drain is a short, needs Ls = 1.58 nH and Lg = 11.2 nH and reaches S11 = -22.5 dB and NF = 1.25 dB. With the pad the noise minimum moves to 120 to 150 um (1.14 dB), 0.11 dB below the figure at 300 um, and M1 keeps its width. In the macro, with the cascode node, the snubber and the extracted core, sweeps of the sp bench set Ls to 0.9 nH, which with the 0.3 nH of the VSS_RF pin gives 1.2 nH of degeneration. The script keeps its 150 fF pad budget. The drawn rf_pad and its 1 nH bond replace it in every bench, and the sp bench then sets Lg to 7 nH (Design Notes of the LNA Macro, note 1.11).
 
 ## 6 Compression
 
@@ -133,7 +134,7 @@ The p1db bench steps a 2.44 GHz tone from -30 dBm in 2 dB steps through the 50 o
 
 ## 7 Layout
 
-lna_core and lna_bias are drawn by short Magic scripts (layout/lna_core.tcl and layout/lna_bias.tcl) that place the kit's generated devices and wire them with plain rectangles and vias, using the few drawing procedures of layout/draw.tcl. `make layout` writes their GDS into build/layout, and `make layout-plots` renders the pictures below. The coils and the RF_IN pad are not drawn. Each block has its own sign-off configuration of kind analog (signoff/lna_core.toml and signoff/lna_bias.toml), which holds zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, capacitance extraction and one row on the block alone, and every bench of signoff/lna.toml simulates the extracted netlists of both.
+lna_core, lna_bias and rf_pad are drawn by short Magic scripts (layout/lna_core.tcl, layout/lna_bias.tcl and layout/rf_pad.tcl) that place the kit's generated devices and wire them with plain rectangles and vias, using the few drawing procedures of layout/draw.tcl. `make layout` writes their GDS into build/layout, and `make layout-plots` renders the pictures below. The coils are not drawn. Each block has its own sign-off configuration of kind analog (signoff/lna_core.toml, signoff/lna_bias.toml and signoff/rf_pad.toml), which holds zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, capacitance extraction and one row on the block alone, and every bench of signoff/lna.toml simulates the extracted netlists of all three.
 
 The matching that the circuit needs is drawn as listed in the following table.
 
@@ -146,18 +147,23 @@ The matching that the circuit needs is drawn as listed in the following table.
 | lna_bias | lvt mirror | 87 units of 10/1 um in three rows with dummies, every branch point-symmetric about the centre unit |
 | lna_bias | OTA pair and load | ABBA rows with dummies |
 | lna_bias | RREF | four segments side by side with a dummy at each end |
-| both | substrate and wells | one substrate ground (VSS) with guard rings, n-wells on VDD, VSS_RF reaching only MIM bottom plates |
+| rf_pad | pad and protection | the pad on metal 5 with its passivation opening, the primary pair beside it with their drains joined to the pad on metal 5, every device in its own guard ring |
+| rf_pad | clamp | eight units of forty 10 um fingers inside one VSS ring, with the trigger RC and the inverter chain beside them |
+| all | substrate and wells | one substrate ground (VSS) with guard rings, n-wells on VDD (and on VSS and VDD_CORE for the pfets of the VSS_RF and VDD_CORE pairs), VSS_RF reaching only MIM bottom plates and n+ or p+ drains |
 
 The following table gives the size of each block from its sign-off run.
 
 | Block | Area | Extracted wiring capacitance |
 |---|---|---|
-| lna_core | 9998 um2 | 794 fF |
+| lna_core | 9998 um2 | 816 fF |
 | lna_bias | 8921 um2 | 1175 fF |
+| rf_pad | 26180 um2 | 2038 fF |
 
 ![lna_core](doc/img/lna_core_layout.png)
 
 ![lna_bias](doc/img/lna_bias_layout.png)
+
+![rf_pad](doc/img/rf_pad_layout.png)
 
 ## 8 Use
 
@@ -177,8 +183,9 @@ The whole sign-off, as CI runs it:
     signoff run signoff/lna.toml
     signoff run signoff/lna_core.toml
     signoff run signoff/lna_bias.toml
+    signoff run signoff/rf_pad.toml
 
-Runs too long for CI write their results into doc/: `make mc` (200 mismatch samples of the trim and sense benches), `make crossings` (every bench at the crossing corners), `make source-bus` (sense error against the resistance of the M1 source bus), `make datasheet-plots` (S-parameter, noise, compression and trim curves of the extracted blocks), `make model-records` (the model's curves, two-tone spectrum and intercept) and `make layout-plots` (the layout pictures).
+Runs too long for CI write their results into doc/: `make mc` (200 mismatch samples of the trim and sense benches), `make crossings` (every bench at the crossing corners), `make source-bus` (sense error against the resistance of the M1 source bus), `make datasheet-plots` (S-parameter, noise, compression and trim curves of the extracted blocks), `make model-records` (the model's curves, two-tone spectrum and intercept), `make stability-span` (the stability factor to 60 GHz with estimated gate resistance) and `make layout-plots` (the layout pictures).
 
 synth/write_spice.tcl types the gate-level SPICE of lna_ctrl from the Yosys netlist, and neither stock writer replaces it. Yosys's write_spice takes the pin order of the Liberty or Verilog cell views rather than that of the kit's SPICE models, leaves the supply pins VPWR, VGND, VPB and VNB unconnected and writes no lna_ctrl subcircuit for the top. OpenROAD's write_cdl maps the cells and supplies correctly, but writes the ports of lna_ctrl in alphabetical order with bus bits as trim[0] and without vdd and vss ports, so either would need its own rewriting step.
 

@@ -1,60 +1,53 @@
-# RF_IN Protection Under HBM
+# Electrostatic Discharge of the LNA Macro
 
-The RF_IN pad of the macro (block rf_pad) carries a two-stage network: primary diodes at the pad take the zap, Cin is the series element, and small secondary devices hold the M1 gate. Ground diodes join VSS_RF to VSS, diodes join VDD_CORE to VDD, and an RC-triggered clamp joins VDD to VSS, so that a zap on RF_IN against any supply pin has a path.
+## 1 Protection Network
 
-## 1 Results
+RF_IN is protected by rf_pad, a two-stage network beside the bond pad. A primary pair at the pad carries the zap into VDD or VSS, Cin (3 pF, in lna_core) is the series element, and a secondary pair on the M1 gate carries only the displacement current of Cin. VSS_RF is joined to VSS both ways, VDD_CORE to VDD both ways, and an RC-triggered clamp joins VDD to VSS, so that a zap between RF_IN and any supply pin has a path. The devices are given in the following table.
 
-The following table gives the worst oxide and reverse junction voltages of eight 2 kV zaps at each corner. The oxide limit is 5 V (design limit of the 4.1 nm oxide), and the junction limit is the 11.7 V breakdown of diode_pw2nd_05v5.
+| Device | Between | Kind | Size |
+|---|---|---|---|
+| xmpad_up | RF_IN and VDD | pfet held off, drain on RF_IN | 150/0.15 um, 15 fingers |
+| xmpad_down | RF_IN and VSS | nfet held off, drain on RF_IN | 100/0.15 um, 10 fingers |
+| xmgate_up | gate and VDD | pfet held off, drain on the gate | 5/0.5 um |
+| xmgate_down | gate and VSS | nfet held off, drain on the gate | 5/0.5 um |
+| xmrf_down, xmrf_up | VSS_RF and VSS | nfet, and pfet in a well on VSS | 400/0.15 and 600/0.15 um |
+| xmcore_up, xmcore_back | VDD_CORE and VDD | pfets, each in a well on one supply | 400/0.15 um each |
+| xmclamp_1 to 8 | VDD and VSS | nfet, gate driven by three inverters from an RC of 0.75 us | 3.2 mm at 0.15 um |
 
-| Corner  | Oxide (V) | Junction (V) | Run (s) | Result                                    |
-| ------- | --------- | ------------ | ------- | ----------------------------------------- |
-| tt      | none      | none         | 971     | run failed: ngspice exited with status -1 |
-| ss_hot  | none      | none         | 68      | run failed: ngspice exited with status 1  |
-| ss_cold | none      | none         | 99      | run failed: ngspice exited with status 1  |
-| ff_cold | none      | none         | 102     | run failed: ngspice exited with status 1  |
+Every junction is the drain of a MOS device held off, and the channel conducts too once a drain passes its gate by a threshold. The kit's pw2nd and pd2nw diode subcircuits are not used, because the sign-off model set gives them a series resistance 1e-12 of that of the kit's ngspice library, which made ngspice lose KCL on moving nodes and stop the macro's transients (Design Notes of the LNA Macro, note 4.14).
 
-No corner completed its eight zaps. At ss_hot the negative zap against VSS, and at ss_cold and ff_cold the positive zap against VDD, stopped on a time step too small about 9 ns into the zap, with RF_IN near 14 V and a pad junction in its 11.7 V breakdown. The tt run was stopped by hand after 16 minutes in the negative zap against VSS. The figures below are those of the zaps that completed.
+## 2 Rated Level
 
-The figures of each zap follow, as oxide / junction in volts. A zap is named by its polarity at RF_IN and its return pin.
+The macro is rated 1 kV HBM on RF_IN against VSS, VSS_RF, VDD and VDD_CORE in both polarities. The figures below come from the hbm bench (100 pF through 1.5 kohm, the charging source ramped in 5 ns for a current rise of about 4 ns, the macro unpowered, the return pin tied through its package model and every other pin floating with 1 pF of socket to the tester's ground), run by `signoff sim signoff/lna.toml hbm` on 2026-12-24 on the extracted rf_pad, lna_core and lna_bias.
 
-| Zap             | tt           | ss_hot       | ss_cold      | ff_cold      |
-| --------------- | ------------ | ------------ | ------------ | ------------ |
-| +2 kV, vss      | 3.15 / 13.91 | 3.31 / 13.95 | 3.55 / 13.97 | 3.06 / 13.87 |
-| -2 kV, vss      | none / none  | none / none  | 1.93 / 14.22 | 1.92 / 14.22 |
-| +2 kV, vss_rf   | none / none  | none / none  | 4.55 / 13.96 | 4.09 / 13.85 |
-| -2 kV, vss_rf   | none / none  | none / none  | 4.56 / 14.20 | 4.56 / 14.20 |
-| +2 kV, vdd      | none / none  | none / none  | none / none  | none / none  |
-| -2 kV, vdd      | none / none  | none / none  | none / none  | none / none  |
-| +2 kV, vdd_core | none / none  | none / none  | none / none  | none / none  |
-| -2 kV, vdd_core | none / none  | none / none  | none / none  | none / none  |
+The following table gives the worst voltage of the eight zaps at each corner.
 
-## 2 Method
+| Corner | Any gate oxide | M1 gate oxide | Reverse junction |
+|---|---|---|---|
+| tt | 4.52 V | 3.41 V | 4.52 V |
+| ss_hot | 4.58 V | 3.44 V | 4.58 V |
+| ss_cold | 4.62 V | 3.75 V | 4.62 V |
+| ff_cold | 4.41 V | 3.36 V | 4.41 V |
 
-`make hbm-kit` (sweeps/hbm_kit.tcl) ran benches/hbm.sp in plain ngspice on 2026-12-24, with the kit's ngspice library in place of the sign-off header, at the corners below, two at a time, in 972 s of wall time. The sign-off rows hbm_oxide and hbm_junction run the same deck on the combined model set, whose diode_pw2nd_05v5 and diode_pd2nw_05v5 carry a series resistance of 1e-12 of the kit's value. Their figures are optimistic, so this record stands in for them.
+The worst oxide is that of the pad's pfet and nfet in the positive zaps, where RF_IN rises about 4.5 V above the rail that their gates sit on.
 
-The following table lists the corners, each from the library section of its process.
+The limits are 5 V across any gate oxide (the design limit for the 4.1 nm oxide) and 11.7 V of reverse junction voltage (the breakdown of the kit's n+ junction model).
 
-| Corner  | Library section | VDD (V) | Temperature (C) |
-| ------- | --------------- | ------- | --------------- |
-| tt      | tt              | 1.8     | 27              |
-| ss_hot  | ss              | 1.62    | 85              |
-| ss_cold | ss              | 1.62    | -40             |
-| ff_cold | ff              | 1.98    | -40             |
+## 3 The 2 kV Goal
 
-The HBM source is 100 pF discharged through 1.5 kohm and a 1 nH bond into RF_IN, with a 5 ns rise. The macro is unpowered. The return pin reaches ground through its package model (0.3 nH and 50 mohm for VSS and VSS_RF, 1 nH for VDD and VDD_CORE),     if {$status != 0} {
-        set reason ""
-        regexp -line {^hbm\.sp: (.*)$} [sweep::read_text $log] -> reason
-        dict set run cause [string trimright "ngspice exited with status $status, $reason" ", "]
- gives the netlist of each block.
+In the same bench, one zap of -2 kV against VSS_RF, which the gate's pull-down device must hold, is part of every run. A scratch copy of the deck with all eight zaps at 2 kV was run once by `signoff sim` at tt on 2026-12-24 (extracted). The M1 gate oxide stays at 3.91 V at most and every junction within 7.0 V, but the oxide of the pad's own protection devices reaches 7.0 V (their gates sit on VDD and VSS, their drains on the pad), against 5 V. The 2 kV level therefore stands on the pending list with that figure.
 
-| Block    | View       | Netlist                        |
-| -------- | ---------- | ------------------------------ |
-| lna_core | extracted  | build/extracted/lna_core.spice |
-| lna_bias | extracted  | build/extracted/lna_bias.spice |
-| rf_pad   | extracted  | build/extracted/rf_pad.spice   |
-| coils    | schematic  | spice/coils.spice              |
-| lna_ctrl | gate level | build/rtl/lna_ctrl.spice       |
+The -2 kV zap against VSS_RF of the same run gives the following figures.
 
-## 3 Limits of the Estimate
+| Corner | M1 gate oxide | Reverse junction |
+|---|---|---|
+| tt | 3.20 V | 6.07 V |
+| ss_hot | 3.12 V | 6.03 V |
+| ss_cold | 3.32 V | 6.02 V |
+| ff_cold | 3.29 V | 6.06 V |
 
-These figures are estimates. The MOS models hold to 1.95 V only, and ngspice has no snapback, so a clamp or a parasitic bipolar that would snap back in silicon is simulated as a plain device. The kit's diode models scale their series resistance with area alone, so perimeter brings no relief here.
+Three attempts to fit 2 kV protection into the input match are recorded in Design Notes of the LNA Macro, note 1.11. The limit is the capacitance that the L-section through Lg and the bond can absorb beside the gate branch, about 650 fF in all, of which the gate branch takes about 330 fF. Stronger primary devices (300/0.15 um pfet, 200/0.15 um nfet) took S11 to -7.6 dB at ss_hot on the schematic of rf_pad.
+
+## 4 Caveats
+
+These figures are estimates. The kit's MOS models are fitted up to 1.95 V, ngspice has no snapback, and the MOS junction models carry no spreading resistance, so the real pad voltages will differ. A planted fault that leaves the gate's pull-down device out of the schematic and the layout of rf_pad takes the M1 gate oxide of the -2 kV zap against VSS_RF from 3.2 V to 6.5 V at tt, which the hbm_gate row catches.
