@@ -106,22 +106,22 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious
      - The mu row runs from 0.1 to 30 GHz. The drain snubber is 50 ohm and 0.5 pF in place of 100 ohm and 0.3 pF, which costs 0.71 dB of S21 and 0.02 dB of NF at tt. Input RC networks and on-chip decoupling of VDD_CORE were tried and did not serve (design notes 1.9).
      - project row mu, every corner, with the package model and rf_pad in place
-     - @H1@
+     - met, at least 1.0014 from 0.1 to 30 GHz at every corner (lowest at the 0.1 GHz end), with rf_pad in place. To 60 GHz with the estimated gate resistance the factor stays at least 1.001 (Stability to 60 GHz with Estimated Gate Resistance).
    * - E1
      - The kit's pad diodes need about 1200 and 850 um2 to hold 2 V at 1.33 A, about 2 pF, while the L-section through Lg absorbs at most about 650 fF.
      - serious
      - Two-stage network in rf_pad: a primary pair at the pad, Cin as the series element and a small secondary pair on the M1 gate. The junctions are MOS drains, because the sign-off models made the kit's diodes unusable in transients (design notes 4.14). The primary pair is sized to the match, so the macro is rated 1 kV, and 2 kV stands on the pending list after three recorded attempts (design notes 1.11).
      - project rows hbm_oxide, hbm_junction and hbm_gate, the s11 row, and the planted fault that leaves out the gate's pull-down device
-     - @E1@
+     - rated 1 kV: every oxide within 4.62 V and every junction within 4.62 V over the four corners (extracted). At 2 kV the M1 gate holds (3.32 V in the -2 kV zap against VSS_RF) but the pad devices reach 7.0 V, which stands on the pending list. The s11 row is missed on the extracted pad (-7.57 dB, pending, design notes 1.12).
    * - E2
      - VDD_CORE and VSS_RF had no discharge path, so a zap from RF_IN to VSS_RF returned through the M1 source junction and one to VDD_CORE waited for the breakdown of the M2 drain.
      - serious
      - rf_pad joins VSS_RF to VSS both ways and VDD_CORE to VDD both ways, and the RC-triggered clamp (3.2 mm) joins VDD to VSS. A path from VSS to VDD_CORE coupled the drain supply into the substrate and was left out (design notes 1.10).
      - HBM bench against VSS, VSS_RF, VDD and VDD_CORE in both polarities, the mu row with the ground devices in place, the supply ramp rows and the pd_current row
-     - @E2@
+     - met at the rated 1 kV against all four pins (4.43 to 4.62 V of oxide at worst). The clamp lets go within 10 us of a 1 us supply ramp (0.0004 uA at tt) and the pad adds 0.03 to 0.06 uA of power-down current.
    * - E4
      - The kit's MOS model has no gate resistance, so a stability dip between the fT of M1 (about 30 GHz) and fmax would pass a row that ends at 30 GHz.
      - serious
      - A sweep outside CI runs mu to 60 GHz with the gate resistance of M1 and M2 estimated from the drawn fingers (3.6 and 15.2 ohm per array) in series, in a scratch copy.
      - ``make stability-span`` (Stability to 60 GHz with Estimated Gate Resistance)
-     - @E4@
+     - met on the schematic with estimated gate resistance of 3.6 ohm (M1) and 15.2 ohm (M2), mu at least 1.001 from 0.1 to 60 GHz at every corner, run of 2026-12-24 on the circuit before the final sizing of rf_pad.

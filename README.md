@@ -9,7 +9,7 @@ RF_IN enters through rf_pad, a drawn bond pad with a two-stage protection networ
 The macro consists of the blocks shown below. Ls and Ld are lumped coils outside the drawn core, and Lg is an off-chip part that benches place between the 50 ohm source and the RF_IN bond. Ls, CCAS and the drain snubber return through their own ground pin VSS_RF, apart from VSS, which carries the substrate, the bias and the logic.
 
 ```
-  source --[Lg 7 nH, Q 30]--[bond 1 nH]-- RF_IN pad --||-- gate --+                 VDD_CORE
+  source --[Lg 6 nH, Q 30]--[bond 1 nH]-- RF_IN pad --||-- gate --+                 VDD_CORE
                                            |       Cin 3p     |    |                     |
                                rf_pad: primary pair    secondary pair RG 40k      [Ld 6 nH, Q 10]
                                to VDD and VSS          to VDD and VSS  |                 |
@@ -31,7 +31,7 @@ The blocks are listed in the following table.
 | lna_core | spice/lna_core.spice | M1, M2, replica MB and MBC, VCAS diode, CCAS, RG, Cin, Cout, drain snubber, sense copy M1S and M2S, power-down and test switches |
 | lna_bias | spice/lna_bias.spice | OTA, RREF on res_high_po, lvt pass device, base branch, four binary trim branches, VCAS copy |
 | lna_ctrl | rtl/lna_ctrl.sv | PD, TM and TRIM decoded into switch drives, synthesised by `make` to build/rtl/lna_ctrl.spice |
-| coils | spice/coils.spice | lumped Ls and Ld (Q = 10 at 2.44 GHz) and the off-chip Lg of 7 nH (Q = 30) |
+| coils | spice/coils.spice | lumped Ls and Ld (Q = 10 at 2.44 GHz) and the off-chip Lg of 6 nH (Q = 30) |
 | rf_pad | spice/rf_pad.spice | RF_IN bond pad, primary and secondary protection, VSS_RF to VSS and VDD_CORE to VDD pairs, RC-triggered clamp from VDD to VSS |
 | lna_top | spice/lna_top.spice | wiring of the blocks and coils, with the pins below |
 
@@ -60,7 +60,7 @@ Every bench places the macro in the environment below, which benches/fixture.spi
 | Item | Model |
 |---|---|
 | RF source and load | 50 ohm, on the board ground |
-| gate coil Lg | 7 nH off chip, Q = 30 at 2.44 GHz, between the source and the RF_IN bond |
+| gate coil Lg | 6 nH off chip, Q = 30 at 2.44 GHz, between the source and the RF_IN bond |
 | source and load coils Ls and Ld | 0.9 nH and 6 nH lumped, Q = 10 at 2.44 GHz |
 | RF_IN bond | 1 nH from the gate coil to the pad of rf_pad, whose capacitance is drawn and extracted |
 | ground pins VSS and VSS_RF | 0.3 nH and 50 mohm each to the board ground |
@@ -126,7 +126,7 @@ design/pcno.tcl repeats the power-constrained noise optimisation of "Optimal des
 
 The ngspice curve, which alone carries Cgd (a quarter of Cgs here), has its minimum at Q_L = 3.8 (W = 352 um, NF = 0.91 dB). M1 takes the smallest whole number of units within 0.05 dB of that minimum: 300 um as 20 units of three 5 um fingers, at Q_L = 4.4, so that MB and M1S are exactly two units each. The closed form with the customary long-channel gate noise puts its own optimum at Q_L = 2.4, a width that gives 3.3 dB less gain. The specification and the architecture (section 3) expect a gate coil of about 26 nH costing close to 1 dB, which corresponds to Q_L near 8.6 and 150 um. With the kit's noise data the coil loss pulls the optimum lower, so the coil here carries about 4.2 ohm of loss, which costs about 0.35 dB.
 
-The RF_IN pad sits between the off-chip Lg and Cin, so Lg and the pad capacitance form an L-section, and Ls must set a branch resistance above 50 ohm. The script therefore sweeps Ls for each width with 150 fF on RF_IN and takes the Ls and Lg that present 50 ohm, or the smallest reflection where no exact match exists (the fifth curve). At 300 um that ideal stage, whose drain is a short, needs Ls = 1.58 nH and Lg = 11.2 nH and reaches S11 = -22.5 dB and NF = 1.25 dB. With the pad the noise minimum moves to 120 to 150 um (1.14 dB), 0.11 dB below the figure at 300 um, and M1 keeps its width. In the macro, with the cascode node, the snubber and the extracted core, sweeps of the sp bench set Ls to 0.9 nH, which with the 0.3 nH of the VSS_RF pin gives 1.2 nH of degeneration. The script keeps its 150 fF pad budget. The drawn rf_pad and its 1 nH bond replace it in every bench, and the sp bench then sets Lg to 7 nH (Design Notes of the LNA Macro, note 1.11).
+The RF_IN pad sits between the off-chip Lg and Cin, so Lg and the pad capacitance form an L-section, and Ls must set a branch resistance above 50 ohm. The script therefore sweeps Ls for each width with 150 fF on RF_IN and takes the Ls and Lg that present 50 ohm, or the smallest reflection where no exact match exists (the fifth curve). At 300 um that ideal stage, whose drain is a short, needs Ls = 1.58 nH and Lg = 11.2 nH and reaches S11 = -22.5 dB and NF = 1.25 dB. With the pad the noise minimum moves to 120 to 150 um (1.14 dB), 0.11 dB below the figure at 300 um, and M1 keeps its width. In the macro, with the cascode node, the snubber and the extracted core, sweeps of the sp bench set Ls to 0.9 nH, which with the 0.3 nH of the VSS_RF pin gives 1.2 nH of degeneration. The script keeps its 150 fF pad budget. The drawn rf_pad and its 1 nH bond replace it in every bench, and the sp bench then sets Lg to 6 nH (Design Notes of the LNA Macro, note 1.11).
 
 ## 6 Compression
 

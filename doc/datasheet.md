@@ -2,24 +2,25 @@
 
 ## 1 Description
 
-The macro is the low-noise amplifier of a 2.40 to 2.48 GHz receiver front end on SKY130. It is an inductively degenerated cascode of nfet_01v8 devices biased at 4.5 mA from its own supply VDD_CORE. The input device M1 (300 um) is sized by power-constrained noise optimisation with the loss of the off-chip gate coil included. A resistor-referenced current on res_high_po sets the bias, and a 4-bit binary trim spanning -25% to +25% of the nominal current is set at production test from the VDD_CORE current. In test mode a 1:10 copy of the cascode sinks one tenth of the core current into ATEST, which the tester holds at 0.9 V. PD powers every branch down. The core and the bias are drawn in Magic from the kit's generated devices, the control logic is SystemVerilog synthesised to sky130_fd_sc_hd, and a Verilog-A model describes the macro for system simulation.
+The macro is the low-noise amplifier of a 2.40 to 2.48 GHz receiver front end on SKY130. It is an inductively degenerated cascode of nfet_01v8 devices biased at 4.5 mA from its own supply VDD_CORE. The input device M1 (300 um) is sized by power-constrained noise optimisation with the loss of the off-chip gate coil included. A resistor-referenced current on res_high_po sets the bias, and a 4-bit binary trim spanning -25% to +25% of the nominal current is set at production test from the VDD_CORE current. In test mode a 1:10 copy of the cascode sinks one tenth of the core current into ATEST, which the tester holds at 0.9 V. PD powers every branch down. RF_IN enters through a drawn bond pad with a two-stage protection network and an RC-triggered rail clamp, rated 1 kV HBM. The core, the bias and the pad are drawn in Magic from the kit's generated devices, the control logic is SystemVerilog synthesised to sky130_fd_sc_hd, and a Verilog-A model describes the macro for system simulation.
 
 The macro consists of the blocks shown below. Lg is an off-chip part, and Ls and Ld are lumped coils outside the drawn core.
 
 ```
-     source --[Lg 8.2 nH, Q 30]-- RF_IN --||-- gate --+                     VDD_CORE
-                                 |    Cin 3p        |                         |
-                              pad 150f           RG 40k                 [Ld 6 nH, Q 10]
-                                                    |                         |
+  source --[Lg 6 nH, Q 30]--[bond 1 nH]-- RF_IN pad --||-- gate --+                 VDD_CORE
+                                           |       Cin 3p     |    |                     |
+                               rf_pad: primary pair    secondary pair RG 40k      [Ld 6 nH, Q 10]
+                               to VDD and VSS          to VDD and VSS  |                 |
   VREF --> lna_bias --IB--> vb --+-- MBC/MB    vcas-+-- M2 (200 um) ---------+--||-- RF_OUT
   (OTA, RREF, lvt mirror,        |   replica   CCAS |                 drn    |  Cout 2p
-   base + 4 trim branches,       |   (1:10)    2p   M1 (300 um)      snubber |
+   base + 4 trim branches,       |   (1:10)    2p   M1 (300 um)      snubber |  50 ohm, 0.5 pF
    ICAS copy)  --ICAS--> vcas    +-- M1S/M2S (1:10) --|------------------------ ATEST (test mode)
        ^                                            src
   lna_ctrl <-- PD, TM, TRIM[3:0]                     |
   (sky130_fd_sc_hd gates)                      [Ls 0.9 nH, Q 10]
                                                      |
-                                       VSS_RF (CCAS and snubber return)    VSS (substrate)
+            VSS_RF (CCAS and snubber return) <-- rf_pad both ways --> VSS (substrate)
+            VDD_CORE <-- rf_pad both ways --> VDD <-- RC-triggered clamp --> VSS
 ```
 
 ## 2 Pins
@@ -67,9 +68,9 @@ Every figure of this datasheet holds in the environment below, which every bench
 | Item                           | Model |
 |--------------------------------|-------|
 | RF source and load             | 50 ohm, on the board ground |
-| gate coil Lg                   | 8.2 nH off chip, Q = 30 at 2.44 GHz, between the source and RF_IN |
+| gate coil Lg                   | 6 nH off chip, Q = 30 at 2.44 GHz, between the source and the RF_IN bond |
 | source and load coils Ls, Ld   | 0.9 nH and 6 nH lumped, Q = 10 at 2.44 GHz, series loss also carrying DC |
-| RF_IN pad                      | 150 fF from RF_IN to VSS |
+| RF_IN bond                     | 1 nH from the gate coil to the drawn pad |
 | ground pins VSS and VSS_RF     | 0.3 nH and 50 mohm each to the board ground |
 | supply pins VDD and VDD_CORE   | 1 nH bond each, from a source of 0.2 ohm with 1 nF on the board |
 | VREF                           | 1.0 V through 1 kohm |
@@ -86,7 +87,7 @@ The corners are given in the following table. RF parts are trimmed at 27 C and 1
 | ss_cold | ss      | 1.62 V           | -40 C       | high resistance, high capacitance |
 | ff_cold | ff      | 1.98 V           | -40 C       | low resistance, low capacitance |
 
-A package with more ground inductance needs its own check. On the extracted core at ff_cold, 0.2 nH on both ground pins leaves the stability factor at 1.043, while 0.5 nH takes it to 0.86.
+A package with more ground inductance needs its own check.
 
 ## 5 Electrical Characteristics
 
@@ -202,15 +203,34 @@ With PD low and TM high, the sense copy M1S/M2S sinks one tenth of the core curr
 
 ## 10 Layout
 
-lna_core and lna_bias are drawn by Magic scripts from the kit's generated devices, with common-centroid arrays, dummies, guard rings and one substrate ground on VSS. The coils and the RF_IN pad are not drawn. lna_ctrl is placed and routed by the stock OpenROAD flow for its timing rows, and the macro simulates its synthesised gates as transistors.
+lna_core, lna_bias and rf_pad are drawn by Magic scripts from the kit's generated devices, with common-centroid arrays, dummies, guard rings and one substrate ground on VSS. The coils are not drawn. lna_ctrl is placed and routed by the stock OpenROAD flow for its timing rows, and the macro simulates its synthesised gates as transistors.
 
 ![lna_core](img/lna_core_layout.png)
 
 ![lna_bias](img/lna_bias_layout.png)
 
-## 11 Verification
+![rf_pad](img/rf_pad_layout.png)
 
-Every row above is held by `signoff run` on each configuration in signoff/ in CI, and only a run whose last line is SIGNOFF PASS is signed off. The CI run of 2026-12-24 on a fresh clone gave SIGNOFF PASS for the macro and for both drawn blocks, with the same figures as run D1. Four planted faults, each a patch applied to a copy, show that the rows catch a designer's slip, as given in the following table.
+## 11 Electrostatic Discharge
+
+The macro is rated 1 kV HBM on RF_IN against VSS, VSS_RF, VDD and VDD_CORE in both polarities. 2 kV is not reached, because protection devices strong enough for it add more capacitance on RF_IN than the input match through Lg and the bond can absorb. The protection network and its levels are given in the following table, from `signoff sim signoff/lna.toml hbm` on 2026-12-24 (extracted rf_pad, lna_core and lna_bias).
+
+| Pin pair | Path | Rated | Worst oxide at 1 kV | Worst junction at 1 kV |
+|---|---|---|---|---|
+| RF_IN to VSS | primary nfet at the pad, or pfet to VDD and the clamp | 1 kV | 4.62 V | 4.62 V |
+| RF_IN to VSS_RF | as to VSS, then the VSS_RF pair | 1 kV | 4.61 V | 4.61 V |
+| RF_IN to VDD | primary pfet, or nfet to VSS and the clamp | 1 kV | 4.43 V | 4.43 V |
+| RF_IN to VDD_CORE | as to VDD, then the VDD_CORE pair | 1 kV | 4.47 V | 4.47 V |
+
+The figures are the worst over the four corners and both polarities, and the limits are 5 V across any gate oxide and 11.7 V of reverse junction voltage. In a -2 kV zap against VSS_RF the M1 gate oxide stays within 3.32 V and every junction within 6.07 V. With all eight zaps at 2 kV (a scratch run at tt) the M1 gate holds (3.91 V), but the oxide of the pad's own protection devices reaches 7.0 V. Electrostatic Discharge of the LNA Macro gives every zap.
+
+The protection is a two-stage network: a primary pair at the pad (a pfet of 150/0.15 um to VDD and an nfet of 100/0.15 um to VSS, each held off with its drain on the pad), Cin as the series element, and a secondary pair of 5/0.5 um on the M1 gate. VSS_RF and VSS are joined both ways (400 and 600 um), VDD_CORE and VDD both ways (400 um each), and an RC-triggered clamp of 3.2 mm joins VDD to VSS. The clamp conducts while the supplies rise in 1 us (1.13 A peak at tt) and draws 0.0004 uA 10 us after the ramp at tt (supply_ramp bench). The network's devices add 107 fF to RF_IN and 6 fF to the gate, and the drawn pad and its wiring add 101 fF more to RF_IN (extracted rf_pad).
+
+These figures are estimates. The kit's MOS models are fitted up to 1.95 V, ngspice has no snapback, and the MOS junction models carry no spreading resistance. The kit's pw2nd and pd2nw diodes are not used, because the sign-off model set made them unusable in transients (Design Notes of the LNA Macro, note 4.14).
+
+## 12 Verification
+
+Every row above is held by `signoff run` on each configuration in signoff/ in CI, and only a run whose last line is SIGNOFF PASS is signed off. The CI run of 2026-12-24 on a fresh clone gave SIGNOFF PASS for the macro and for both drawn blocks, with the same figures as run D1. Five planted faults, each a patch applied to a copy, show that the rows catch a designer's slip, as given in the following table.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
@@ -218,5 +238,6 @@ Every row above is held by `signoff run` on each configuration in signoff/ in CI
 | load_coil_decimal | Ld typed as 0.6 nH instead of 6 nH (model S21 7.20 dB at tt) | model_gain |
 | trim_unit_in_base | one unit of trim bit 2 drawn into the base branch of lna_bias | LVS of lna_bias |
 | sense_on_in_power_down | the power-down gate left out of the sense switch drive of lna_ctrl | logic_bench |
+| missing_gate_clamp | the pull-down device on the M1 gate left out of the schematic and layout of rf_pad | hbm_gate |
 
 One item stays open. The sense row at the crossing ss, 1.98 V, -40 C reads 10.67% after three recorded attempts to narrow the spread of the copy, and stands on the pending list with that figure (Design Notes of the LNA Macro, note 1.8).

@@ -29,7 +29,9 @@ The kit's mismatch model sets the spread. It gives each nfet_01v8 a Vth0 spread 
 
 **1.10 Supply and ground junctions of the pad coupled the output into the input.** A diode from VSS to VDD_CORE and a pd2nw from VDD_CORE to VDD, both 900 um2, with 1600 um2 diodes between VSS_RF and VSS, took the stability factor to 0.43 near 4.9 GHz and S21 down by 1.6 dB at tt. The drain supply then reached the substrate and the source return through the junction capacitance and the clamp. VDD_CORE is now joined to VDD both ways and reaches VSS only through the clamp, and the devices between VSS_RF and VSS are 200 um wide, which with the new snubber (note 1.9) keeps the factor above 1.
 
-**1.11 The pad diodes sized for 2 kV did not fit the match.** With the series resistance of the kit's ngspice library (600 and 981 ohm um2 over the area), a pd2nw of 120 um2 and a pw2nd of 150 um2 keep the pad inside 11.7 V at 1.33 A, but they add about 260 fF on RF_IN. The L-section through Lg and the bond can absorb only about 650 fF in all, and the gate branch alone takes about 330 fF (5.1 mS at 2.44 GHz). Three attempts on scratch copies of the sp deck (tt) did not match it: those sizes with Lg from 4 to 8 nH (S11 -5.4 dB at best), the same with Ls from 0.9 to 3 nH (no better, because the real part of the branch falls as Ls rises against the capacitance of the source node), and 80 and 110 um2 (S11 -7.1 dB). The primary pair is now 100 um of junction each (note 4.14), about 107 fF on RF_IN with the gate secondaries at 6 fF (schematic), and Lg is 7 nH with the 1 nH bond.
+**1.11 The pad diodes sized for 2 kV did not fit the match.** With the series resistance of the kit's ngspice library (600 and 981 ohm um2 over the area), a pd2nw of 120 um2 and a pw2nd of 150 um2 keep the pad inside 11.7 V at 1.33 A, but they add about 260 fF on RF_IN. The L-section through Lg and the bond can absorb only about 650 fF in all, and the gate branch alone takes about 330 fF (5.1 mS at 2.44 GHz). Three attempts on scratch copies of the sp deck (tt) did not match it: those sizes with Lg from 4 to 8 nH (S11 -5.4 dB at best), the same with Ls from 0.9 to 3 nH (no better, because the real part of the branch falls as Ls rises against the capacitance of the source node), and 80 and 110 um2 (S11 -7.1 dB). The primary pair is now 100 um of junction each (note 4.14), about 107 fF on RF_IN with the gate secondaries at 6 fF (schematic), and Lg is 6 nH with the 1 nH bond.
+
+**1.12 The drawn pad took S11 past its limit.** On the schematic of rf_pad S11 was at most -9.8 dB with Lg at 7 nH. The drawn pad, the primary devices' drain metal over their own gates and the metal 5 strip to the pad add 101 fF on RF_IN (extracted), and S11 then read -7.0 dB at ss_hot. Sweeps of Lg from 6 to 7.5 nH and of Ls from 0.6 to 1.2 nH on the extracted blocks (sp bench, `signoff sim`, 2026-12-24) gave at best -7.57 dB at ff_cold and -7.93 dB at ss_hot and ss_cold with Lg at 6 nH and Ls at 0.9 nH. The s11 row stands on the pending list with that figure. The next step is a pad with less metal over the substrate and primary devices drawn with narrower drain straps, and failing that smaller primary devices and a lower rated level.
 
 ## 2 Bias
 
