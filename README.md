@@ -71,13 +71,13 @@ Every bench places the macro in the environment below, which benches/fixture.spi
 
 ## 4 Results
 
-lna_core and lna_bias are drawn, and every bench of the macro simulates their extracted netlists (capacitance only) with the coils, the package model and the control gates of lna_ctrl as schematics. The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over the 20 fixed-seed mismatch samples of the row. The analog and model figures come from one `signoff sim` run of every bench on 2026-12-24 (run D1 of the datasheet), and those of the logic and the flow from `signoff sim` of their own benches on the same day.
+lna_core, lna_bias and rf_pad are drawn, and every bench of the macro simulates their extracted netlists (capacitance only) with the coils, the package model and the control gates of lna_ctrl as schematics. The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over the 20 fixed-seed mismatch samples of the row. The s21, nf, s11, nf_stretch, mu and HBM rows come from `signoff sim` of the sp, noise and hbm benches on 2026-12-24 with the extracted rf_pad, the supply ramp rows from the same command at tt with rf_pad as schematic, and the leakage row from `signoff run signoff/rf_pad.toml`. The other rows are those of run D1 of the datasheet, made before rf_pad was added, and were not run again on this revision except inside CI, whose log prints them. The s11 row is missed on the extracted pad and stands on the pending list (Design Notes of the LNA Macro, note 1.12), so signoff/lna.toml gives SIGNOFF OPEN.
 
 | Row | Limit | Value | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| s21 | at least 8 dB | 11.47 dB | ss_hot | extracted | met |
-| nf | at most 4.0 dB | 1.82 dB | ss_hot | extracted | met |
-| s11 | at most -8 dB | -11.30 dB | ff_cold | extracted | met |
+| s21 | at least 8 dB | 10.02 dB | ss_hot | extracted | met |
+| nf | at most 4.0 dB | 1.98 dB | ss_hot | extracted | met |
+| s11 | at most -8 dB | -7.57 dB | ff_cold | extracted | missed, pending |
 | ip1db | at least -22 dBm | -11.65 dBm | tt only | extracted | met |
 | power | at most 18 mW | 9.06 mW | tt only | extracted | met |
 | trim | at most 5% | 2.10% | ff_cold, sample 18 of 20 | extracted | met |
@@ -89,13 +89,20 @@ lna_core and lna_bias are drawn, and every bench of the macro simulates their ex
 | bias_loop | at least 60 deg | 70.65 deg | ss_cold | extracted | met |
 | model_s21 | at most 1 dB | 0.12 dB | ss_cold | model and extracted | met |
 | iip3 (stretch) | at least -10 dBm | -4.04 dBm | ss_cold | model | met |
-| nf_stretch (stretch) | at most 3.0 dB | 1.42 dB | tt only | extracted | met |
+| nf_stretch (stretch) | at most 3.0 dB | 1.50 dB | tt only | extracted | met |
 | logic_bench | 0 | 0 | no corners | RTL | met |
 | logic_reset | 0 | 0 | no corners | RTL | met |
 | flow_setup | at least 0 ns | 2.21 ns | slow (ss, -40 C, 1.60 V) | routed lna_ctrl | met |
 | flow_hold | at least 0 ns | 16.22 ns | fast (ff, -40 C, 1.95 V) | routed lna_ctrl | met |
 | flow_route | 0 | 0 | | routed lna_ctrl | met |
-| mu (project) | at least 1 | 1.044 | ff_cold | extracted | met |
+| mu (project), 0.1 to 30 GHz | at least 1 | 1.0014 | ff_cold | extracted | met |
+| hbm_oxide (project), 1 kV | at most 5 V | 4.62 V | ss_cold | extracted | met |
+| hbm_junction (project), 1 kV | at most 11.7 V | 4.62 V | ss_cold | extracted | met |
+| hbm_gate (project), -2 kV to VSS_RF | at most 5 V | 3.32 V | ss_cold | extracted | met |
+| hbm_junction_2kv (project) | at most 11.7 V | 6.07 V | tt | extracted | met |
+| supply_clamp (project) | at most 1 uA | 0.0004 uA | tt only run | schematic of rf_pad | met at tt |
+| supply_core (project) | at most 5% | 0.00004% | tt only run | schematic of rf_pad | met at tt |
+| leakage of rf_pad alone | at most 1 uA | 0.058 uA | ss_hot | extracted | met |
 | pd_current (project) | at most 1 uA | 0.029 uA | ss_hot | extracted | met |
 | atest_normal (project) | at most 1 uA | 0.0001 uA | ss_hot | extracted | met |
 | atest_pd (project) | at most 1 uA | 0.0008 uA | ss_hot | extracted | met |
