@@ -112,7 +112,7 @@ lna_core, lna_bias and rf_pad are drawn, and every bench of the macro simulates 
 
 pd_current, atest_normal and atest_pd catch a sense copy or a bias path left on outside its mode. With the M2S gate pull-down left out of the schematic and the layout of lna_core (the planted fault tests/faults/missing_sense_pulldown.patch), atest_normal reads 466.5 uA at tt in `signoff sim` on a patched copy. model_gain holds the model's own S21, so that a circuit slip that moves the model is caught where the model still follows the transistors. With Ld typed as 0.6 nH (tests/faults/load_coil_decimal.patch) the model's S21 reads 7.20 dB at tt. With the power-down gate left out of the sense switch drive of lna_ctrl (tests/faults/sense_on_in_power_down.patch) the logic bench counts 57 failures. The last two rows are those of the blocks' own configurations, each block driven by its bench and loaded by its next stage.
 
-The drawn core changes the RF figures as given in the following table, from `signoff sim` of the sp and noise benches with and without `--schematic`. Lg was retuned to 8.2 nH on the extracted netlist, so the schematic's S11 is the worse one.
+Before rf_pad and the new snubber were added, the drawn core changed the RF figures as given in the following table, from `signoff sim` of the sp and noise benches with and without `--schematic`. Lg was retuned to 8.2 nH on the extracted netlist, so the schematic's S11 is the worse one.
 
 | Corner | S21 schematic / extracted | S11 schematic / extracted | NF schematic / extracted | mu schematic / extracted |
 |---|---|---|---|---|
@@ -174,7 +174,7 @@ The following table gives the size of each block from its sign-off run.
 
 ## 8 Use
 
-The project needs the sign-off command `signoff`, installed on the machine, which judges every bench, layout and configuration against the specification. Only a run whose last line is SIGNOFF PASS is signed off. On 2026-12-24, .ci/run on a fresh clone (HOME empty) gave SIGNOFF PASS for signoff/lna.toml, signoff/lna_core.toml and signoff/lna_bias.toml in 5 min 33 s, with the figures of section 4. signoff/pending still holds the sense error at the crossing of ss with 1.98 V and -40 C, which lies outside the corners that the configurations run and is kept as a project item with its best figure. ngspice, OpenVAF, Icarus Verilog, Yosys (with read_slang), the OpenROAD flow scripts at $FLOW_HOME, Magic, Netgen and KLayout are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
+The project needs the sign-off command `signoff`, installed on the machine, which judges every bench, layout and configuration against the specification. Only a run whose last line is SIGNOFF PASS is signed off. On 2026-12-24, .ci/run on a fresh clone (HOME empty) was started on this revision and passed its build and its tests (334 passed), and signoff/lna_core.toml, signoff/lna_bias.toml and signoff/rf_pad.toml gave SIGNOFF PASS in their own runs. Its sign-off of signoff/lna.toml was stopped before its end, so no whole CI verdict of this revision is recorded here. signoff/pending holds the sense error at the crossing of ss with 1.98 V and -40 C, the s11 row on the extracted pad, the 2 kV HBM goal and the substitution of MOS junctions for the kit's diodes. ngspice, OpenVAF, Icarus Verilog, Yosys (with read_slang), the OpenROAD flow scripts at $FLOW_HOME, Magic, Netgen and KLayout are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
 
 Set-up, layout and the main bench (the whole macro at tt):
 
