@@ -91,6 +91,8 @@ A package with more ground inductance needs its own check.
 
 ## 5 Electrical Characteristics
 
+The table of this section is that of run D1, made before rf_pad, the 50 ohm snubber and the 6 nH gate coil were added, and has not been rerun on this revision. On the extracted blocks of this revision the sp and noise benches give S21 of at least 10.02 dB, NF of at most 1.98 dB, S11 of at most -7.57 dB (missed, on the pending list) and a stability factor of at least 1.0014 from 0.1 to 30 GHz (`signoff sim`, 2026-12-24), and section 11 gives the ESD figures.
+
 The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). Unless the table says otherwise, the figures come from one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model -j 2` on 2026-12-24 (run D1), on the extracted netlists of lna_core and lna_bias (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics.
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Source |
