@@ -82,6 +82,23 @@ proc draw::via {x y from to} {
     }
 }
 
+# Metals from one level to another over one rectangle, with the vias
+# inset so that every metal encloses them
+proc draw::stack {from to x1 y1 x2 y2} {
+    set levels {m1 m2 m3 m4 m5}
+    set vias   {via1 via2 via3 via4}
+    set first  [lsearch $levels $from]
+    set last   [lsearch $levels $to]
+    for {set index $first} {$index <= $last} {incr index} {
+        rect [lindex $levels $index] $x1 $y1 $x2 $y2
+    }
+    for {set index $first} {$index < $last} {incr index} {
+        set inset [expr {[lindex $vias $index] eq "via4" ? 0.2 : 0.06}]
+        rect [lindex $vias $index] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Taps
 # ----------------------------------------------------------------------------

@@ -56,22 +56,7 @@ proc rect {layer x1 y1 x2 y2} {
     draw::rect $layer $x1 $y1 $x2 $y2
 }
 
-# Metals from one level to another over one rectangle, with the vias
-# inset so that every metal encloses them
-proc stack {from to x1 y1 x2 y2} {
-    set levels {m1 m2 m3 m4 m5}
-    set vias   {via1 via2 via3 via4}
-    set first  [lsearch $levels $from]
-    set last   [lsearch $levels $to]
-    for {set index $first} {$index <= $last} {incr index} {
-        rect [lindex $levels $index] $x1 $y1 $x2 $y2
-    }
-    for {set index $first} {$index < $last} {incr index} {
-        set inset [expr {[lindex $vias $index] eq "via4" ? 0.2 : 0.06}]
-        rect [lindex $vias $index] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
+interp alias {} stack {} draw::stack
 
 # via1 on a 0.23 um source or drain column, which is widened to carry it
 proc column_via {x y1 y2} {
