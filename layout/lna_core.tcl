@@ -26,6 +26,9 @@ set cin_side      27.17
 set cout_units    2
 set cout_side     22.57
 set csnub_side    15.8
+set cdec_side     30
+set dec_vss_units 8
+set dec_rf_units  3
 set rsnub_units   4
 set rsnub_width   5.73
 set rsnub_length  2.3
@@ -473,6 +476,7 @@ draw::tap psd psc -$ring_x $ring_middle $ring_x $ring_middle
 set switch_x   {38.5 42.0 45.5 49.0 52.5 56.5}
 set rsense_x   60.5
 set band_right 58.5
+set bank_left  64.0
 
 rect m3 [expr {$vb_x - 0.3}] [expr {$vb_y - 0.3}] [expr {[lindex $switch_x 2] + 0.5}] [expr {$vb_y + 0.3}]
 rect m3 [expr {$atest_x - 0.3}] [expr {$atest_y - 0.3}] $band_right [expr {$atest_y + 0.3}]
@@ -776,6 +780,103 @@ rect m2 [expr {[lindex $switch_x 4] + 0.22 - 0.14}] [expr {$sense_feed_y - 0.3}]
 rect m2 [expr {$rsense_x - 0.4}] [expr {$rsense_y + 9.65}] [expr {$rsense_x + 0.4}] [expr {$sense_feed_y + 0.3}]
 
 # ----------------------------------------------------------------------------
+# Drain supply decoupling
+# ----------------------------------------------------------------------------
+# A bank right of the switches. The top MIM row and the bottom left unit
+# are the VSS branch, the other three bottom units the VSS_RF branch. The
+# resistors stand between the rows, with vdd_core on a metal5 plate over
+# them, dec_vss on a metal4 strip above and dec_rf on one below.
+
+lassign [mim_half $cdec_side] cdec_half_x cdec_half_y
+set cdec_first  [expr {$bank_left + $cdec_half_x}]
+set cdec_pitch  [expr {2 * $cdec_half_x + 1.0}]
+set cdec_top_y  [expr {$cout_top - $cdec_half_y}]
+set cdec_bot_y  -16.0
+set cdec_top_x  [mim_row xcdec_vss $cdec_side 4 $cdec_first $cdec_top_y 1.0]
+draw::device xcdec_vss_5 sky130_fd_pr__cap_mim_m3_1 $cdec_first $cdec_bot_y w $cdec_side l $cdec_side
+# the unit beside the VSS_RF units keeps capm.11 from their bottom plates
+set cdec_rf_x   [mim_row xcdec_rf $cdec_side 3 [expr {$cdec_first + $cdec_pitch + 0.6}] $cdec_bot_y 1.0]
+
+# resistor row and its strips
+set rdec_y      5.9
+set rdec_first  [expr {$bank_left + 11.4}]
+set rdec_x {}
+for {set index 0} {$index < $dec_vss_units + $dec_rf_units} {incr index} {
+    set gap [expr {$index >= $dec_vss_units ? 3.0 : 0.0}]
+    lappend rdec_x [expr {$rdec_first + $index * $rsnub_step + $gap}]
+}
+set dec_vss_strip [list [expr {$rdec_y + 4.5}] [expr {$rdec_y + 6.0}]]
+set dec_rf_strip  [list [expr {$rdec_y - 6.0}] [expr {$rdec_y - 4.5}]]
+set head_low  [list [expr {$rdec_y - $rsnub_end - 1.9}] [expr {$rdec_y - $rsnub_end - 0.1}]]
+set head_high [list [expr {$rdec_y + $rsnub_end + 0.1}] [expr {$rdec_y + $rsnub_end + 1.9}]]
+
+set index 0
+foreach x $rdec_x {
+    if {$index < $dec_vss_units} {
+        set name xrdec_vss_[expr {$index + 1}]
+        set supply_head $head_low
+        set node_head   $head_high
+        set strip       $dec_vss_strip
+    } else {
+        set name xrdec_rf_[expr {$index - $dec_vss_units + 1}]
+        set supply_head $head_high
+        set node_head   $head_low
+        set strip       $dec_rf_strip
+    }
+    draw::device $name sky130_fd_pr__res_high_po_5p73 $x $rdec_y w $rsnub_width l $rsnub_length guard 0
+    stack m1 m5 [expr {$x - $rsnub_half}] [lindex $supply_head 0] [expr {$x + $rsnub_half}] [lindex $supply_head 1]
+    stack m1 m4 [expr {$x - $rsnub_half}] [lindex $node_head 0] [expr {$x + $rsnub_half}] [lindex $node_head 1]
+    incr index
+}
+set rdec_left  [expr {[lindex $rdec_x 0] - $rsnub_half}]
+set rdec_right [expr {[lindex $rdec_x end] + $rsnub_half}]
+
+# The node heads of each group join their strip in one solid block. Notches
+# between the heads under a strip break met4.5a in the full rule deck.
+set vss_group_right [expr {[lindex $rdec_x [expr {$dec_vss_units - 1}]] + $rsnub_half}]
+set rf_group_left   [expr {[lindex $rdec_x $dec_vss_units] - $rsnub_half}]
+rect m4 $rdec_left [lindex $head_high 0] $vss_group_right [lindex $dec_vss_strip 1]
+rect m4 $rf_group_left [lindex $dec_rf_strip 0] $rdec_right [lindex $head_low 1]
+rect m5 [expr {$rdec_left - 0.2}] [lindex $head_low 0] [expr {$rdec_right + 0.2}] [lindex $head_high 1]
+
+# top plates: the top row down to dec_vss, the bottom left unit up the
+# left edge past the resistors, the VSS_RF units up to dec_rf
+set bank_right [expr {[lindex $cdec_top_x end] + $cdec_half_x}]
+rect m4 [lindex [mim_top $cdec_first $cdec_top_y $cdec_side] 0] [lindex $dec_vss_strip 0] \
+    $bank_right [lindex $dec_vss_strip 1]
+foreach x $cdec_top_x {
+    lassign [mim_top $x $cdec_top_y $cdec_side] x1 y1 x2 y2
+    rect m4 $x1 [lindex $dec_vss_strip 0] [expr {$x1 + 6.0}] [expr {$y1 + 1.0}]
+}
+lassign [mim_top $cdec_first $cdec_bot_y $cdec_side] x1 y1 x2 y2
+rect m4 $x1 [expr {$y2 - 1.0}] [expr {$x1 + 6.0}] [lindex $dec_vss_strip 1]
+rect m4 [lindex [mim_top [lindex $cdec_rf_x 0] $cdec_bot_y $cdec_side] 0] [lindex $dec_rf_strip 0] \
+    $bank_right [lindex $dec_rf_strip 1]
+foreach x $cdec_rf_x {
+    lassign [mim_top $x $cdec_bot_y $cdec_side] x1 y1 x2 y2
+    rect m4 $x1 [expr {$y2 - 1.0}] [expr {$x1 + 6.0}] [lindex $dec_rf_strip 1]
+}
+
+# bottom plates: the VSS units joined down the left edge and fed from the
+# array ring on metal4, the VSS_RF units on tabs to the snubber return
+set bank_vss_x [list [expr {$bank_left - 1.5}] [expr {$bank_left + 0.1}]]
+rect m3 [lindex $bank_vss_x 0] [expr {$cdec_bot_y - $cdec_half_y}] \
+    [lindex $bank_vss_x 1] [expr {$cdec_top_y + $cdec_half_y}]
+set bank_vss_y {7.0 8.0}
+stack m1 m4 [expr {$ring_x - 0.2}] [lindex $bank_vss_y 0] [expr {$ring_x + 0.8}] [lindex $bank_vss_y 1]
+rect m4 [expr {$ring_x - 0.2}] [lindex $bank_vss_y 0] [expr {[lindex $bank_vss_x 0] + 0.8}] [lindex $bank_vss_y 1]
+stack m3 m4 [lindex $bank_vss_x 0] [lindex $bank_vss_y 0] [expr {[lindex $bank_vss_x 0] + 0.8}] [lindex $bank_vss_y 1]
+
+set rf_tab_y {-35.0 -33.4}
+set cdec_bottom [expr {$cdec_bot_y - $cdec_half_y}]
+foreach x $cdec_rf_x {
+    rect m3 [expr {$x - 2.0}] [lindex $rf_tab_y 0] [expr {$x + 2.0}] [expr {$cdec_bottom + 0.1}]
+    stack m3 m5 [expr {$x - 1.0}] [lindex $rf_tab_y 0] [expr {$x + 1.0}] [lindex $rf_tab_y 1]
+}
+rect m5 [lindex $return_x 0] [lindex $rf_tab_y 0] [expr {[lindex $cdec_rf_x end] + 1.0}] [lindex $rf_tab_y 1]
+rect m5 [lindex $return_x 0] [lindex $rf_tab_y 0] [lindex $return_x 1] [expr {$ccas_bottom - 1.5}]
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
@@ -792,6 +893,7 @@ draw::label sen    m3 [expr {$band_right - 0.3}] [dict get $gate_lines sen]
 draw::label sen_b  m3 [expr {$band_right - 0.3}] [dict get $gate_lines sen_b]
 draw::label vdd    m1 [expr {$pfet_ring - 0.085}] $switch_y
 draw::label vss    m1 [expr {-$ring_x + 0.6}] 0
+draw::label vdd_core m5 [expr {($rdec_left + $rdec_right) / 2.0}] $rdec_y
 draw::label vss_rf m3 [lindex $ccas_x 0] [expr {$ccas_y - $ccas_half_y - 0.5}]
 
 # ----------------------------------------------------------------------------

@@ -2,8 +2,8 @@
 * lna_core.spice : inductively degenerated cascode and its replica
 * ----------------------------------------------------------------------------
 
-.subckt lna_core rf_in gate rf_out src drn vb vcas atest en_b sen sen_b vdd vss
-+ vss_rf
+.subckt lna_core rf_in gate rf_out src drn vb vcas atest en_b sen sen_b vdd
++ vdd_core vss vss_rf
 
 * ----------------------------------------------------------------------------
 * Input device M1
@@ -110,6 +110,45 @@ xrsnub_2 drn        snub       vss_rf         sky130_fd_pr__res_high_po     w=5.
 xrsnub_3 drn        snub       vss_rf         sky130_fd_pr__res_high_po     w=5.73 l=2.3
 xrsnub_4 drn        snub       vss_rf         sky130_fd_pr__res_high_po     w=5.73 l=2.3
 xcsnub   snub       vss_rf                    sky130_fd_pr__cap_mim_m3_1    w=15.8 l=15.8
+
+* ----------------------------------------------------------------------------
+* Drain supply decoupling
+* ----------------------------------------------------------------------------
+* The VDD_CORE bond resonates near 7 GHz with the VDD_CORE to VDD pair of
+* rf_pad, and with 0.6 nH on each ground pin the stability factor fell to
+* 0.60 there (ff_cold). Two damped branches load VDD_CORE above the band.
+* The branch to VSS lifts the factor near the band and the branch to VSS_RF
+* from 4 to 7 GHz. Either alone left it near 0.95 at ff_cold. Together they
+* cost about 0.5 dB of S21.
+
+* 25 ohm as eight parallel units of the snubber resistor, well above the
+* 10 ohm of the bond and 9.1 pF, so that their ring near 1.7 GHz is damped
+xrdec_vss_1 vdd_core   dec_vss    vss            sky130_fd_pr__res_high_po     w=5.73 l=2.3
+xrdec_vss_2 vdd_core   dec_vss    vss            sky130_fd_pr__res_high_po     w=5.73 l=2.3
+xrdec_vss_3 vdd_core   dec_vss    vss            sky130_fd_pr__res_high_po     w=5.73 l=2.3
+xrdec_vss_4 vdd_core   dec_vss    vss            sky130_fd_pr__res_high_po     w=5.73 l=2.3
+xrdec_vss_5 vdd_core   dec_vss    vss            sky130_fd_pr__res_high_po     w=5.73 l=2.3
+xrdec_vss_6 vdd_core   dec_vss    vss            sky130_fd_pr__res_high_po     w=5.73 l=2.3
+xrdec_vss_7 vdd_core   dec_vss    vss            sky130_fd_pr__res_high_po     w=5.73 l=2.3
+xrdec_vss_8 vdd_core   dec_vss    vss            sky130_fd_pr__res_high_po     w=5.73 l=2.3
+
+* 9.1 pF as five full-size MIM units. 5 pF or less took the factor below 1
+* near 1.6 GHz.
+xcdec_vss_1 dec_vss    vss                       sky130_fd_pr__cap_mim_m3_1    w=30 l=30
+xcdec_vss_2 dec_vss    vss                       sky130_fd_pr__cap_mim_m3_1    w=30 l=30
+xcdec_vss_3 dec_vss    vss                       sky130_fd_pr__cap_mim_m3_1    w=30 l=30
+xcdec_vss_4 dec_vss    vss                       sky130_fd_pr__cap_mim_m3_1    w=30 l=30
+xcdec_vss_5 dec_vss    vss                       sky130_fd_pr__cap_mim_m3_1    w=30 l=30
+
+* 67 ohm as three units. 50 to 100 ohm served in the sweeps.
+xrdec_rf_1  vdd_core   dec_rf     vss            sky130_fd_pr__res_high_po     w=5.73 l=2.3
+xrdec_rf_2  vdd_core   dec_rf     vss            sky130_fd_pr__res_high_po     w=5.73 l=2.3
+xrdec_rf_3  vdd_core   dec_rf     vss            sky130_fd_pr__res_high_po     w=5.73 l=2.3
+
+* 5.5 pF as three units, whose ring with the bond the 67 ohm damps
+xcdec_rf_1  dec_rf     vss_rf                    sky130_fd_pr__cap_mim_m3_1    w=30 l=30
+xcdec_rf_2  dec_rf     vss_rf                    sky130_fd_pr__cap_mim_m3_1    w=30 l=30
+xcdec_rf_3  dec_rf     vss_rf                    sky130_fd_pr__cap_mim_m3_1    w=30 l=30
 
 * Cout, 2 pF, a DC block into the 50 ohm load
 xcout_1  drn        rf_out                    sky130_fd_pr__cap_mim_m3_1    w=22.57 l=22.57

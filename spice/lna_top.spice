@@ -10,8 +10,8 @@
 
 .subckt lna_macro rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 og pg
 + vdd vdd_core vss vss_rf
-xcore rf_in gate rf_out src drn vb vcas atest en_b sen sen_b vdd vss vss_rf
-+ lna_core
+xcore rf_in gate rf_out src drn vb vcas atest en_b sen sen_b vdd vdd_core vss
++ vss_rf lna_core
 xpad rf_in gate vdd vdd_core vss vss_rf rf_pad
 xbias vref og pg vb vcas en en_b tsel_b0 tsel_b1 tsel_b2 tsel_b3 vdd vss
 + lna_bias

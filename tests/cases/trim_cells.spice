@@ -28,8 +28,8 @@ rog   og   vss 1meg
 rvcas vcas vss 1meg
 .ends lna_bias
 
-.subckt lna_core rf_in gate rf_out src drn vb vcas atest en_b sen sen_b vdd vss
-+ vss_rf
+.subckt lna_core rf_in gate rf_out src drn vb vcas atest en_b sen sen_b vdd
++ vdd_core vss vss_rf
 bcore   drn      src i = offset + slope*v(vb,vss)/0.1 + supply*(v(vdd,vss) - 1.8)
 + + drift*(temper - 27) + curve*(temper - 27)*(temper - 27)
 bm1     cascode  vss v = 0.3 + 0.1*(v(vdd,vss) - 1.8)
