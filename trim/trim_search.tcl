@@ -89,6 +89,10 @@ if {[catch {
     set session [trim::spice_open $command [file join $folder trim_search.log]]
     trim::spice_send session "set num_threads=1"
 
+    # Each operating point ends in gmin stepping after a failed direct Newton
+    # run, so the search goes straight to it and factors with KLU.
+    trim::spice_send session "option klu\noption noopiter"
+
     # tester's rule at 27 C and 1.8 V
     trim::spice_send session "option temp=27\n[set_supply 1.8]"
     set table [dict create]
