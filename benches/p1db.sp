@@ -48,6 +48,7 @@ xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss
 .control
 set num_threads=1
 source benches/lib/trim.ngs
+option klu
 save v(rf_out) i(vvddc) i(l.xlna.xmacro.xcoil.xls.lcoil)
 tran 10p $&t_stop 0 10p
 

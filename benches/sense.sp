@@ -38,6 +38,7 @@ xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss
 .control
 set num_threads=1
 source benches/lib/trim.ngs
+option klu
 save v(vdd) v(vdd_core) i(vvdd) i(vvddc) i(vatest)
 tran 5n $&t_stop
 

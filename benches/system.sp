@@ -36,9 +36,11 @@ rsource  rf_source rf_board 50
 xlg      rf_board  rf_bond coil_gate
 rload    rf_out    0 50
 
-* Forces a time point every 10 ps in the RF window only, so the microseconds
-* of wake-up before it are taken in long steps.
-vgrid  grid 0 pwl(0 0 10p 1 20p 0 r=0 td={t_rf})
+* Forces time points in the RF window only, so the microseconds of wake-up
+* before it are taken in long steps. After each breakpoint ngspice restarts
+* at a tenth of the gap and doubles, so a 20 ps grid puts the points 2, 4, 8
+* and 6 ps apart, where a 10 ps grid gave 1 to 4 ps.
+vgrid  grid 0 pwl(0 0 20p 1 40p 0 r=0 td={t_rf})
 rgrid  grid 0 1k
 
 xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss
@@ -47,6 +49,7 @@ xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss
 .control
 set num_threads=1
 source benches/lib/trim.ngs
+option klu
 save v(rf_out) v(xlna.xmacro.vcas) i(vvddc) v(pd) v(tm)
 tran 1n $&t_stop
 

@@ -260,6 +260,8 @@ source benches/lib/trim.ngs
 $noise_control
 echo \"transistor_nf_db = \$rf_nf_db\"
 
+* KLU from here on only, because it breaks .noise
+option klu
 save v(rf_out) i(vin) v(rf_in) v(vss)
 tran 10p $t_steps 0 10p
 $steps_control
