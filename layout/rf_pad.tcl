@@ -161,7 +161,7 @@ lassign [mos xmpad_down sky130_fd_pr__nfet_01v8 $primary_x 10.0 10 0.15 10 \
     gate_x [expr {$primary_x + 3.4}]] ring_w ring_h drain_left drain_right
 stack m2 m5 $drain_left 5.17 $drain_right 9.83
 
-lassign [mos xmpad_up sky130_fd_pr__pfet_01v8 $primary_x -10.0 10 0.15 15 \
+lassign [mos xmpad_up sky130_fd_pr__pfet_01v8 $primary_x -10.0 10 0.18 15 \
     source_up 0 gate_x [expr {$primary_x + 4.6}]] up_ring_w up_ring_h drain_left drain_right
 stack m2 m5 $drain_left -9.83 $drain_right -5.17
 rect m5 $pad_half -9.83 $drain_right 9.83
@@ -350,20 +350,20 @@ rect m3 $clamp_left [lindex $vdd_lower 0] [expr {$clamp_right + 0.3}] [expr {$cl
 # the stage and the drains left of it, so each output meets the next gate
 # to its left: trigger, stage 1, stage 2, stage 3, clamp.
 
-#   stage  x      n_w  n_nf  p_w  p_nf  half
+#   stage  x      n_w  n_nf  p_w  p_l   p_nf  half
 set stages {
-    3      163.0  5    8     5    24    6.76
-    2      175.5  5    2     5    4     1.96
-    1      182.5  2    1     4    1     1.22
+    3      164.2  5    8     5    0.18  30    8.2
+    2      177.5  5    2     5    0.15  4     1.96
+    1      184.5  2    1     5    0.18  1     1.235
 }
 
 set previous_gate $clamp_gate
-foreach {stage x n_w n_nf p_w p_nf half} $stages {
+foreach {stage x n_w n_nf p_w p_l p_nf half} $stages {
     set gate  [expr {$x + $half + 0.8}]
     set drain [expr {$x - $half - 1.0}]
     lassign [mos xmin${stage}_n sky130_fd_pr__nfet_01v8 $x $nmos_y $n_w 0.15 $n_nf \
         gate_x $gate drain_x $drain] n_ring_w n_ring_h
-    lassign [mos xmin${stage}_p sky130_fd_pr__pfet_01v8 $x $pmos_y $p_w 0.15 $p_nf \
+    lassign [mos xmin${stage}_p sky130_fd_pr__pfet_01v8 $x $pmos_y $p_w $p_l $p_nf \
         source_up 0 gate_x $gate drain_x $drain] p_ring_w p_ring_h
 
     # gates, drains and the output to the previous gate line
@@ -382,11 +382,11 @@ foreach {stage x n_w n_nf p_w p_nf half} $stages {
 }
 
 # one n-well over the pfet row
-rect nwell [expr {163.0 - 6.76 - 1.4}] [expr {$pmos_y - 3.7 - 0.4}] \
-    [expr {182.5 + 1.22 + 1.4}] [expr {$pmos_y + 3.7 - 0.1}]
+rect nwell [expr {164.2 - 8.2 - 1.4}] [expr {$pmos_y - 3.7 - 0.4}] \
+    [expr {184.5 + 1.235 + 1.4}] [expr {$pmos_y + 3.7 - 0.1}]
 
 # trigger down to the gate of stage 1
-set stage_1_gate [expr {182.5 + 1.22 + 0.8}]
+set stage_1_gate $previous_gate
 rect m2 [expr {$stage_1_gate - 0.15}] [expr {$nmos_y + 1.0}] [expr {$stage_1_gate + 0.15}] $trigger_y
 draw::via $stage_1_gate $trigger_y m2 m4
 draw::square m3 $stage_1_gate $trigger_y 0.6

@@ -17,7 +17,9 @@
 
 * primary pair at the pad, which carries the zap. Their 100 um suits about
 * 13 mA/um at 1.33 A, and with the pad they leave RF_IN near 0.15 pF.
-xmpad_up     rf_in     vdd       vdd       vdd       sky130_fd_pr__pfet_01v8  l=0.15 w=150 nf=15 ad=21.75 as=24.65 pd=158.7 ps=179.9
+* pfet_01v8 at 0.15 um leaks about 44 nA/um at ff, 1.98 V and 85 C, and
+* 0.15 nA/um at 0.18 um, so the pfets held off across a supply are 0.18 um.
+xmpad_up     rf_in     vdd       vdd       vdd       sky130_fd_pr__pfet_01v8  l=0.18 w=150 nf=15 ad=21.75 as=24.65 pd=158.7 ps=179.9
 xmpad_down   rf_in     vss       vss       vss       sky130_fd_pr__nfet_01v8  l=0.15 w=100 nf=10 ad=14.5 as=17.4 pd=105.8 ps=127
 
 * secondary pair at the M1 gate. Cin is the series element, so these carry
@@ -51,13 +53,15 @@ xctrig_2  trigger    vss              sky130_fd_pr__cap_mim_m3_1  w=25 l=25
 xctrig_3  trigger    vss              sky130_fd_pr__cap_mim_m3_1  w=25 l=25
 xctrig_4  trigger    vss              sky130_fd_pr__cap_mim_m3_1  w=25 l=25
 
-* inverter chain, tapered by about five into the clamp gate
+* inverter chain, tapered by about five into the clamp gate. The pfets of
+* stages 1 and 3 are off while the clamp idles, so they are 0.18 um long
+* and a quarter wider to keep their drive.
 xmin1_n   drive_1    trigger    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=2   nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmin1_p   drive_1    trigger    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmin1_p   drive_1    trigger    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.18 w=5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmin2_n   drive_2    drive_1    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=10  nf=2  ad=1.45 as=2.9  pd=10.58 ps=21.16
 xmin2_p   drive_2    drive_1    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=20  nf=4  ad=2.9  as=4.35 pd=21.16 ps=31.74
 xmin3_n   clamp_gate drive_2    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=40  nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
-xmin3_p   clamp_gate drive_2    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xmin3_p   clamp_gate drive_2    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.18 w=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
 
 * clamp, 3.2 mm as eight units of forty 10 um fingers, about 2 V at
 * 1.33 A with its gate at VDD
