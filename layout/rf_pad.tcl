@@ -16,8 +16,8 @@ drc off
 # Floorplan
 # ----------------------------------------------------------------------------
 
-set pad_half      32.0
-set glass_half    30.0
+set pad_half      27.0
+set glass_half    25.0
 
 set vdd_trunk     {-36.0 -34.0}
 set vss_trunk     {-40.0 -38.0}
@@ -54,11 +54,18 @@ proc via_row {x1 x2 y from to} {
 # lower half on metal2 and tie to the ring on its right side, drains take
 # the other half. Gate bars on both ends rise to metal2 lines, which run to
 # gate_x and are joined there when it is given. The drain strap runs left
-# to drain_x when it is given. Returns the ring half width and height and
-# the x span of the drain columns.
+# to drain_x when it is given. Returns the ring half width and height, the
+# x span of the drain columns and, with drain_bar, the y span of the bar.
+#
+# With drain_bar each drain column leaves on its own metal2 strip through
+# the drain end, over the metal1 gate bar there, into a metal2 to metal4
+# bar beyond it, so no drain metal crosses a gate finger. The kit's metal1
+# then covers only its own half of each source and drain column.
 proc mos {name generator x y w l nf args} {
-    set options [dict merge {source_up 1 gate_x "" drain_x ""} $args]
+    set options [dict merge {source_up 1 gate_x "" drain_x "" drain_bar 0} $args]
     set pfet    [string match *pfet* $generator]
+    set bar     [dict get $options drain_bar]
+    set sign    [expr {[dict get $options source_up] ? 1 : -1}]
     set pitch   [expr {$nf == 1 ? $l + 0.29 : max($l + 0.29, 0.48)}]
     set columns {}
     for {set index 0} {$index <= $nf} {incr index} {
@@ -67,9 +74,14 @@ proc mos {name generator x y w l nf args} {
     set first   [lindex $columns 0]
     set last    [lindex $columns end]
     set ring_w  [expr {$nf * $pitch / 2.0 + 1.0}]
-    set ring_h  [expr {$w / 2.0 + 1.2}]
+    set ring_h  [expr {$w / 2.0 + ($bar ? 2.2 : 1.2)}]
 
-    draw::device $name $generator $x $y w $w l $l nf $nf guard 0
+    if {$bar} {
+        set cover [expr {$sign > 0 ? {viasrc +45 viadrn -45} : {viasrc -45 viadrn +45}}]
+        draw::device $name $generator $x $y w $w l $l nf $nf guard 0 {*}$cover
+    } else {
+        draw::device $name $generator $x $y w $w l $l nf $nf guard 0
+    }
     if {$pfet} {
         draw::ring nsd nsc [expr {$x - $ring_w}] [expr {$y - $ring_h}] [expr {$x + $ring_w}] [expr {$y + $ring_h}]
         rect nwell [expr {$x - $ring_w - 0.4}] [expr {$y - $ring_h - 0.4}] \
@@ -87,6 +99,12 @@ proc mos {name generator x y w l nf args} {
         set y2 [expr {$y + $side * ($head + 0.29)}]
         set low  [expr {min($y1, $y2)}]
         set high [expr {max($y1, $y2)}]
+        if {$bar && $side != $sign} {
+            rect m1   [expr {$first - 0.13}] $low $gate_end $high
+            rect via1 [expr {$gate_x - 0.13}] [expr {$low + 0.015}] [expr {$gate_x + 0.13}] [expr {$high - 0.015}]
+            rect m2   [expr {$gate_x - 0.16}] $low [expr {$gate_x + 0.16}] $high
+            continue
+        }
         rect m1   [expr {$first - 0.13}] $low [expr {$last + 0.13}] $high
         rect via1 [expr {$first - 0.07}] [expr {$low + 0.015}] [expr {$last + 0.07}] [expr {$high - 0.015}]
         rect m2   [expr {$first - 0.13}] $low $gate_end $high
@@ -96,7 +114,6 @@ proc mos {name generator x y w l nf args} {
     }
 
     # source and drain columns
-    set sign [expr {[dict get $options source_up] ? 1 : -1}]
     set source_span [lsort -real [list [expr {$y + $sign * 0.2}] [expr {$y + $sign * ($w / 2.0 - 0.2)}]]]
     set drain_span  [lsort -real [list [expr {$y - $sign * 0.2}] [expr {$y - $sign * ($w / 2.0 - 0.2)}]]]
     set drains {}
@@ -118,10 +135,23 @@ proc mos {name generator x y w l nf args} {
     rect m2   [expr {$first - 0.16}] [expr {$y1 - 0.03}] [expr {$ring_x + 0.16}] [expr {$y2 + 0.03}]
     rect via1 [expr {$ring_x - 0.13}] $y1 [expr {$ring_x + 0.13}] $y2
 
+    set drain_left  [expr {[lindex $drains 0] - 0.16}]
+    set drain_right [expr {[lindex $drains end] + 0.16}]
+    if {$bar} {
+        set far  [expr {$y - $sign * ($w / 2.0 + 1.6)}]
+        set near [expr {$y - $sign * 0.17}]
+        set bar_span [lsort -real [list [expr {$y - $sign * ($w / 2.0 + 0.8)}] $far]]
+        foreach column $drains {
+            rect m2 [expr {$column - 0.16}] [expr {min($near, $far)}] [expr {$column + 0.16}] [expr {max($near, $far)}]
+        }
+        stack m2 m4 $drain_left [lindex $bar_span 0] $drain_right [lindex $bar_span 1]
+        return [list $ring_w $ring_h $drain_left $drain_right {*}$bar_span]
+    }
+
     lassign $drain_span y1 y2
     set drain_x [dict get $options drain_x]
-    set drain_start [expr {$drain_x eq "" ? [lindex $drains 0] - 0.16 : $drain_x - 0.15}]
-    rect m2 $drain_start [expr {$y1 - 0.03}] [expr {[lindex $drains end] + 0.16}] [expr {$y2 + 0.03}]
+    set drain_start [expr {$drain_x eq "" ? $drain_left : $drain_x - 0.15}]
+    rect m2 $drain_start [expr {$y1 - 0.03}] $drain_right [expr {$y2 + 0.03}]
 
     return [list $ring_w $ring_h [expr {[lindex $drains 0] - 0.16}] [expr {[lindex $drains end] + 0.16}]]
 }
@@ -143,6 +173,8 @@ via_row -35.5 -34.5 [expr {[lindex $vdd_lower 0] + 1.0}] m2 m3
 # ----------------------------------------------------------------------------
 # Pad
 # ----------------------------------------------------------------------------
+# 54 um of metal5 around a 50 um opening, enough for a fine-pitch ball bond.
+# Each square micron of it adds about 6 aF to RF_IN, so it is no larger.
 
 rect m5    -$pad_half -$pad_half $pad_half $pad_half
 rect glass -$glass_half -$glass_half $glass_half $glass_half
@@ -151,20 +183,21 @@ rect glass -$glass_half -$glass_half $glass_half $glass_half
 # Primary protection
 # ----------------------------------------------------------------------------
 # Both devices are held off with source, gate and ring on one rail, joined
-# on their right side, and their drains face each other. Each drain strap
-# stacks up to metal5, and one metal5 strip joins both to the pad. VSS of
-# xmpad_down leaves its right side on metal3 and steps right, clear of the
-# drain stack of xmpad_up.
+# on their right side, and their drain bars face each other across the
+# gap between the rings. A metal4 link joins the bars at the centre line,
+# and one metal5 strap runs over bare substrate from the pad to the link.
 
-set primary_x 44.0
+set primary_x 37.0
 lassign [mos xmpad_down sky130_fd_pr__nfet_01v8 $primary_x 10.0 10 0.15 10 \
-    gate_x [expr {$primary_x + 3.4}]] ring_w ring_h drain_left drain_right
-stack m2 m5 $drain_left 5.17 $drain_right 9.83
-
+    gate_x [expr {$primary_x + 3.4}] drain_bar 1] ring_w ring_h
 lassign [mos xmpad_up sky130_fd_pr__pfet_01v8 $primary_x -10.0 10 0.18 15 \
-    source_up 0 gate_x [expr {$primary_x + 4.6}]] up_ring_w up_ring_h drain_left drain_right
-stack m2 m5 $drain_left -9.83 $drain_right -5.17
-rect m5 $pad_half -9.83 $drain_right 9.83
+    source_up 0 gate_x [expr {$primary_x + 4.6}] drain_bar 1] up_ring_w up_ring_h
+
+set link_left  [expr {$primary_x - 1.0}]
+set link_right [expr {$primary_x + 1.0}]
+rect m4 $link_left -4.2 $link_right 4.2
+stack m4 m5 $link_left -2.0 $link_right 2.0
+rect m5 $pad_half -2.0 $link_right 2.0
 
 # ring of xmpad_up to VDD
 set ring_y [expr {-10.0 - $up_ring_h}]
@@ -173,11 +206,12 @@ rect m2 [expr {$primary_x - 4.3}] [lindex $vdd_trunk 0] [expr {$primary_x + 0.3}
 
 # ring of xmpad_down to VSS
 set ring_x [expr {$primary_x + $ring_w}]
+set vss_x  [expr {$primary_x + 5.65}]
 foreach y {5.5 6.5 7.5 8.5} {
     draw::via $ring_x $y m1 m3
 }
-rect m3 [expr {$ring_x - 0.375}] 5.315 50.4 8.685
-rect m3 49.65 [lindex $vss_trunk 0] 50.4 8.685
+rect m3 [expr {$ring_x - 0.375}] 5.315 [expr {$vss_x + 0.75}] 8.685
+rect m3 $vss_x [lindex $vss_trunk 0] [expr {$vss_x + 0.75}] 8.685
 
 # ----------------------------------------------------------------------------
 # Gate protection

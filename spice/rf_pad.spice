@@ -16,7 +16,8 @@
 * also conducts once a drain passes its gate by a threshold.
 
 * primary pair at the pad, which carries the zap. Their 100 um suits about
-* 13 mA/um at 1.33 A, and with the pad they leave RF_IN near 0.15 pF.
+* 13 mA/um at 1.33 A. They put 110 fF of their own on RF_IN, and the
+* drawn pad and straps about 61 fF more.
 * pfet_01v8 at 0.15 um leaks about 44 nA/um at ff, 1.98 V and 85 C, and
 * 0.15 nA/um at 0.18 um, so the pfets held off across a supply are 0.18 um.
 xmpad_up     rf_in     vdd       vdd       vdd       sky130_fd_pr__pfet_01v8  l=0.18 w=150 nf=15 ad=21.75 as=24.65 pd=158.7 ps=179.9
