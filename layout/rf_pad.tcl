@@ -388,7 +388,7 @@ rect m3 $clamp_left [lindex $vdd_lower 0] [expr {$clamp_right + 0.3}] [expr {$cl
 set stages {
     3      164.2  5    8     5    0.18  30    8.2
     2      177.5  5    2     5    0.15  4     1.96
-    1      184.5  2    1     5    0.18  2     1.48
+    1      184.5  4    1     5    0.18  2     1.48
 }
 
 set previous_gate $clamp_gate
