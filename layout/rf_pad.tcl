@@ -54,8 +54,8 @@ proc via_row {x1 x2 y from to} {
 # lower half on metal2 and tie to the ring on its right side, drains take
 # the other half. Gate bars on both ends rise to metal2 lines, which run to
 # gate_x and are joined there when it is given. The drain strap runs left
-# to drain_x when it is given. Returns the ring half width and height and
-# the x span of the drain columns.
+# to drain_x when it is given. Returns the ring half width and height, the
+# x span of the drain columns and, with drain_bar, the y span of the bar.
 #
 # With drain_bar each drain column leaves on its own metal2 strip through
 # the drain end, over the metal1 gate bar there, into a metal2 to metal4
@@ -145,7 +145,7 @@ proc mos {name generator x y w l nf args} {
             rect m2 [expr {$column - 0.16}] [expr {min($near, $far)}] [expr {$column + 0.16}] [expr {max($near, $far)}]
         }
         stack m2 m4 $drain_left [lindex $bar_span 0] $drain_right [lindex $bar_span 1]
-        return [list $ring_w $ring_h $drain_left $drain_right]
+        return [list $ring_w $ring_h $drain_left $drain_right {*}$bar_span]
     }
 
     lassign $drain_span y1 y2
@@ -153,7 +153,7 @@ proc mos {name generator x y w l nf args} {
     set drain_start [expr {$drain_x eq "" ? $drain_left : $drain_x - 0.15}]
     rect m2 $drain_start [expr {$y1 - 0.03}] $drain_right [expr {$y2 + 0.03}]
 
-    return [list $ring_w $ring_h $drain_left $drain_right]
+    return [list $ring_w $ring_h [expr {[lindex $drains 0] - 0.16}] [expr {[lindex $drains end] + 0.16}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -388,7 +388,7 @@ rect m3 $clamp_left [lindex $vdd_lower 0] [expr {$clamp_right + 0.3}] [expr {$cl
 set stages {
     3      164.2  5    8     5    0.18  30    8.2
     2      177.5  5    2     5    0.15  4     1.96
-    1      184.5  4    1     5    0.18  2     1.48
+    1      184.5  2    1     5    0.18  1     1.235
 }
 
 set previous_gate $clamp_gate
@@ -417,7 +417,7 @@ foreach {stage x n_w n_nf p_w p_l p_nf half} $stages {
 
 # one n-well over the pfet row
 rect nwell [expr {164.2 - 8.2 - 1.4}] [expr {$pmos_y - 3.7 - 0.4}] \
-    [expr {184.5 + 1.48 + 1.4}] [expr {$pmos_y + 3.7 - 0.1}]
+    [expr {184.5 + 1.235 + 1.4}] [expr {$pmos_y + 3.7 - 0.1}]
 
 # trigger down to the gate of stage 1
 set stage_1_gate $previous_gate

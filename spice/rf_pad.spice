@@ -55,12 +55,10 @@ xctrig_3  trigger    vss              sky130_fd_pr__cap_mim_m3_1  w=25 l=25
 xctrig_4  trigger    vss              sky130_fd_pr__cap_mim_m3_1  w=25 l=25
 
 * inverter chain, tapered by about five into the clamp gate. The pfets of
-* stages 1 and 3 are off while the clamp idles, so they are 0.18 um long.
-* At that length stage 1 switched later on a zap's rising VDD, so its
-* pfet is 10 um. Its nfet is 4 um, because with 2 um the clamp let go
-* 60 ns later after a supply ramp at ss_cold.
-xmin1_n   drive_1    trigger    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmin1_p   drive_1    trigger    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.18 w=10  nf=2  ad=1.45 as=2.9  pd=10.58 ps=21.16
+* stages 1 and 3 are off while the clamp idles, so they are 0.18 um long
+* and a quarter wider to keep their drive.
+xmin1_n   drive_1    trigger    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=2   nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmin1_p   drive_1    trigger    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.18 w=5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmin2_n   drive_2    drive_1    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=10  nf=2  ad=1.45 as=2.9  pd=10.58 ps=21.16
 xmin2_p   drive_2    drive_1    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=20  nf=4  ad=2.9  as=4.35 pd=21.16 ps=31.74
 xmin3_n   clamp_gate drive_2    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=40  nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
