@@ -40,8 +40,8 @@ rsen_b  sen_b_source sen_b 50
 * ----------------------------------------------------------------------------
 
 vport1  rf_board  0         dc 0 ac 1 portnum 1 z0 50
-llg     rf_board  lg_inner  6n
-rlg     lg_inner  rf_bond   {6.283185307179586*f_coil*6n/30}
+llg     rf_board  lg_inner  6.6n
+rlg     lg_inner  rf_bond   {6.283185307179586*f_coil*6.6n/30}
 vport2  rf_out    0         dc 0 ac 0 portnum 2 z0 50
 
 xcore rf_in gate rf_out src drn vb vcas atest en_b sen sen_b vdd vdd_core vss vss_rf

@@ -22,7 +22,9 @@ set vds        0.38
 set length     0.15
 set finger     5.0
 set coil_q     30.0
-set c_pad      150e-15
+set c_pad      171e-15
+set c_gate     63e-15
+set l_bond     1e-9
 set c_in       3e-12
 set boltzmann  1.380649e-23
 set t_device   300.15
@@ -330,6 +332,8 @@ print transconductance
 # ----------------------------------------------------------------------------
 # Matched stage with the RF_IN pad
 # ----------------------------------------------------------------------------
+# c_pad is the RF_IN capacitance of the extracted rf_pad and c_gate the
+# gate wiring of the extracted lna_core with rf_pad's gate port, both at tt.
 # The pad capacitance sits between the off-chip Lg and Cin, so Lg and Cpad
 # form an L-section and Ls must set a branch resistance above 50 ohm. The
 # branch impedance through Cin is swept over Ls, and the smallest Ls at
@@ -361,6 +365,7 @@ dict for {w data} $device {
 .include models.spice
 vt  p    0    dc 0 ac 1
 cin p    g    $c_in
+cgw g    0    $c_gate
 vgb gb   0    dc $vgs
 rb  gb   g    40k noisy=0
 [device_line xm1 d g s $w $nf]
@@ -433,6 +438,7 @@ rg  a    b    $rg_pad
 lg  b    p    $lg_pad
 cpd p    0    $c_pad
 cin p    g    $c_in
+cgw g    0    $c_gate
 vgb gb   0    dc $vgs
 rb  gb   g    40k noisy=0
 [device_line xm1 dm g s $w $nf]
@@ -598,9 +604,30 @@ puts [format "NF          = %.2f dB design curve, %.2f dB without the coil loss"
 puts [format "              %.2f dB closed form and %.2f dB ngspice, kit gate noise" $nf_kit $nf_sim]
 puts [format "S21, ideal  = %.1f dB, against %.1f dB at the design optimum" $s21 [at_q $rows $device $q_design s21]]
 if {!$pad_match} { fail "the M1 width has no match with the RF_IN pad" }
-puts [format "With pad    = %.0f fF on RF_IN: Ls = %.3f nH, Lg = %.2f nH, S11 = %.1f dB" \
-    [expr {$c_pad * 1e15}] [expr {$ls_pad * 1e9}] [expr {$lg_pad * 1e9}] $s11_pad]
+puts [format "With pad    = %.0f fF on RF_IN and %.0f fF on the gate: Ls = %.3f nH, S11 = %.1f dB" \
+    [expr {$c_pad * 1e15}] [expr {$c_gate * 1e15}] [expr {$ls_pad * 1e9}] $s11_pad]
+puts [format "              Lg = %.2f nH on the board with the %.1f nH bond" \
+    [expr {($lg_pad - $l_bond) * 1e9}] [expr {$l_bond * 1e9}]]
 puts [format "              NF = %.2f dB, S21 = %.1f dB" $nf_pad $s21_pad]
+
+# Width of the lowest NF with the pad, among the widths that it matches
+set pad_best {}
+foreach row $rows {
+    set data [dict get $device [lindex $row 1]]
+    if {![dict get $data pad_match]} { continue }
+    if {$pad_best eq {} || [dict get $data nf_pad] < [lindex $pad_best 1]} {
+        set pad_best [list [dict get $data width] [dict get $data nf_pad]]
+    }
+}
+lassign $pad_best pad_width pad_nf
+set pad_gap [expr {$nf_pad - $pad_nf}]
+if {$pad_gap <= $window_db} {
+    set verdict "M1 keeps its width, which lies within the window of that minimum"
+} else {
+    set verdict [format "M1 keeps its width, %.2f dB above that minimum" $pad_gap]
+}
+puts [format "              lowest NF with the pad %.2f dB at W = %.0f um" $pad_nf $pad_width]
+puts "              $verdict"
 puts ""
 puts "The ngspice curve sets the width because it alone carries Cgd, which is a"
 puts "quarter of Cgs here and which the closed form leaves out. The design curve,"
@@ -636,7 +663,7 @@ plot '[file join $work pcno.dat]' using 1:2 with linespoints pointtype 7 pointsi
      '' using 1:3 with linespoints pointtype 7 pointsize 0.5 title 'closed form, Lg at Q = 30', \\
      '' using 1:4 with lines dashtype 2 title 'closed form, kit gate noise, Lg at Q = 30', \\
      '' using 1:5 with points pointtype 6 title 'ngspice .noise, kit gate noise, Lg at Q = 30', \\
-     '' using 1:6 with points pointtype 4 title 'ngspice .noise, as above with [expr {round($c_pad * 1e15)}] fF of RF\\_IN pad'
+     '' using 1:6 with points pointtype 4 title 'ngspice .noise, as above with the drawn RF\\_IN pad'
 "
 write_file [file join $work pcno.gp] $script
 file mkdir [file join $root doc img]

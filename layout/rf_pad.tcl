@@ -386,7 +386,7 @@ rect m3 $clamp_left [lindex $vdd_lower 0] [expr {$clamp_right + 0.3}] [expr {$cl
 
 #   stage  x      n_w  n_nf  p_w  p_l   p_nf  half
 set stages {
-    3      164.2  5    8     5    0.18  30    8.2
+    3      164.2  5    1     5    0.18  30    8.2
     2      177.5  5    2     5    0.15  4     1.96
     1      184.5  2    1     5    0.18  1     1.235
 }

@@ -33,6 +33,6 @@ xld  vdd_core  drn  coil  l=6n      q=10
 .subckt coil_gate p n
 * Lg and the RF_IN pad capacitance match Cin, Cgs and the Miller part of
 * Cgd to 50 ohm at 2.44 GHz
-lcoil  p      inner  6n
-rloss  inner  n      {6.283185307179586*2.44e9*6n/30}
+lcoil  p      inner  6.6n
+rloss  inner  n      {6.283185307179586*2.44e9*6.6n/30}
 .ends coil_gate

@@ -61,7 +61,11 @@ xmin1_n   drive_1    trigger    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=2   
 xmin1_p   drive_1    trigger    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.18 w=5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmin2_n   drive_2    drive_1    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=10  nf=2  ad=1.45 as=2.9  pd=10.58 ps=21.16
 xmin2_p   drive_2    drive_1    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=20  nf=4  ad=2.9  as=4.35 pd=21.16 ps=31.74
-xmin3_n   clamp_gate drive_2    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=40  nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
+* The last pull-down is weak on purpose. At 40 um it cut 0.9 A of clamp
+* current in a few ns at the end of a supply ramp, and the 1 nH VDD bond
+* then rang the clamp on and off near 400 MHz (ss_cold). 5 um lets go over
+* tens of ns and still holds the gate low while idle.
+xmin3_n   clamp_gate drive_2    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmin3_p   clamp_gate drive_2    vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.18 w=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
 
 * clamp, 3.2 mm as eight units of forty 10 um fingers, about 2 V at
