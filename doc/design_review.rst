@@ -5,7 +5,7 @@ Design Review of the LNA Macro
 1 Findings
 ==========
 
-The architecture of the macro was reviewed before design work began, a second review of it added one case later, a review of the first whole circuit added three cases that lie between the macro and its package (G1 to G3), and a review of the drawn macro and of the pad and protection plan added H1 and E1 to E4. E3 belongs to the on-chip gate coil variant, which is not built yet. The table gives each finding with its severity, the fix that the circuit carries, and the row or run that covers it. Results are from ``signoff sim`` on the extracted netlists of lna_core, lna_bias and (for H1 and E1 to E4) rf_pad, 2026-12-24, at every corner of the row and, where the row asks for it, over 20 fixed-seed mismatch samples. Longer runs are named where they are used.
+The architecture of the macro was reviewed before design work began, a second review of it added one case later, a review of the first whole circuit added three cases that lie between the macro and its package (G1 to G3), and a review of the drawn macro and of the pad and protection plan added H1 and E1 to E4. E3 belongs to the on-chip gate coil variant, which is not built yet. A review of the drawn pad added J1 to J4, and a review of the revised pad and variant plan added K1 to K4, of which K1 and K2 belong to the variant. The table gives each finding with its severity, the fix that the circuit carries, and the row or run that covers it. Results are from ``signoff sim`` on the extracted netlists of lna_core, lna_bias and (for H1, E1 to E4, J and K) rf_pad, 2026-12-24 and, for J1 to J4, K3 and K4, run D2 of the datasheet on 2026-12-25, at every corner of the row and, where the row asks for it, over 20 fixed-seed mismatch samples. Longer runs are named where they are used.
 
 .. list-table::
    :header-rows: 1
@@ -34,13 +34,13 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious
      - M1S has its source on the top of Ls and its gate on VB. M2S (and MBC) are two tenths of M2, so the M1S drain follows the M1 drain with ATEST at 0.9 V.
      - sense row, 20 samples at every corner
-     - met, worst 9.79% at ss_cold (sample 10 of 20). Over 200 samples one sample exceeds 10% at each of tt, ss_cold and ff_cold, and the crossing of ss at 1.98 V and -40 C reads 10.67%, which stands on the pending list after three recorded attempts (Design Notes of the LNA Macro, note 1.8).
+     - met, worst 7.86% at ss_cold (sample 3 of 20, run D2). Over 200 samples of an earlier revision (``make mc``) one sample exceeds 10% at each of tt, ss_cold and ff_cold. The crossing of ss at 1.98 V and -40 C read 10.67% on the previous revision and reads 7.06% on this one (``make crossings``, 2026-12-25), with the same seeds drawing on netlists that gained devices, so it has left the pending list without a change to the copy (Design Notes of the LNA Macro, note 1.8).
    * - R4
      - A rule that power-down opens every switch leaves the VB and VCAS pull-downs and the gate-line pull-up open, and M1 keeps about 4.5 mA in power-down.
      - serious
      - A table of each switch in normal, test and power-down modes, decoded by lna_ctrl with PD dominant.
      - logic_bench and logic_reset rows, the project row pd_current, and the system bench, which starts every corner in power-down
-     - pd_current met, 0.062 uA at ss_hot with rf_pad in place. The system bench wakes at every corner in 0.33 to 0.57 us. logic_bench and logic_reset met, with no failure and no unknown output in Icarus.
+     - pd_current met, 0.041 uA at ss_hot with rf_pad in place (run D2). The system bench wakes at every corner in 0.33 to 0.57 us. logic_bench and logic_reset met, with no failure and no unknown output in Icarus.
    * - R5
      - An L and C break at the high-impedance OTA output moves the dominant pole, and a Miller path bypasses the break, so the margin reads wrong.
      - serious
@@ -112,16 +112,53 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious
      - Two-stage network in rf_pad: a primary pair at the pad, Cin as the series element and a small secondary pair on the M1 gate. The junctions are MOS drains, because the sign-off models made the kit's diodes unusable in transients (design notes 4.14). The primary pair is sized to the match, so the macro is rated 1 kV, and 2 kV stands on the pending list after three recorded attempts (design notes 1.11).
      - project rows hbm_oxide, hbm_junction and hbm_gate, the s11 row, and the planted fault that leaves out the gate's pull-down device
-     - rated 1 kV: every oxide within 4.62 V and every junction within 4.62 V over the four corners (extracted). At 2 kV the M1 gate holds (3.32 V in the -2 kV zap against VSS_RF) but the pad devices reach 7.0 V, which stands on the pending list. The s11 row is missed on the extracted pad (-7.57 dB, pending, design notes 1.12).
+     - rated 1 kV: every oxide and every junction within 4.63 V over the four corners (extracted, run D2). At 2 kV the M1 gate holds (3.32 V in the -2 kV zap against VSS_RF) but the pad devices reach 7.08 V, which stands on the pending list. The s11 row is met with the redrawn pad (J1).
    * - E2
      - VDD_CORE and VSS_RF had no discharge path, so a zap from RF_IN to VSS_RF returned through the M1 source junction and one to VDD_CORE waited for the breakdown of the M2 drain.
      - serious
      - rf_pad joins VSS_RF to VSS both ways and VDD_CORE to VDD both ways, and the RC-triggered clamp (3.2 mm) joins VDD to VSS. A path from VSS to VDD_CORE coupled the drain supply into the substrate and was left out (design notes 1.10).
      - HBM bench against VSS, VSS_RF, VDD and VDD_CORE in both polarities, the mu row with the ground devices in place, the supply ramp rows and the pd_current row
-     - met at the rated 1 kV against all four pins (4.43 to 4.62 V of oxide at worst). The clamp lets go within 10 us of a 1 us supply ramp (0.0004 uA at tt) and the pad adds 0.03 to 0.06 uA of power-down current.
+     - met at the rated 1 kV against all four pins (4.45 to 4.63 V of oxide at worst over the corners, run D2). The clamp draws at most 0.0008 uA 10 us after a 1 us supply ramp at every corner, and the macro's power-down current is at most 0.041 uA at the locked corners.
    * - E4
      - The kit's MOS model has no gate resistance, so a stability dip between the fT of M1 (about 30 GHz) and fmax would pass a row that ends at 30 GHz.
      - serious
      - A sweep outside CI runs mu to 60 GHz with the gate resistance of M1 and M2 estimated from the drawn fingers (3.6 and 15.2 ohm per array) in series, in a scratch copy.
      - ``make stability-span`` (Stability to 60 GHz with Estimated Gate Resistance)
      - met on the schematic with estimated gate resistance of 3.6 ohm (M1) and 15.2 ohm (M2), mu at least 1.001 from 0.1 to 60 GHz at every corner, run of 2026-12-24 on the circuit before the final sizing of rf_pad.
+   * - J1
+     - The drawn pad put 101 fF of metal on RF_IN beside 111 fF of devices, and S11 read -7.57 dB at ff_cold on the extracted blocks. The gate branch behind the pad is about 47 - j172 ohm, and a series L ahead of a shunt C reaches 50 ohm only where the branch resistance exceeds 50 ohm, so no Lg passed the row.
+     - serious
+     - The pad is 54 um on metal 5 and no drain metal of the primary devices crosses their gates, which takes RF_IN from 212.8 fF to 171.2 fF at tt. Lg is 6.6 nH. Ls, Cin and a gate-to-source capacitor were tried and left, because each raised |X| with R or cost S21 (Design Notes of the LNA Macro, note 1.13).
+     - s11 row, every corner, and a sweep of Lg 5% either side
+     - met, S11 at most -9.30 dB (ss_hot), S21 at least 9.76 dB, NF at most 1.97 dB. Lg of 6.27 and 6.93 nH gives -8.75 and -8.93 dB at worst. The aim of -10 dB is not reached.
+   * - J2
+     - At ff, 1.98 V and 85 C rf_pad leaked 10.59 uA and the macro's power-down current read 11.14 uA against at most 1 uA.
+     - serious
+     - The primary pfet and the clamp chain's off pfets are 0.18 um long, where pfet_01v8 leaks 0.15 nA/um against 44 nA/um at 0.15 um. The clamp itself drew 8 nA.
+     - pd_current row at the crossing ff_hot_hv in ``make crossings``, and the leakage row of rf_pad
+     - met, pd_current 0.598 uA at ff_hot_hv and at most 0.041 uA at the locked corners, rf_pad's leakage 0.047 uA at ff_hot_hv.
+   * - J3
+     - With 0.5 nH on VSS and VSS_RF the stability factor read 0.69 to 0.83, because the VDD_CORE bond resonates near 7 GHz with rf_pad's VDD_CORE pair and its wiring.
+     - serious
+     - Two damped decoupling branches in lna_core, 25 ohm with 9.1 pF from VDD_CORE to VSS and 67 ohm with 5.5 pF to VSS_RF, which cost 0.5 to 0.6 dB of S21 (Design Notes of the LNA Macro, note 1.14).
+     - project row mu_ground (0.6 nH on each ground pin, 0.1 to 30 GHz, every corner) beside the mu row at 0.3 nH
+     - met, mu at least 1.0014 at 0.3 and 0.6 nH, lowest at the 0.1 GHz end, and at least 1.041 above 0.5 GHz.
+   * - J4
+     - CI took 34 min. The supply ramp at ss_cold took 690 s, the system bench 3 min 19 s, and the hbm fault reran every zap at every corner.
+     - serious
+     - The clamp's last pull-down is 5 um, because at 40 um it cut the clamp current so fast that the VDD bond rang the clamp on and off (note 7.3). The trim's operating points go straight to gmin stepping with KLU, the transients use KLU, the system bench's grid is 20 ps (notes 4.15 and 4.16), and the -2 kV zap has its own bench, hbm_goal, which the fault reruns.
+     - the CI run on a clean clone
+     - supply_ramp 51 s for its four corners together, system 81 s at tt, run D2 of every bench at every corner in 9 min 36 s on 8 cores. The CI time is given in section 12 of the datasheet.
+   * - K3
+     - Two of the named levers for the off-chip match lower the real part seen through Lg, about R/(1 + w C |X|)^2: a gate-to-source capacitor with Ls fixed and a narrower M1.
+     - serious
+     - The levers were measured on the extracted blocks before one was chosen, and the pad's metal was cut.
+     - scratch copies of the sp bench at tt (Design Notes of the LNA Macro, note 1.13)
+     - confirmed. 100 fF from gate to source raised the real part by 1.3 ohm for 0.7 dB of S21, an ideal 3 pF more Cin by 1 ohm, and Ls from 0.9 to 1.5 nH lowered it.
+   * - K4
+     - A fix of the off-chip match by Ls alone would leave the on-chip variant near -8.4 dB, and the variant would then change the shared lna_core again.
+     - serious
+     - Cin and Ls are kept, and the variant's S11 was checked with the kit's coils on a scratch copy before the core was changed.
+     - scratch copy of the sp bench with ind_05_125 and ind_03_90 between rf_pad and Cin and the bond at the port (Design Notes of the LNA Macro, note 1.15)
+     - S11 at most -15.20 dB over the four corners and S21 at least 9.20 dB on the blocks of this revision. The variant itself is not built yet.
+

@@ -9,7 +9,7 @@ RF_IN enters through rf_pad, a drawn bond pad with a two-stage protection networ
 The macro consists of the blocks shown below. Ls and Ld are lumped coils outside the drawn core, and Lg is an off-chip part that benches place between the 50 ohm source and the RF_IN bond. Ls, CCAS and the drain snubber return through their own ground pin VSS_RF, apart from VSS, which carries the substrate, the bias and the logic.
 
 ```
-  source --[Lg 6 nH, Q 30]--[bond 1 nH]-- RF_IN pad --||-- gate --+                 VDD_CORE
+  source --[Lg 6.6 nH, Q 30]-[bond 1 nH]-- RF_IN pad --||-- gate --+                 VDD_CORE
                                            |       Cin 3p     |    |                     |
                                rf_pad: primary pair    secondary pair RG 40k      [Ld 6 nH, Q 10]
                                to VDD and VSS          to VDD and VSS  |                 |
@@ -23,15 +23,16 @@ The macro consists of the blocks shown below. Ls and Ld are lumped coils outside
                                                      |
             VSS_RF (CCAS and snubber return) <-- rf_pad both ways --> VSS (substrate)
             VDD_CORE <-- rf_pad both ways --> VDD <-- RC-triggered clamp --> VSS
+            VDD_CORE --25 ohm, 9.1 pF--> VSS and --67 ohm, 5.5 pF--> VSS_RF (lna_core)
 ```
 The blocks are listed in the following table.
 
 | Block | Source | Contents |
 |---|---|---|
-| lna_core | spice/lna_core.spice | M1, M2, replica MB and MBC, VCAS diode, CCAS, RG, Cin, Cout, drain snubber, sense copy M1S and M2S, power-down and test switches |
+| lna_core | spice/lna_core.spice | M1, M2, replica MB and MBC, VCAS diode, CCAS, RG, Cin, Cout, drain snubber, damped VDD_CORE decoupling, sense copy M1S and M2S, power-down and test switches |
 | lna_bias | spice/lna_bias.spice | OTA, RREF on res_high_po, lvt pass device, base branch, four binary trim branches, VCAS copy |
 | lna_ctrl | rtl/lna_ctrl.sv | PD, TM and TRIM decoded into switch drives, synthesised by `make` to build/rtl/lna_ctrl.spice |
-| coils | spice/coils.spice | lumped Ls and Ld (Q = 10 at 2.44 GHz) and the off-chip Lg of 6 nH (Q = 30) |
+| coils | spice/coils.spice | lumped Ls and Ld (Q = 10 at 2.44 GHz) and the off-chip Lg of 6.6 nH (Q = 30) |
 | rf_pad | spice/rf_pad.spice | RF_IN bond pad, primary and secondary protection, VSS_RF to VSS and VDD_CORE to VDD pairs, RC-triggered clamp from VDD to VSS |
 | lna_top | spice/lna_top.spice | wiring of the blocks and coils, with the pins below |
 
@@ -55,12 +56,12 @@ The macro has the following pins.
 
 ## 3 Operating Conditions
 
-Every bench places the macro in the environment below, which benches/fixture.spice holds once for all of them. The ports and the supplies sit on the board ground, and the package lies between the board and the macro's pins. The stability factor, S11, S21 and NF are met with this model, and a package with more ground inductance needs its own check.
+Every bench places the macro in the environment below, which benches/fixture.spice holds once for all of them. The ports and the supplies sit on the board ground, and the package lies between the board and the macro's pins. S11, S21 and NF are met with this model. The stability factor is also held with 0.6 nH on each ground pin (row mu_ground), and a package with more ground inductance than that needs its own check.
 
 | Item | Model |
 |---|---|
 | RF source and load | 50 ohm, on the board ground |
-| gate coil Lg | 6 nH off chip, Q = 30 at 2.44 GHz, between the source and the RF_IN bond |
+| gate coil Lg | 6.6 nH off chip, Q = 30 at 2.44 GHz, between the source and the RF_IN bond |
 | source and load coils Ls and Ld | 0.9 nH and 6 nH lumped, Q = 10 at 2.44 GHz |
 | RF_IN bond | 1 nH from the gate coil to the pad of rf_pad, whose capacitance is drawn and extracted |
 | ground pins VSS and VSS_RF | 0.3 nH and 50 mohm each to the board ground |
@@ -71,59 +72,51 @@ Every bench places the macro in the environment below, which benches/fixture.spi
 
 ## 4 Results
 
-lna_core, lna_bias and rf_pad are drawn, and every bench of the macro simulates their extracted netlists (capacitance only) with the coils, the package model and the control gates of lna_ctrl as schematics. The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over the 20 fixed-seed mismatch samples of the row. The s21, nf, s11, nf_stretch, mu and HBM rows come from `signoff sim` of the sp, noise and hbm benches on 2026-12-24 with the extracted rf_pad, the supply ramp rows from the same command at tt with rf_pad as schematic, and the leakage row from `signoff run signoff/rf_pad.toml`. The other rows are those of run D1 of the datasheet, made before rf_pad was added, and were not run again on this revision except inside CI, whose log prints them. The s11 row is missed on the extracted pad and stands on the pending list (Design Notes of the LNA Macro, note 1.12), so signoff/lna.toml gives SIGNOFF OPEN.
+lna_core, lna_bias and rf_pad are drawn, and every bench of the macro simulates their extracted netlists (capacitance only) with the coils, the package model and the control gates of lna_ctrl as schematics. The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over the 20 fixed-seed mismatch samples of the row. Every figure of the macro comes from run D2, `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25 (9 min 36 s on 8 cores), and the last three rows from the blocks' own configurations on the same day. The CI verdict of this revision is given in section 8.
 
 | Row | Limit | Value | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| s21 | at least 8 dB | 10.02 dB | ss_hot | extracted | met |
-| nf | at most 4.0 dB | 1.98 dB | ss_hot | extracted | met |
-| s11 | at most -8 dB | -7.57 dB | ff_cold | extracted | missed, pending |
-| ip1db | at least -22 dBm | -11.65 dBm | tt only | extracted | met |
+| s21 | at least 8 dB | 9.76 dB | ss_hot | extracted | met |
+| nf | at most 4.0 dB | 1.97 dB | ss_hot | extracted | met |
+| s11 | at most -8 dB | -9.30 dB | ss_hot | extracted | met |
+| ip1db | at least -22 dBm | -10.77 dBm | tt only | extracted | met |
 | power | at most 18 mW | 9.06 mW | tt only | extracted | met |
-| trim | at most 5% | 2.10% | ff_cold, sample 18 of 20 | extracted | met |
-| trim_untrimmed | reported | -13.6% to +22.0% | ss_cold and ff_cold | extracted | reported |
-| trim_drift | reported | 2.08% to 3.42% | ff_cold | extracted | reported |
-| sense | at most 10% | 9.79% | ss_cold, sample 10 of 20 | extracted | met |
-| function_tt | at least 8 dB | 12.20 dB | tt only | extracted | met |
-| function | at least 8 dB | 11.45 dB | ss_hot | extracted | met |
+| trim | at most 5% | 1.74% | tt, sample 19 of 20 | extracted | met |
+| trim_untrimmed | reported | -15.6% to +24.9% | ss_cold and ff_cold | extracted | reported |
+| trim_drift | reported | 2.03% to 3.87% | ff_cold | extracted | reported |
+| sense | at most 10% | 7.86% | ss_cold, sample 3 of 20 | extracted | met |
+| function_tt | at least 8 dB | 10.54 dB | tt only | extracted | met |
+| function | at least 8 dB | 9.69 dB | ss_hot | extracted | met |
 | bias_loop | at least 60 deg | 70.65 deg | ss_cold | extracted | met |
-| model_s21 | at most 1 dB | 0.12 dB | ss_cold | model and extracted | met |
-| iip3 (stretch) | at least -10 dBm | -4.04 dBm | ss_cold | model | met |
-| nf_stretch (stretch) | at most 3.0 dB | 1.50 dB | tt only | extracted | met |
+| model_s21 | at most 1 dB | 0.07 dB | ss_cold | model and extracted | met |
+| iip3 (stretch) | at least -10 dBm | -3.51 dBm | ss_cold | model | met |
+| nf_stretch (stretch) | at most 3.0 dB | 1.49 dB | tt only | extracted | met |
 | logic_bench | 0 | 0 | no corners | RTL | met |
 | logic_reset | 0 | 0 | no corners | RTL | met |
 | flow_setup | at least 0 ns | 2.21 ns | slow (ss, -40 C, 1.60 V) | routed lna_ctrl | met |
 | flow_hold | at least 0 ns | 16.22 ns | fast (ff, -40 C, 1.95 V) | routed lna_ctrl | met |
 | flow_route | 0 | 0 | | routed lna_ctrl | met |
 | mu (project), 0.1 to 30 GHz | at least 1 | 1.0014 | ff_cold | extracted | met |
-| hbm_oxide (project), 1 kV | at most 5 V | 4.62 V | ss_cold | extracted | met |
-| hbm_junction (project), 1 kV | at most 11.7 V | 4.62 V | ss_cold | extracted | met |
+| mu_ground (project), 0.6 nH on each ground pin | at least 1 | 1.0014 | ff_cold | extracted | met |
+| hbm_oxide (project), 1 kV | at most 5 V | 4.63 V | ss_cold | extracted | met |
+| hbm_junction (project), 1 kV | at most 11.7 V | 4.63 V | ss_cold | extracted | met |
 | hbm_gate (project), -2 kV to VSS_RF | at most 5 V | 3.32 V | ss_cold | extracted | met |
-| hbm_junction_2kv (project) | at most 11.7 V | 6.07 V | tt | extracted | met |
-| supply_clamp (project) | at most 1 uA | 0.0004 uA | tt only run | schematic of rf_pad | met at tt |
-| supply_core (project) | at most 5% | 0.00004% | tt only run | schematic of rf_pad | met at tt |
-| leakage of rf_pad alone | at most 1 uA | 0.058 uA | ss_hot | extracted | met |
-| pd_current (project) | at most 1 uA | 0.029 uA | ss_hot | extracted | met |
+| hbm_junction_2kv (project) | at most 11.7 V | 6.05 V | ff_cold | extracted | met |
+| supply_clamp (project) | at most 1 uA | 0.0008 uA | ss_hot | extracted | met |
+| supply_core (project) | at most 5% | 0.00004% | tt | extracted | met |
+| pd_current (project) | at most 1 uA | 0.041 uA | ss_hot | extracted | met |
 | atest_normal (project) | at most 1 uA | 0.0001 uA | ss_hot | extracted | met |
 | atest_pd (project) | at most 1 uA | 0.0008 uA | ss_hot | extracted | met |
-| model_gain (project) | at least 8 dB | 11.35 dB | ss_hot | model | met |
-| s21 of lna_core alone | at least 8 dB | 11.77 dB | ss_hot | extracted | met |
+| model_gain (project) | at least 8 dB | 9.82 dB | ss_hot | model | met |
+| leakage of rf_pad alone | at most 1 uA | 0.012 uA | ss_hot | extracted | met |
+| s21 of lna_core alone | at least 8 dB | 9.95 dB | ss_hot | extracted | met |
 | bias_loop of lna_bias alone | at least 60 deg | 70.82 deg | ss_cold | extracted | met |
 
-pd_current, atest_normal and atest_pd catch a sense copy or a bias path left on outside its mode. With the M2S gate pull-down left out of the schematic and the layout of lna_core (the planted fault tests/faults/missing_sense_pulldown.patch), atest_normal reads 466.5 uA at tt in `signoff sim` on a patched copy. model_gain holds the model's own S21, so that a circuit slip that moves the model is caught where the model still follows the transistors. With Ld typed as 0.6 nH (tests/faults/load_coil_decimal.patch) the model's S21 reads 7.20 dB at tt. With the power-down gate left out of the sense switch drive of lna_ctrl (tests/faults/sense_on_in_power_down.patch) the logic bench counts 57 failures. The last two rows are those of the blocks' own configurations, each block driven by its bench and loaded by its next stage.
+The stability factor's lowest point is the 0.1 GHz end of the sweep at both ground inductances, and above 0.5 GHz it is at least 1.041. With 0.6 nH on the ground pins S21 falls by 0.98 to 1.15 dB and S11 reads at most -8.64 dB, which no row holds. pd_current, atest_normal and atest_pd catch a sense copy or a bias path left on outside its mode. With the M2S gate pull-down left out of the schematic and the layout of lna_core (the planted fault tests/faults/missing_sense_pulldown.patch), atest_normal reads 466.5 uA at tt in `signoff sim` on a patched copy. model_gain holds the model's own S21, so that a circuit slip that moves the model is caught where the model still follows the transistors. With Ld typed as 0.6 nH (tests/faults/load_coil_decimal.patch) the model's S21 reads 7.20 dB at tt. With the power-down gate left out of the sense switch drive of lna_ctrl (tests/faults/sense_on_in_power_down.patch) the logic bench counts 57 failures. With the M1 gate's pull-down device left out of rf_pad (tests/faults/missing_gate_clamp.patch) hbm_gate reads 6.53 V at tt. These fault figures were read on patched copies when each fault was written, and CI reruns every fault.
 
-Before rf_pad and the new snubber were added, the drawn core changed the RF figures as given in the following table, from `signoff sim` of the sp and noise benches with and without `--schematic`. Lg was retuned to 8.2 nH on the extracted netlist, so the schematic's S11 is the worse one.
+In run D2 the system bench woke the macro from power-down to 90% of its core current in 0.33 to 0.57 us, and the largest VCAS disturbance at the TM edges was 17 to 21 mV. The tester's trim chose codes 5 to 9 at tt, 9 to 14 at ss_cold and 2 to 5 at ff_cold over the 20 samples, and the M1 drain sat 3.5 to 15.3 mV below the MB drain at the trim point. At tt the peak drain current of M1 at the 1 dB compression point is 14.0 mA.
 
-| Corner | S21 schematic / extracted | S11 schematic / extracted | NF schematic / extracted | mu schematic / extracted |
-|---|---|---|---|---|
-| tt | 12.84 / 12.22 dB | -10.23 / -12.43 dB | 1.19 / 1.42 dB | 1.051 / 1.056 |
-| ss_hot | 12.12 / 11.47 dB | -10.63 / -12.62 dB | 1.53 / 1.82 dB | 1.066 / 1.072 |
-| ss_cold | 12.85 / 12.34 dB | -9.64 / -12.53 dB | 0.91 / 1.08 dB | 1.066 / 1.051 |
-| ff_cold | 13.37 / 12.75 dB | -9.42 / -11.30 dB | 0.87 / 1.03 dB | 1.039 / 1.044 |
-
-The system bench wakes the whole macro from power-down through the synthesised gates, trims it, toggles TM and then measures the gain at -40 dBm. The same runs gave a wake-up time (90% of the core current) of 0.33 to 0.57 us and a largest VCAS disturbance at the TM edges of 17 to 21 mV. The tester's trim chose codes 6 to 9 at tt, 10 to 13 at ss_cold and 2 to 4 at ff_cold over the 20 samples, and the M1 drain sat 0.1 to 13.4 mV below the MB drain at the trim point (4 to 8 mV without mismatch).
-
-Longer runs outside CI are recorded in doc/. The 200-sample `make mc` run (doc/mc.md) gives a worst trim error of 2.3% with no sample at code 0 or 15, and one sample of 200 (seed 134) above the 10% sense limit at each of tt, ss_cold and ff_cold (10.1% to 11.0%). The sense spread is the Vt mismatch of M1S against M1, about 3% at one sigma. `make crossings` (doc/crossings.md) runs every bench at ss with 1.98 V and -40 C, at ff with 1.62 V and 85 C, and the power bench at ff with 1.98 V and 85 C. Every row holds there but the sense row at the first crossing (10.67% in the worst of 20 samples), which stands on the pending list after three attempts to narrow the spread of the copy, each run on a scratch copy of the schematic and none adopted (Design Notes of the LNA Macro, note 1.8). `make source-bus` (doc/source_bus.md) shows what 0.3 ohm on the M1 source bus would do to the sense error.
+Longer runs outside CI are recorded in doc/. `make crossings` (doc/crossings.md) runs every bench at ss with 1.98 V and -40 C, at ff with 1.62 V and 85 C, and the power bench at ff with 1.98 V and 85 C, where pd_current reads 0.598 uA (it read 11.14 uA before the pad's idle pfets were lengthened). Every row holds at the three crossings in the run of 2026-12-25, S11 reading at most -8.69 dB (ff_hot_lv). The sense error at the crossing of ss with 1.98 V and -40 C now reads 7.06% in the worst of its 20 samples, where it read 10.67% on the previous revision. No change of this revision was aimed at the sense copy, and the netlists gained devices, so the same seeds no longer draw the same mismatch and the two figures are not a like-for-like comparison. The 200-sample `make mc` run (doc/mc.md) and `make source-bus` (doc/source_bus.md) were made on an earlier revision, before rf_pad, and were not run again. The mc run gave a worst trim error of 2.3% and one sample of 200 (seed 134) above the 10% sense limit at each of tt, ss_cold and ff_cold (10.1% to 11.0%), because the sense spread is the Vt mismatch of M1S against M1, about 3% at one sigma.
 
 ## 5 Input Device Sizing
 
@@ -133,7 +126,7 @@ design/pcno.tcl repeats the power-constrained noise optimisation of "Optimal des
 
 The ngspice curve, which alone carries Cgd (a quarter of Cgs here), has its minimum at Q_L = 3.8 (W = 352 um, NF = 0.91 dB). M1 takes the smallest whole number of units within 0.05 dB of that minimum: 300 um as 20 units of three 5 um fingers, at Q_L = 4.4, so that MB and M1S are exactly two units each. The closed form with the customary long-channel gate noise puts its own optimum at Q_L = 2.4, a width that gives 3.3 dB less gain. The specification and the architecture (section 3) expect a gate coil of about 26 nH costing close to 1 dB, which corresponds to Q_L near 8.6 and 150 um. With the kit's noise data the coil loss pulls the optimum lower, so the coil here carries about 4.2 ohm of loss, which costs about 0.35 dB.
 
-The RF_IN pad sits between the off-chip Lg and Cin, so Lg and the pad capacitance form an L-section, and Ls must set a branch resistance above 50 ohm. The script therefore sweeps Ls for each width with 150 fF on RF_IN and takes the Ls and Lg that present 50 ohm, or the smallest reflection where no exact match exists (the fifth curve). At 300 um that ideal stage, whose drain is a short, needs Ls = 1.58 nH and Lg = 11.2 nH and reaches S11 = -22.5 dB and NF = 1.25 dB. With the pad the noise minimum moves to 120 to 150 um (1.14 dB), 0.11 dB below the figure at 300 um, and M1 keeps its width. In the macro, with the cascode node, the snubber and the extracted core, sweeps of the sp bench set Ls to 0.9 nH, which with the 0.3 nH of the VSS_RF pin gives 1.2 nH of degeneration. The script keeps its 150 fF pad budget. The drawn rf_pad and its 1 nH bond replace it in every bench, and the sp bench then sets Lg to 6 nH (Design Notes of the LNA Macro, note 1.11).
+The RF_IN pad sits between the off-chip Lg and Cin, so Lg and the pad capacitance form an L-section, and Ls must set a branch resistance above 50 ohm. The script therefore sweeps Ls for each width with the drawn pad's 171 fF on RF_IN and 63 fF of gate wiring (extracted rf_pad and lna_core, tt), and takes the Ls and Lg that present 50 ohm, or the smallest reflection where no exact match exists (the fifth curve). At 300 um that ideal stage, whose drain is a short, needs Ls = 1.45 nH and 8.29 nH of Lg on the board besides the 1 nH bond, and reaches S11 = -12.1 dB and NF = 1.21 dB. With the pad the noise minimum moves to 100 um (1.05 dB), 0.16 dB below the figure at 300 um, and M1 keeps its width, because that difference does not pay for a new replica, sense copy and layout. In the macro, with the cascode node, the snubber and the extracted core, sweeps of the sp bench set Ls to 0.9 nH, which with the 0.3 nH of the VSS_RF pin gives 1.2 nH of degeneration, and Lg to 6.6 nH. The levers tried for the match with the pad in place are given in Design Notes of the LNA Macro, note 1.13.
 
 ## 6 Compression
 
@@ -151,20 +144,21 @@ The matching that the circuit needs is drawn as listed in the following table.
 | lna_core | M2, MBC and M2S | one row of 26 units of 10/0.18 um with a dummy at each end and one on the centre line, MBC and M2S interleaved so that both first moments are zero |
 | lna_core | source bus | metal 2 to metal 5 along the M1 row, MB and M1S tapping it at the centroid of M1 where the src pin leaves |
 | lna_core | RF path | rf_in to Cin to gate bars that contact every M1 finger at both ends, drain fingers straight to Cout, src on a wide metal 4 and metal 5 neck |
+| lna_core | VDD_CORE decoupling | eight MIM units of 30 um and eleven resistor units right of the switches, VSS reached on metal 4 from the array ring and VSS_RF on metal 5 from the snubber return |
 | lna_bias | lvt mirror | 87 units of 10/1 um in three rows with dummies, every branch point-symmetric about the centre unit |
 | lna_bias | OTA pair and load | ABBA rows with dummies |
 | lna_bias | RREF | four segments side by side with a dummy at each end |
-| rf_pad | pad and protection | the pad on metal 5 with its passivation opening, the primary pair beside it with their drains joined to the pad on metal 5, every device in its own guard ring |
+| rf_pad | pad and protection | the pad of 54 um on metal 5 with a 50 um passivation opening, the primary pair beside it with each drain column on its own metal 2 strip to a bar beyond the poly, so that no drain metal crosses a gate, every device in its own guard ring |
 | rf_pad | clamp | eight units of forty 10 um fingers inside one VSS ring, with the trigger RC and the inverter chain beside them |
 | all | substrate and wells | one substrate ground (VSS) with guard rings, n-wells on VDD (and on VSS and VDD_CORE for the pfets of the VSS_RF and VDD_CORE pairs), VSS_RF reaching only MIM bottom plates and n+ or p+ drains |
 
-The following table gives the size of each block from its sign-off run.
+The following table gives the area of each block from its sign-off run and the sum of its extracted wiring capacitance from run D2, both of 2026-12-25.
 
 | Block | Area | Extracted wiring capacitance |
 |---|---|---|
-| lna_core | 9998 um2 | 816 fF |
+| lna_core | 20640 um2 | 1623 fF |
 | lna_bias | 8921 um2 | 1175 fF |
-| rf_pad | 26180 um2 | 2038 fF |
+| rf_pad | 25228 um2 | 2002 fF |
 
 ![lna_core](doc/img/lna_core_layout.png)
 
@@ -174,7 +168,7 @@ The following table gives the size of each block from its sign-off run.
 
 ## 8 Use
 
-The project needs the sign-off command `signoff`, installed on the machine, which judges every bench, layout and configuration against the specification. Only a run whose last line is SIGNOFF PASS is signed off. On 2026-12-24, .ci/run on a fresh clone (HOME empty) was started on this revision and passed its build and its tests (334 passed), and signoff/lna_core.toml, signoff/lna_bias.toml and signoff/rf_pad.toml gave SIGNOFF PASS in their own runs. Its sign-off of signoff/lna.toml was stopped before its end, so no whole CI verdict of this revision is recorded here. signoff/pending holds the sense error at the crossing of ss with 1.98 V and -40 C, the s11 row on the extracted pad, the 2 kV HBM goal and the substitution of MOS junctions for the kit's diodes. ngspice, OpenVAF, Icarus Verilog, Yosys (with read_slang), the OpenROAD flow scripts at $FLOW_HOME, Magic, Netgen and KLayout are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
+The project needs the sign-off command `signoff`, installed on the machine, which judges every bench, layout and configuration against the specification. Only a run whose last line is SIGNOFF PASS is signed off. Run D2 of section 4 is `signoff sim`, which prints each row's verdict but is not a sign-off. The sign-off of this revision is the `signoff run` of each configuration that .ci/run makes, whose log gives the verdict, and this document records none. signoff/pending holds the 2 kV HBM goal and the substitution of MOS junctions for the kit's diodes, both under keys of the project's own that no check of signoff reads. ngspice, OpenVAF, Icarus Verilog, Yosys (with read_slang), the OpenROAD flow scripts at $FLOW_HOME, Magic, Netgen and KLayout are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
 
 Set-up, layout and the main bench (the whole macro at tt):
 

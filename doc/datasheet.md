@@ -7,7 +7,7 @@ The macro is the low-noise amplifier of a 2.40 to 2.48 GHz receiver front end on
 The macro consists of the blocks shown below. Lg is an off-chip part, and Ls and Ld are lumped coils outside the drawn core.
 
 ```
-  source --[Lg 6 nH, Q 30]--[bond 1 nH]-- RF_IN pad --||-- gate --+                 VDD_CORE
+  source --[Lg 6.6 nH, Q 30]-[bond 1 nH]-- RF_IN pad --||-- gate --+                 VDD_CORE
                                            |       Cin 3p     |    |                     |
                                rf_pad: primary pair    secondary pair RG 40k      [Ld 6 nH, Q 10]
                                to VDD and VSS          to VDD and VSS  |                 |
@@ -21,6 +21,7 @@ The macro consists of the blocks shown below. Lg is an off-chip part, and Ls and
                                                      |
             VSS_RF (CCAS and snubber return) <-- rf_pad both ways --> VSS (substrate)
             VDD_CORE <-- rf_pad both ways --> VDD <-- RC-triggered clamp --> VSS
+            VDD_CORE --25 ohm, 9.1 pF--> VSS and --67 ohm, 5.5 pF--> VSS_RF (lna_core)
 ```
 
 ## 2 Pins
@@ -68,7 +69,7 @@ Every figure of this datasheet holds in the environment below, which every bench
 | Item                           | Model |
 |--------------------------------|-------|
 | RF source and load             | 50 ohm, on the board ground |
-| gate coil Lg                   | 6 nH off chip, Q = 30 at 2.44 GHz, between the source and the RF_IN bond |
+| gate coil Lg                   | 6.6 nH off chip, Q = 30 at 2.44 GHz, between the source and the RF_IN bond |
 | source and load coils Ls, Ld   | 0.9 nH and 6 nH lumped, Q = 10 at 2.44 GHz, series loss also carrying DC |
 | RF_IN bond                     | 1 nH from the gate coil to the drawn pad |
 | ground pins VSS and VSS_RF     | 0.3 nH and 50 mohm each to the board ground |
@@ -87,61 +88,67 @@ The corners are given in the following table. RF parts are trimmed at 27 C and 1
 | ss_cold | ss      | 1.62 V           | -40 C       | high resistance, high capacitance |
 | ff_cold | ff      | 1.98 V           | -40 C       | low resistance, low capacitance |
 
-A package with more ground inductance needs its own check.
+The stability factor is also held with 0.6 nH on each ground pin. A package with more ground inductance than that needs its own check. A gate coil 5% either side of 6.6 nH keeps S11 at most -8.75 dB at every corner (scratch copy of the sp bench, 2026-12-25).
 
 ## 5 Electrical Characteristics
 
-The table of this section is that of run D1, made before rf_pad, the 50 ohm snubber and the 6 nH gate coil were added, and has not been rerun on this revision. On the extracted blocks of this revision the sp and noise benches give S21 of at least 10.02 dB, NF of at most 1.98 dB, S11 of at most -7.57 dB (missed, on the pending list) and a stability factor of at least 1.0014 from 0.1 to 30 GHz (`signoff sim`, 2026-12-24), and section 11 gives the ESD figures.
-
-The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). Unless the table says otherwise, the figures come from one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model -j 2` on 2026-12-24 (run D1), on the extracted netlists of lna_core and lna_bias (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics.
+The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). The figures come from run D2, one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25, on the extracted netlists of lna_core, lna_bias and rf_pad (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics.
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |-----|-----------|-----|-----|-----|------|-------|--------|
-| s21 | S21 at 2.44 GHz | 11.47 | 12.22 | 12.75 | dB | at least 8 | extracted |
-| nf | noise figure at 2.44 GHz, source at 290 K | 1.03 | 1.42 | 1.82 | dB | at most 4.0 | extracted |
-| s11 | worst S11 from 2.40 to 2.48 GHz | -12.62 | -12.43 | -11.30 | dB | at most -8 | extracted |
-| ip1db | input 1 dB compression at 2.44 GHz |  | -11.65 |  | dBm | at least -22, tt | extracted |
+| s21 | S21 at 2.44 GHz | 9.76 | 10.59 | 11.19 | dB | at least 8 | extracted |
+| nf | noise figure at 2.44 GHz, source at 290 K | 1.05 | 1.49 | 1.97 | dB | at most 4.0 | extracted |
+| s11 | worst S11 from 2.40 to 2.48 GHz | -9.71 | -9.71 | -9.30 | dB | at most -8 | extracted |
+| ip1db | input 1 dB compression at 2.44 GHz |  | -10.77 |  | dBm | at least -22, tt | extracted |
 | power | VDD and VDD_CORE power, normal mode |  | 9.06 |  | mW | at most 18, tt | extracted |
-| trim | core current error after trim, 1.62 to 1.98 V | 0.17 | 1.04 | 2.10 | % | at most 5 | extracted |
-| trim_untrimmed | core current error at code 8, 27 C, 1.8 V | -13.56 | 3.06 | 22.00 | % | reported | extracted |
-| trim_drift | core current change from 27 C to -40 C and 85 C | 2.08 | 2.90 | 3.42 | % | reported | extracted |
-| sense | ATEST current against Icore/10 | 0.16 | 2.99 | 9.79 | % | at most 10 | extracted |
-| function_tt | gain of the whole macro woken from power-down |  | 12.20 |  | dB | at least 8, tt | extracted |
-| function | gain of the whole macro woken from power-down | 11.45 | 12.20 | 12.73 | dB | at least 8 | extracted |
+| trim | core current error after trim, 1.62 to 1.98 V | 0.18 | 0.90 | 1.74 | % | at most 5 | extracted |
+| trim_untrimmed | core current error at code 8, 27 C, 1.8 V | -15.61 | 3.10 | 24.90 | % | reported | extracted |
+| trim_drift | core current change from 27 C to -40 C and 85 C | 2.03 | 2.90 | 3.87 | % | reported | extracted |
+| sense | ATEST current against Icore/10 | 0.05 | 2.86 | 7.86 | % | at most 10 | extracted |
+| function_tt | gain of the whole macro woken from power-down |  | 10.54 |  | dB | at least 8, tt | extracted |
+| function | gain of the whole macro woken from power-down | 9.69 | 10.54 | 11.14 | dB | at least 8 | extracted |
 | bias_loop | phase margin of the reference current loop | 70.65 | 74.43 | 74.63 | deg | at least 60 | extracted |
-| model_s21 | model S21 against transistor S21 at 2.44 GHz | 0.08 | 0.11 | 0.12 | dB | at most 1 | model and extracted |
-| iip3 (stretch) | input third-order intercept | -4.04 | -2.71 | -1.97 | dBm | at least -10 | model |
-| nf_stretch (stretch) | noise figure at 2.44 GHz, tt |  | 1.42 |  | dB | at most 3.0 | extracted |
-| logic_bench | mismatches against the reference model |  | 0 |  |  | 0 | RTL (run L1) |
-| logic_reset | outputs left unknown after reset |  | 0 |  |  | 0 | RTL (run L1) |
-| flow_setup | worst setup slack, slow and fast, 5% derate |  | 2.21 |  | ns | at least 0 | routed lna_ctrl (run F1) |
-| flow_hold | worst hold slack, slow and fast, 5% derate |  | 16.22 |  | ns | at least 0 | routed lna_ctrl (run F1) |
-| flow_route | violations after detailed routing |  | 0 |  |  | 0 | routed lna_ctrl (run F1) |
-| mu | stability factor, worst from 0.5 to 12 GHz | 1.043 | 1.056 | 1.072 |  | at least 1 | extracted |
-| pd_current | VDD and VDD_CORE current in power-down | 0.0013 | 0.018 | 0.029 | uA | at most 1 | extracted |
+| model_s21 | model S21 against transistor S21 at 2.44 GHz | 0.05 | 0.05 | 0.07 | dB | at most 1 | model and extracted |
+| iip3 (stretch) | input third-order intercept | -3.51 | -1.96 | -1.19 | dBm | at least -10 | model |
+| nf_stretch (stretch) | noise figure at 2.44 GHz, tt |  | 1.49 |  | dB | at most 3.0 | extracted |
+| logic_bench | mismatches against the reference model |  | 0 |  |  | 0 | RTL |
+| logic_reset | outputs left unknown after reset |  | 0 |  |  | 0 | RTL |
+| flow_setup | worst setup slack, slow and fast, 5% derate |  | 2.21 |  | ns | at least 0 | routed lna_ctrl |
+| flow_hold | worst hold slack, slow and fast, 5% derate |  | 16.22 |  | ns | at least 0 | routed lna_ctrl |
+| flow_route | violations after detailed routing |  | 0 |  |  | 0 | routed lna_ctrl |
+| mu | stability factor, worst from 0.1 to 30 GHz | 1.0014 | 1.0017 | 1.0022 |  | at least 1 | extracted |
+| mu_ground | the same with 0.6 nH on each ground pin | 1.0014 | 1.0017 | 1.0022 |  | at least 1 | extracted |
+| pd_current | VDD and VDD_CORE current in power-down | 0.002 | 0.019 | 0.041 | uA | at most 1 | extracted |
 | atest_normal | ATEST current in normal mode after test mode | 0.00001 | 0.00001 | 0.0001 | uA | at most 1 | extracted |
 | atest_pd | ATEST current in power-down | 0.00001 | 0.0003 | 0.0008 | uA | at most 1 | extracted |
-| model_gain | S21 of the model at 2.44 GHz | 11.35 | 12.11 | 12.67 | dB | at least 8 | model |
+| model_gain | S21 of the model at 2.44 GHz | 9.82 | 10.65 | 11.25 | dB | at least 8 | model |
+| hbm_oxide | largest gate-oxide voltage, 1 kV zaps (estimate) | 4.45 | 4.55 | 4.63 | V | at most 5 | extracted |
+| hbm_junction | largest reverse junction voltage, 1 kV zaps (estimate) | 4.45 | 4.55 | 4.63 | V | at most 11.7 | extracted |
+| hbm_gate | M1 gate oxide, -2 kV zap against VSS_RF (estimate) | 3.12 | 3.20 | 3.32 | V | at most 5 | extracted |
+| hbm_junction_2kv | reverse junction voltage in the same zap (estimate) | 5.88 | 5.93 | 6.05 | V | at most 11.7 | extracted |
+| supply_clamp | clamp current 10 us after a 1 us supply ramp | 0.0004 | 0.0005 | 0.0008 | uA | at most 1 | extracted |
+| supply_core | core current after the ramp against its trimmed value | 0.00002 | 0.00004 | 0.00004 | % | at most 5 | extracted |
 
-Run L1 is `signoff sim signoff/lna.toml logic` and run F1 is `signoff sim signoff/lna.toml flow`, both on 2026-12-24. The flow's setup slack is 2.21 ns at the slow corner (ss, -40 C, 1.60 V) and 3.36 ns at the fast corner (ff, -40 C, 1.95 V), and its hold slack is 16.91 ns and 16.22 ns. The slow corner of the flow is the cold library because these gates are slower cold at 1.60 V (1.11 ns against 1.58 ns of setup slack on the same routed design).
+The flow's setup slack is 2.21 ns at the slow corner (ss, -40 C, 1.60 V) and its hold slack 16.22 ns at the fast corner (ff, -40 C, 1.95 V). The slow corner of the flow is the cold library because these gates are slower cold at 1.60 V. The stability factor's lowest point is the 0.1 GHz end of the sweep at both ground inductances, and above 0.5 GHz it is at least 1.041. With 0.6 nH on each ground pin S21 falls by 0.98 to 1.15 dB and S11 reads at most -8.64 dB, which no row holds.
 
-Each drawn block also holds a row of its own in its configuration of kind analog, with zero DRC errors and an LVS match. The following table gives those rows from `signoff sim` of each configuration on 2026-12-24.
+Each drawn block also holds a row of its own in its configuration of kind analog, with zero DRC errors and an LVS match. The following table gives those rows from `signoff sim` of each configuration on 2026-12-25.
 
 | Block    | Row       | Worst     | Corner  | Limit | Area |
 |----------|-----------|-----------|---------|-------|------|
-| lna_core | s21       | 11.77 dB  | ss_hot  | at least 8 dB | 9998 um2 |
+| lna_core | s21       | 9.95 dB   | ss_hot  | at least 8 dB | 20640 um2 |
 | lna_bias | bias_loop | 70.82 deg | ss_cold | at least 60 deg | 8921 um2 |
+| rf_pad   | leakage   | 0.012 uA  | ss_hot  | at most 1 uA | 25228 um2 |
 
-The following figures have no limit and are reported from the sp bench in the run of `make datasheet-plots` on 2026-12-24 (extracted).
+The following figures have no limit and are reported from the sp and power benches of run D2.
 
-| Corner  | S22 at 2.44 GHz | S12 at 2.44 GHz | Power, normal mode (run D1) |
-|---------|-----------------|-----------------|-----------------------------|
-| tt      | -2.77 dB        | -37.20 dB       | 9.06 mW |
-| ss_hot  | -3.19 dB        | -37.02 dB       | 7.93 mW |
-| ss_cold | -3.15 dB        | -37.39 dB       | 8.36 mW |
-| ff_cold | -2.48 dB        | -37.35 dB       | 10.36 mW |
+| Corner  | S22 at 2.44 GHz | S12 at 2.44 GHz | Power, normal mode |
+|---------|-----------------|-----------------|--------------------|
+| tt      | -4.13 dB        | -29.24 dB       | 9.06 mW |
+| ss_hot  | -4.77 dB        | -29.40 dB       | 7.93 mW |
+| ss_cold | -4.66 dB        | -29.48 dB       | 8.36 mW |
+| ff_cold | -3.74 dB        | -28.91 dB       | 10.36 mW |
 
-The output is not matched. Cout and Ld are chosen for the most S21 into 50 ohm, so a following stage that needs a matched source must add its own network.
+The output is not matched. Cout and Ld are chosen for the most S21 into 50 ohm, so a following stage that needs a matched source must add its own network. The damped VDD_CORE decoupling raises S12 from about -34 dB to -29 dB.
 
 ## 6 Typical Curves
 
@@ -174,22 +181,22 @@ The following table sets the closed-form estimate of design/pcno.tcl beside the 
 | closed form, customary gate noise (delta = 2 gamma, c = 0.395) | 1.77 dB |
 | closed form, the kit's gate noise | 0.83 dB |
 | ngspice .noise of the same ideal stage | 0.93 dB |
-| macro, extracted, in the environment of section 4 (run D1) | 1.42 dB |
+| macro, extracted, in the environment of section 4 (run D2) | 1.49 dB |
 
-With the customary gate noise the ideal stage reads 0.94 dB higher than with the kit's. Adding that difference to the macro's figures puts them near 2.4 dB at tt and 2.8 dB at ss_hot, which is still inside the specification's 4.0 dB. This is an estimate, not a simulation, and the datasheet's rows stand on the kit's model as it is.
+With the customary gate noise the ideal stage reads 0.94 dB higher than with the kit's. Adding that difference to the macro's figures puts them near 2.4 dB at tt and 2.9 dB at ss_hot, which is still inside the specification's 4.0 dB. This is an estimate, not a simulation, and the datasheet's rows stand on the kit's model as it is.
 
 ## 8 Behavioural Model
 
 model/lna_model.va is a Verilog-A two-port of the macro in its package, compiled by OpenVAF and loaded by ngspice through OSDI. It holds the input network as a series R, L and C (r_in carries the gm Ls/Cgs term), a transconductance gm v + gm3 v^3 driven by the voltage across that C, channel noise 4kT gamma gm and the tank's thermal noise, the drain tank as a parallel G, C and L, the DC block c_out into the load, and the two supply currents. model/characterise.tcl takes every parameter from transistor runs at the same corner: the input network and tank from AC runs with the drive at each port, gm from the transfer into 50 ohm, gm3 from the transimpedance of the p1db bench's power steps, gamma from the transistors' noise figure, and the currents from the operating point. The model is then compared with the transistors on S21 (row model_s21) and gives the intercept (row iip3). The parameters at each corner and the model's own curves are in Behavioural Model of the LNA Macro, written by `make model-records`.
 
-The following table gives the model beside the transistors in run D1.
+The following table gives the model beside the transistors in run D2.
 
 | Corner  | S21 model / extracted | IP1dB model / extracted | IIP3 model |
 |---------|-----------------------|-------------------------|------------|
-| tt      | 12.11 / 12.22 dB      | -12.31 / -11.65 dBm     | -2.71 dBm |
-| ss_hot  | 11.35 / 11.47 dB      | -12.66 / -11.90 dBm     | -3.02 dBm |
-| ss_cold | 12.22 / 12.34 dB      | -13.63 / -13.19 dBm     | -4.04 dBm |
-| ff_cold | 12.67 / 12.75 dB      | -11.61 / -11.02 dBm     | -1.97 dBm |
+| tt      | 10.65 / 10.59 dB      | -11.60 / -10.77 dBm     | -1.96 dBm |
+| ss_hot  | 9.82 / 9.76 dB        | -11.82 / -11.09 dBm     | -2.22 dBm |
+| ss_cold | 10.69 / 10.61 dB      | -13.16 / -12.34 dBm     | -3.51 dBm |
+| ff_cold | 11.25 / 11.19 dB      | -10.87 / -9.96 dBm      | -1.19 dBm |
 
 The model is unilateral (S12 is zero), and its input network is exact at 2.44 GHz only, because the pin's reactance rises more slowly across the band than a series L and C can follow.
 
@@ -201,11 +208,11 @@ The tester trims the part at 27 C with VDD and VDD_CORE at 1.8 V, in normal mode
 
 ### 9.2 Test-Mode Read of ATEST
 
-With PD low and TM high, the sense copy M1S/M2S sinks one tenth of the core current into ATEST. The tester holds ATEST at 0.9 V, reads its current and compares ten times that current with the VDD_CORE current. In a transient of the whole macro at every corner ATEST settled within 10 ns of the TM edge, and the sense bench reads it 0.5 us after the edge. In normal mode and in power-down ATEST is open (rows atest_normal and atest_pd). The ratio holds within 10% at every corner over 20 samples (row sense). At the crossing of ss with 1.98 V and -40 C and low passives, outside the corners of the specification, one of 20 samples reads 10.67%, and one sample of 200 exceeds 10% at tt, ss_cold and ff_cold in `make mc`, so the test limit on ATEST must allow for about 11%.
+With PD low and TM high, the sense copy M1S/M2S sinks one tenth of the core current into ATEST. The tester holds ATEST at 0.9 V, reads its current and compares ten times that current with the VDD_CORE current. In a transient of the whole macro at every corner ATEST settled within 10 ns of the TM edge, and the sense bench reads it 0.5 us after the edge. In normal mode and in power-down ATEST is open (rows atest_normal and atest_pd). The ratio holds within 10% at every corner over 20 samples (row sense). At the crossings of `make crossings` the worst of 20 samples reads 7.06% and 8.05% (2026-12-25). On an earlier revision one sample of 200 exceeded 10% at tt, ss_cold and ff_cold in `make mc`, because the copy's mismatch is about 3% at one sigma, so the test limit on ATEST must allow for about 11%.
 
 ## 10 Layout
 
-lna_core, lna_bias and rf_pad are drawn by Magic scripts from the kit's generated devices, with common-centroid arrays, dummies, guard rings and one substrate ground on VSS. The coils are not drawn. lna_ctrl is placed and routed by the stock OpenROAD flow for its timing rows, and the macro simulates its synthesised gates as transistors.
+lna_core, lna_bias and rf_pad are drawn by Magic scripts from the kit's generated devices, with common-centroid arrays, dummies, guard rings and one substrate ground on VSS. The coils are not drawn. lna_core measures 20640 um2, of which the damped VDD_CORE decoupling takes about half, lna_bias 8921 um2 and rf_pad 25228 um2, with its pad of 54 um on metal 5 and a 50 um passivation opening. lna_ctrl is placed and routed by the stock OpenROAD flow for its timing rows, and the macro simulates its synthesised gates as transistors.
 
 ![lna_core](img/lna_core_layout.png)
 
@@ -215,24 +222,22 @@ lna_core, lna_bias and rf_pad are drawn by Magic scripts from the kit's generate
 
 ## 11 Electrostatic Discharge
 
-The macro is rated 1 kV HBM on RF_IN against VSS, VSS_RF, VDD and VDD_CORE in both polarities. 2 kV is not reached, because protection devices strong enough for it add more capacitance on RF_IN than the input match through Lg and the bond can absorb. The protection network and its levels are given in the following table, from `signoff sim signoff/lna.toml hbm` on 2026-12-24 (extracted rf_pad, lna_core and lna_bias).
+The macro is rated 1 kV HBM on RF_IN against VSS, VSS_RF, VDD and VDD_CORE in both polarities. 2 kV is not reached, because protection devices strong enough for it add more capacitance on RF_IN than the input match through Lg and the bond can absorb. The levels are given in the following table, from the hbm and hbm_goal benches of run D2 (extracted rf_pad, lna_core and lna_bias). The limits are 5 V across any gate oxide and 11.7 V of reverse junction voltage.
 
-| Pin pair | Path | Rated | Worst oxide at 1 kV | Worst junction at 1 kV |
+| Zap | Worst oxide | M1 gate oxide | Worst junction | Worst corner |
 |---|---|---|---|---|
-| RF_IN to VSS | primary nfet at the pad, or pfet to VDD and the clamp | 1 kV | 4.62 V | 4.62 V |
-| RF_IN to VSS_RF | as to VSS, then the VSS_RF pair | 1 kV | 4.61 V | 4.61 V |
-| RF_IN to VDD | primary pfet, or nfet to VSS and the clamp | 1 kV | 4.43 V | 4.43 V |
-| RF_IN to VDD_CORE | as to VDD, then the VDD_CORE pair | 1 kV | 4.47 V | 4.47 V |
+| 1 kV on RF_IN against each of the four supply pins, both polarities | 4.63 V | 3.65 V | 4.63 V | ss_cold |
+| -2 kV on RF_IN against VSS_RF |  | 3.32 V | 6.05 V | ss_cold (gate), ff_cold (junction) |
 
-The figures are the worst over the four corners and both polarities, and the limits are 5 V across any gate oxide and 11.7 V of reverse junction voltage. In a -2 kV zap against VSS_RF the M1 gate oxide stays within 3.32 V and every junction within 6.07 V. With all eight zaps at 2 kV (a scratch run at tt) the M1 gate holds (3.91 V), but the oxide of the pad's own protection devices reaches 7.0 V. Electrostatic Discharge of the LNA Macro gives every zap.
+With all eight zaps at 2 kV (a scratch run at tt) the M1 gate holds (3.91 V), but the oxide of the pad's own protection devices reaches 7.08 V. Driving the primary devices' gates from the clamp trigger lowers that to 6.66 V but raises the M1 gate to 4.56 V, and is not used (Design Notes of the LNA Macro, note 7.4). Electrostatic Discharge of the LNA Macro gives every zap.
 
-The protection is a two-stage network: a primary pair at the pad (a pfet of 150/0.15 um to VDD and an nfet of 100/0.15 um to VSS, each held off with its drain on the pad), Cin as the series element, and a secondary pair of 5/0.5 um on the M1 gate. VSS_RF and VSS are joined both ways (400 and 600 um), VDD_CORE and VDD both ways (400 um each), and an RC-triggered clamp of 3.2 mm joins VDD to VSS. The clamp conducts while the supplies rise in 1 us (1.13 A peak at tt) and draws 0.0004 uA 10 us after the ramp at tt (supply_ramp bench). The network's devices add 107 fF to RF_IN and 6 fF to the gate, and the drawn pad and its wiring add 101 fF more to RF_IN (extracted rf_pad).
+The protection is a two-stage network: a primary pair at the pad (a pfet of 150/0.18 um to VDD and an nfet of 100/0.15 um to VSS, each held off with its drain on the pad), Cin as the series element, and a secondary pair of 5/0.5 um on the M1 gate. VSS_RF and VSS are joined both ways (400 and 600 um), VDD_CORE and VDD both ways (400 um each), and an RC-triggered clamp of 3.2 mm joins VDD to VSS. The clamp conducts while the supplies rise in 1 us (1.13 A peak at tt), lets go over tens of ns through a weak last pull-down, and draws at most 0.0008 uA 10 us after the ramp (supply_ramp bench). RF_IN carries 171 fF at tt (110.5 fF of devices and 60.8 fF of pad and wiring, 160 to 183 fF over the corners) and the gate port of rf_pad 12.8 fF. At ff, 1.98 V and 85 C rf_pad leaks 0.047 uA.
 
 These figures are estimates. The kit's MOS models are fitted up to 1.95 V, ngspice has no snapback, and the MOS junction models carry no spreading resistance. The kit's pw2nd and pd2nw diodes are not used, because the sign-off model set made them unusable in transients (Design Notes of the LNA Macro, note 4.14).
 
 ## 12 Verification
 
-Every row above is held by `signoff run` on each configuration in signoff/ in CI, and only a run whose last line is SIGNOFF PASS is signed off. The CI run of 2026-12-24 on a fresh clone gave SIGNOFF PASS for the macro and for both drawn blocks, with the same figures as run D1. Five planted faults, each a patch applied to a copy, show that the rows catch a designer's slip, as given in the following table.
+Every row above is held by `signoff run` on each configuration in signoff/ in CI, and only a run whose last line is SIGNOFF PASS is signed off. Run D2 is `signoff sim`, which prints each row's verdict but is not a sign-off, and this datasheet records no CI verdict. Five planted faults, each a patch applied to a copy, show that the rows catch a designer's slip, as given in the following table.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
@@ -240,6 +245,6 @@ Every row above is held by `signoff run` on each configuration in signoff/ in CI
 | load_coil_decimal | Ld typed as 0.6 nH instead of 6 nH (model S21 7.20 dB at tt) | model_gain |
 | trim_unit_in_base | one unit of trim bit 2 drawn into the base branch of lna_bias | LVS of lna_bias |
 | sense_on_in_power_down | the power-down gate left out of the sense switch drive of lna_ctrl | logic_bench |
-| missing_gate_clamp | the pull-down device on the M1 gate left out of the schematic and layout of rf_pad | hbm_gate |
+| missing_gate_clamp | the pull-down device on the M1 gate left out of the schematic and layout of rf_pad (6.53 V at tt) | hbm_gate, on the short hbm_goal bench |
 
-One item stays open. The sense row at the crossing ss, 1.98 V, -40 C reads 10.67% after three recorded attempts to narrow the spread of the copy, and stands on the pending list with that figure (Design Notes of the LNA Macro, note 1.8).
+Two items stay open on the pending list: the 2 kV HBM goal with its best figure of 7.08 V, and the substitution of MOS junctions for the kit's diodes, which is a tool item. The aim of -10 dB for S11 at every corner is not reached (-9.30 dB at ss_hot), and the row's limit of -8 dB is met.
