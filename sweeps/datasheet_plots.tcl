@@ -503,7 +503,7 @@ guarded {
 
     set text "# RF Curves of the LNA Macro
 
-The figures and plots below describe the trimmed macro in its bench environment: a 50 ohm source and load, the off-chip gate coil Lg (8.2 nH, Q = 30), the package and ground model and the 150 fF RF_IN pad. Every figure comes from the extracted layout of lna_core and lna_bias (capacitance only), with the coils, the package and the control gates of lna_ctrl as schematics. The S-parameter, noise and compression decks first trim the part to the code whose VDD_CORE current is nearest 4.5 mA at 27 C and 1.8 V, as the benches do, and then return to the corner. The figures at 2.44 GHz are computed by the benches' own measurement scripts and agree with the plotted curves within 0.01 dB.
+The figures and plots below describe the trimmed macro in its bench environment: a 50 ohm source and load, the off-chip gate coil Lg (6.6 nH, Q = 30) and the 1 nH RF_IN bond, and the package and ground model. Every figure comes from the extracted layout of lna_core, lna_bias and rf_pad (capacitance only), with the coils, the package and the control gates of lna_ctrl as schematics. The S-parameter, noise and compression decks first trim the part to the code whose VDD_CORE current is nearest 4.5 mA at 27 C and 1.8 V, as the benches do, and then return to the corner. The figures at 2.44 GHz are computed by the benches' own measurement scripts and agree with the plotted curves within 0.01 dB.
 
 This page and its plots were written by sweeps/datasheet_plots.tcl in the run of `$command` on $date.
 

@@ -15,7 +15,7 @@ rtm  tm_source tm 50
 * 50 ohm source through the off-chip gate coil, noiseless load
 vrf      rf_source  0         dc 0 ac 1
 rsource  rf_source  rf_board  50
-xlg      rf_board   rf_in     coil_gate
+xlg      rf_board   rf_bond   coil_gate
 rload    rf_out     0         50 noisy=0
 
 xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss

@@ -35,7 +35,7 @@ rtm  tm_source tm 50
 blevel   pin_level  0         v = pin_first + pin_step*floor(time*2.44e9/step_cycles)
 brf      rf_source  0         v = sqrt(0.4*pow(10, v(pin_level)/10))*sin(2*pi*2.44e9*time)
 rsource  rf_source  rf_board  50
-xlg      rf_board   rf_in     coil_gate
+xlg      rf_board   rf_bond   coil_gate
 rload    rf_out     0         50
 
 xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss

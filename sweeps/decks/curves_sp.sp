@@ -14,7 +14,7 @@ rtm  tm_source tm 50
 
 * 50 ohm ports, the input through the off-chip gate coil
 vport1  rf_board  0      dc 0 ac 1 portnum 1 z0 50
-xlg     rf_board  rf_in  coil_gate
+xlg     rf_board  rf_bond  coil_gate
 vport2  rf_out    0      dc 0 ac 0 portnum 2 z0 50
 
 xlna rf_in rf_out atest vref pd tm trim0 trim1 trim2 trim3 vdd vdd_core vss

@@ -21,7 +21,8 @@ vdd_core_model  vddc_model  0  @VDD_CORE@
 * ----------------------------------------------------------------------------
 
 vport1   rf_board_sp  0          dc 0 ac 1 portnum 1 z0 50
-xlg_sp   rf_board_sp  rf_in_sp   coil_gate
+xlg_sp   rf_board_sp  rf_bond_sp coil_gate
+lbond_sp rf_bond_sp   rf_in_sp   1n
 cpad_sp  rf_in_sp     0          {model_c_pad}
 nsp      rf_in_sp     rf_out_sp  vdd_model  vddc_model  0  lna_model
 vport2   rf_out_sp    0          dc 0 ac 0 portnum 2 z0 50
@@ -34,7 +35,8 @@ vport2   rf_out_sp    0          dc 0 ac 0 portnum 2 z0 50
 
 vrf      rf_source  0         dc 0 ac 1
 rsource  rf_source  rf_board  50
-xlg      rf_board   rf_in     coil_gate
+xlg      rf_board   rf_bond   coil_gate
+lbond    rf_bond    rf_in     1n
 cpad     rf_in      0         {model_c_pad}
 nnoise   rf_in      rf_out    vdd_model  vddc_model  0  lna_model
 rload    rf_out     0         50 noisy=0

@@ -40,7 +40,8 @@ vdd_core_model  vddc_model  0  @VDD_CORE@
 blevel   pin_level  0         v = pin_first + pin_step*floor(time*2.44e9/step_cycles)
 brf      rf_source  0         v = sqrt(0.4*pow(10, v(pin_level)/10))*sin(2*pi*2.44e9*time)
 rsource  rf_source  rf_board  50
-xlg      rf_board   rf_in     coil_gate
+xlg      rf_board   rf_bond   coil_gate
+lbond    rf_bond    rf_in     1n
 cpad     rf_in      0         {model_c_pad}
 nsteps   rf_in      rf_out    vdd_model  vddc_model  0  lna_model
 rload    rf_out     0         50

@@ -48,7 +48,8 @@ vdd_core_model  vddc_model  0  @VDD_CORE@
 vlow     rf_tone    0         dc 0 sin(0 {amplitude} 2.44e9)
 vhigh    rf_source  rf_tone   dc 0 sin(0 {amplitude} 2.45e9)
 rsource  rf_source  rf_board  50
-xlg      rf_board   rf_in     coil_gate
+xlg      rf_board   rf_bond   coil_gate
+lbond    rf_bond    rf_in     1n
 cpad     rf_in      0         {model_c_pad}
 nmodel   rf_in      rf_out    vdd  vdd_core  0  lna_model
 rload    rf_out     0         50

@@ -152,7 +152,7 @@ The output is not matched. Cout and Ld are chosen for the most S21 into 50 ohm, 
 
 ## 6 Typical Curves
 
-The curves below come from `make datasheet-plots` on 2026-12-24 (extracted core and bias, trimmed part). Their figures at 2.44 GHz agree with those of the benches within 0.01 dB, and each corner's figures are tabulated in RF Curves of the LNA Macro, which the same run writes.
+The curves below come from `make datasheet-plots` on 2026-12-25 (extracted core, bias and pad, trimmed part). Their figures at 2.44 GHz agree with those of the benches within 0.01 dB, and each corner's figures are tabulated in RF Curves of the LNA Macro, which the same run writes.
 
 ![S11 against frequency](img/rf_s11.png)
 
@@ -162,7 +162,7 @@ The curves below come from `make datasheet-plots` on 2026-12-24 (extracted core 
 
 ![Noise figure against frequency](img/rf_nf.png)
 
-The response is broad and centred below the band. S21 is highest near 1.7 GHz and falls by 0.4 dB across the band at tt (12.41 dB at 2.40 GHz to 12.01 dB at 2.48 GHz), and the noise figure is lowest near 2.16 GHz. Signals from 1.5 to 2.4 GHz therefore see up to 1.6 dB more gain than the band does, which the receiver's blocker plan must allow for.
+The input match is centred in the band (S11 lowest near 2.42 GHz at tt), but the gain is broad and highest below it. S21 is highest near 1.55 GHz and falls by 0.47 dB across the band at tt (10.82 dB at 2.40 GHz to 10.35 dB at 2.48 GHz), and the noise figure is lowest near 2.14 GHz. Signals from 1.5 to 2.4 GHz therefore see up to 1.8 dB more gain than the band does, which the receiver's blocker plan must allow for.
 
 ![Gain against input power at tt](img/rf_compression.png)
 
@@ -204,7 +204,7 @@ The model is unilateral (S12 is zero), and its input network is exact at 2.44 GH
 
 ### 9.1 Bias Trim
 
-The tester trims the part at 27 C with VDD and VDD_CORE at 1.8 V, in normal mode. It steps TRIM through all 16 codes, reads the VDD_CORE current at each, and keeps the code whose current is nearest 4.5 mA. trim/trim_search.tcl holds that search. It drives one ngspice process through its pipe interface, so a mismatch sample keeps its draw across codes, and it then checks the chosen code at 1.62, 1.8 and 1.98 V and at -40 and 85 C. One step is I0/30, which is 0.13 to 0.17 mA (3.0% to 3.8% of 4.5 mA) by process, so the error at the trim point is at most half of that, and the rest of the trim row's 5% covers supply and mismatch. Over 200 samples (`make mc`) the trim never reached code 0 or 15.
+The tester trims the part at 27 C with VDD and VDD_CORE at 1.8 V, in normal mode. It steps TRIM through all 16 codes, reads the VDD_CORE current at each, and keeps the code whose current is nearest 4.5 mA. trim/trim_search.tcl holds that search. It drives one ngspice process through its pipe interface, so a mismatch sample keeps its draw across codes, and it then checks the chosen code at 1.62, 1.8 and 1.98 V and at -40 and 85 C. One step is I0/30, which is 0.13 to 0.17 mA (3.0% to 3.8% of 4.5 mA) by process, so the error at the trim point is at most half of that, and the rest of the trim row's 5% covers supply and mismatch. Over 200 samples of an earlier revision (`make mc`, not run again on this one) the trim never reached code 0 or 15.
 
 ### 9.2 Test-Mode Read of ATEST
 

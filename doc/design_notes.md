@@ -110,6 +110,8 @@ Lg is now 6.6 nH, and a part 5% either side (6.27 and 6.93 nH) still meets the r
 
 **4.16 The system bench packed four time points into every 10 ps.** After each breakpoint ngspice restarts at a tenth of the gap, so the 10 ps grid of note 4.5 put points 1 to 4 ps apart. A 20 ps grid puts them at most 8 ps apart with a third fewer iterations, and moves the gain by 0.028 dB (a 5 ps grid reads 0.010 dB above the old figure). With KLU for every transient, `make sim BENCH=system CORNER=tt` takes 81 s against 3 min 19 s. The extracted rf_pad has 567 one-finger devices where its schematic has 22, which makes each iteration of the macro several times dearer than before the pad.
 
+**4.17 The record decks left out the RF_IN bond.** The S-parameter, noise and compression decks of `make datasheet-plots` ended the gate coil on rf_in, past the fixture's 1 nH bond, and the model record decks had no bond at all, while the benches and the model's characterisation carry it. On this revision the curves then read a worst S11 of -7.41 dB at ff_cold against -9.34 dB from the sp bench. The decks now end the coil on rf_bond, or add the bond themselves, and the records were run again.
+
 ## 5 Layout
 
 **5.1 Magic's commands were not found inside a namespace.** Magic printed only "Error parsing" while the layout procedures called `box` from inside their own namespace. The procedures call `magic::box` and `magic::label`.

@@ -22,14 +22,14 @@ The drain node holds g_tank, c_tank and l_tank in parallel to ground, and c_out 
 
 ## 2 Run
 
-This page and its plots are written by `make model-records` (sweeps/model_records.tcl), here from the run of 2026-12-24 15:40 UTC, which took 119 s of wall time. It ran the model bench at each corner, two at a time, as listed in the following table, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card, the gate coil coil_gate from the run's netlist, the card's RF_IN pad capacitance, a 50 ohm source and a 50 ohm load, at the corner's temperature and supplies.
+This page and its plots are written by `make model-records` (sweeps/model_records.tcl), here from the run of 2026-12-25 06:18 UTC, which took 286 s of wall time. It ran the model bench at each corner, two at a time, as listed in the following table, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card, the gate coil coil_gate from the run's netlist, the card's RF_IN pad capacitance, a 50 ohm source and a 50 ohm load, at the corner's temperature and supplies.
 
 | Corner  | Command                                                                                      | Exit status | Wall time | Netlists                                | Result    |
 | ------- | -------------------------------------------------------------------------------------------- | ----------- | --------- | --------------------------------------- | --------- |
-| tt      | `signoff sim signoff/lna.toml model --corner tt -j 1 --out build/model_records/tt`           | 0           | 48 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ss_hot  | `signoff sim signoff/lna.toml model --corner ss_hot -j 1 --out build/model_records/ss_hot`   | 0           | 49 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ss_cold | `signoff sim signoff/lna.toml model --corner ss_cold -j 1 --out build/model_records/ss_cold` | 0           | 44 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ff_cold | `signoff sim signoff/lna.toml model --corner ff_cold -j 1 --out build/model_records/ff_cold` | 0           | 44 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
+| tt      | `signoff sim signoff/lna.toml model --corner tt -j 1 --out build/model_records/tt`           | 0           | 95 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
+| ss_hot  | `signoff sim signoff/lna.toml model --corner ss_hot -j 1 --out build/model_records/ss_hot`   | 0           | 95 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
+| ss_cold | `signoff sim signoff/lna.toml model --corner ss_cold -j 1 --out build/model_records/ss_cold` | 0           | 111 s     | Schematic of coils, lna_ctrl, coil_gate | card read |
+| ff_cold | `signoff sim signoff/lna.toml model --corner ff_cold -j 1 --out build/model_records/ff_cold` | 0           | 156 s     | Schematic of coils, lna_ctrl, coil_gate | card read |
 
 Every figure on this page comes from the model with its fitted card, except the transistor rows of section 3. Those come from the model bench's own runs of the extracted lna_core and lna_bias with the schematics of the coils, coil_gate and lna_ctrl, in the package model of the macro's benches.
 
@@ -39,34 +39,34 @@ The cards of the run hold the following parameters.
 
 | Parameter         | Unit   | tt     | ss_hot | ss_cold | ff_cold |
 | ----------------- | ------ | ------ | ------ | ------- | ------- |
-| r_in              | ohm    | 56.66  | 57.24  | 59.17   | 52.55   |
-| l_in              | nH     | 1.145  | 1.142  | 1.145   | 1.148   |
-| c_in              | pF     | 0.3361 | 0.3414 | 0.3285  | 0.3301  |
-| gm                | mS     | 25.64  | 24.76  | 26.76   | 25.26   |
-| gm3               | mA/V^3 | -57.63 | -61.90 | -80.84  | -44.16  |
-| gamma             |        | 0.924  | 0.991  | 0.880   | 0.858   |
-| g_tank            | mS     | 2.636  | 3.119  | 3.084   | 2.260   |
-| c_tank            | pF     | 0.3814 | 0.3689 | 0.3733  | 0.3777  |
-| l_tank            | nH     | 7.165  | 7.462  | 7.424   | 6.959   |
-| c_out             | pF     | 2.053  | 2.313  | 2.311   | 1.816   |
+| r_in              | ohm    | 48.59  | 49.71  | 50.26   | 44.54   |
+| l_in              | nH     | 1.122  | 1.122  | 1.123   | 1.122   |
+| c_in              | pF     | 0.3496 | 0.3506 | 0.3418  | 0.3473  |
+| gm                | mS     | 25.18  | 24.22  | 26.08   | 24.90   |
+| gm3               | mA/V^3 | -46.59 | -49.34 | -68.33  | -35.73  |
+| gamma             |        | 0.977  | 1.081  | 0.955   | 0.873   |
+| g_tank            | mS     | 4.710  | 5.546  | 5.420   | 4.064   |
+| c_tank            | pF     | 0.6251 | 0.5658 | 0.6022  | 0.6643  |
+| l_tank            | nH     | 6.774  | 7.816  | 7.334   | 5.973   |
+| c_out             | pF     | 2.177  | 2.445  | 2.445   | 1.907   |
 | i_core            | mA     | 4.488  | 4.376  | 4.617   | 4.652   |
 | i_bias            | mA     | 0.545  | 0.521  | 0.549   | 0.580   |
-| RF_IN pad (bench) | pF     | 0.150  | 0.150  | 0.150   | 0.150   |
+| RF_IN pad (bench) | pF     | 0.171  | 0.183  | 0.178   | 0.160   |
 
 The model bench printed the following figures at each corner. The transistor rows are the extracted netlists, the model rows the fitted card in the same environment. The model's IP1dB is read from 2 dB steps and its NF equals the transistors' by the fit of gamma.
 
 | Figure                             | tt     | ss_hot | ss_cold | ff_cold |
 | ---------------------------------- | ------ | ------ | ------- | ------- |
-| S21 at 2.44 GHz, model (dB)        | 12.112 | 11.347 | 12.220  | 12.665  |
-| S21 at 2.44 GHz, transistors (dB)  | 12.218 | 11.471 | 12.344  | 12.749  |
-| S21 difference (dB)                | 0.1063 | 0.1237 | 0.1238  | 0.0843  |
-| IP1dB, model (dBm)                 | -12.31 | -12.66 | -13.63  | -11.61  |
-| IP1dB, transistors (dBm)           | -11.65 | -11.90 | -13.19  | -11.02  |
-| NF at 2.44 GHz, model (dB)         | 1.419  | 1.820  | 1.078   | 1.033   |
-| NF at 2.44 GHz, transistors (dB)   | 1.419  | 1.820  | 1.078   | 1.033   |
-| IIP3, model, 100 ns two-tone (dBm) | -2.71  | -3.02  | -4.04   | -1.97   |
+| S21 at 2.44 GHz, model (dB)        | 10.648 | 9.816  | 10.685  | 11.251  |
+| S21 at 2.44 GHz, transistors (dB)  | 10.594 | 9.757  | 10.614  | 11.190  |
+| S21 difference (dB)                | 0.0544 | 0.0584 | 0.0703  | 0.0611  |
+| IP1dB, model (dBm)                 | -11.60 | -11.82 | -13.16  | -10.87  |
+| IP1dB, transistors (dBm)           | -10.78 | -11.09 | -12.34  | -9.96   |
+| NF at 2.44 GHz, model (dB)         | 1.487  | 1.966  | 1.159   | 1.050   |
+| NF at 2.44 GHz, transistors (dB)   | 1.487  | 1.966  | 1.159   | 1.050   |
+| IIP3, model, 100 ns two-tone (dBm) | -1.96  | -2.22  | -3.51   | -1.19   |
 
-The largest S21 difference is 0.124 dB at ss_cold, against the specification's limit of 1 dB.
+The largest S21 difference is 0.070 dB at ss_cold, against the specification's limit of 1 dB.
 
 ## 4 Frequency Response
 
@@ -74,10 +74,10 @@ The model alone gives the following figures in the band, from sp in 10 MHz steps
 
 | Corner  | S21 at 2.44 GHz (dB) | worst S11, 2.40 to 2.48 GHz (dB) | NF at 2.44 GHz (dB) |
 | ------- | -------------------- | -------------------------------- | ------------------- |
-| tt      | 12.112               | -12.91 at 2.40 GHz               | 1.419               |
-| ss_hot  | 11.347               | -13.44 at 2.40 GHz               | 1.820               |
-| ss_cold | 12.220               | -12.87 at 2.40 GHz               | 1.078               |
-| ff_cold | 12.665               | -11.52 at 2.40 GHz               | 1.033               |
+| tt      | 10.648               | -9.90 at 2.40 GHz                | 1.487               |
+| ss_hot  | 9.816                | -9.91 at 2.40 GHz                | 1.966               |
+| ss_cold | 10.685               | -9.77 at 2.40 GHz                | 1.159               |
+| ff_cold | 11.251               | -9.16 at 2.40 GHz                | 1.050               |
 
 ![model S21 and S11 against frequency](img/model_s21.png)
 
@@ -91,10 +91,10 @@ A 2.44 GHz tone is stepped in 1 dB steps from -30 dBm of available power, each s
 
 | Corner  | gain at -30 dBm (dB) | IP1dB, 1 dB steps, model (dBm) | IP1dB, bench, model (dBm) | IP1dB, bench, transistors (dBm) |
 | ------- | -------------------- | ------------------------------ | ------------------------- | ------------------------------- |
-| tt      | 12.09                | -12.28                         | -12.31                    | -11.65                          |
-| ss_hot  | 11.32                | -12.59                         | -12.66                    | -11.90                          |
-| ss_cold | 12.19                | -13.59                         | -13.63                    | -13.19                          |
-| ff_cold | 12.65                | -11.56                         | -11.61                    | -11.02                          |
+| tt      | 10.63                | -11.55                         | -11.60                    | -10.78                          |
+| ss_hot  | 9.80                 | -11.80                         | -11.82                    | -11.09                          |
+| ss_cold | 10.66                | -13.04                         | -13.16                    | -12.34                          |
+| ff_cold | 11.23                | -10.78                         | -10.87                    | -9.96                           |
 
 ![model gain against input power](img/model_gain.png)
 
@@ -106,26 +106,26 @@ At tt the model is driven by two tones of equal available power at 2.44 and 2.45
 
 | Input per tone (dBm) | P 2.44 GHz (dBm) | P 2.45 GHz (dBm) | P 2.43 GHz (dBm) | P 2.46 GHz (dBm) | IIP3 lower (dBm) | IIP3 upper (dBm) | 2.44 GHz slope | 2.43 GHz slope |
 | -------------------- | ---------------- | ---------------- | ---------------- | ---------------- | ---------------- | ---------------- | -------------- | -------------- |
-| -45                  | -32.89           | -32.93           | -117.50          | -117.57          | -2.695           | -2.683           |                |                |
-| -40                  | -27.89           | -27.94           | -102.50          | -102.57          | -2.697           | -2.684           | 0.999          | 3.000          |
-| -35                  | -22.90           | -22.95           | -87.50           | -87.57           | -2.702           | -2.689           | 0.998          | 3.000          |
-| -30                  | -17.94           | -17.98           | -72.50           | -72.57           | -2.718           | -2.706           | 0.993          | 3.000          |
-| -25                  | -13.04           | -13.09           | -57.50           | -57.57           | -2.771           | -2.759           | 0.979          | 3.000          |
-| -20                  | -8.39            | -8.43            | -42.50           | -42.57           | -2.943           | -2.931           | 0.931          | 3.000          |
-| -15                  | -4.57            | -4.62            | -27.50           | -27.57           | -3.535           | -3.525           | 0.763          | 3.000          |
-| -10                  | -4.95            | -5.02            | -12.50           | -12.57           | -6.224           | -6.225           | -0.076         | 3.000          |
+| -45                  | -34.35           | -34.40           | -120.46          | -120.53          | -1.947           | -1.934           |                |                |
+| -40                  | -29.36           | -29.40           | -105.46          | -105.53          | -1.948           | -1.936           | 0.999          | 3.000          |
+| -35                  | -24.37           | -24.41           | -90.46           | -90.53           | -1.953           | -1.940           | 0.998          | 3.000          |
+| -30                  | -19.39           | -19.44           | -75.46           | -75.53           | -1.967           | -1.954           | 0.994          | 3.000          |
+| -25                  | -14.48           | -14.53           | -60.46           | -60.53           | -2.011           | -1.999           | 0.982          | 3.000          |
+| -20                  | -9.77            | -9.81            | -45.46           | -45.53           | -2.155           | -2.143           | 0.943          | 3.000          |
+| -15                  | -5.74            | -5.79            | -30.46           | -30.53           | -2.643           | -2.632           | 0.805          | 3.000          |
+| -10                  | -4.84            | -4.90            | -15.46           | -15.53           | -4.691           | -4.687           | 0.181          | 3.000          |
 
-From -45 to -30 dBm per tone, the least-squares slope of the 2.43 GHz product is 3.000 dB/dB, that of the 2.46 GHz product 3.000 and that of the 2.44 GHz tone 0.997, so the products rise 3:1 against the tones below compression. The slopes in the table are taken from the level before, in dB/dB. Between the two highest levels the 2.44 GHz tone changes by -0.08 dB per dB and the 2.43 GHz product by 3.00 dB per dB. The gate voltage of the model is a linear function of the source, so its products stay 0.75 |gm3| V^3 at every level, and only the compression of the tones lowers the extrapolated IIP3 there.
+From -45 to -30 dBm per tone, the least-squares slope of the 2.43 GHz product is 3.000 dB/dB, that of the 2.46 GHz product 3.000 and that of the 2.44 GHz tone 0.997, so the products rise 3:1 against the tones below compression. The slopes in the table are taken from the level before, in dB/dB. Between the two highest levels the 2.44 GHz tone changes by 0.18 dB per dB and the 2.43 GHz product by 3.00 dB per dB. The gate voltage of the model is a linear function of the source, so its products stay 0.75 |gm3| V^3 at every level, and only the compression of the tones lowers the extrapolated IIP3 there.
 
 The following table compares the IIP3 of the model from the bench, whose window is 100 ns after 20 ns, with the one from the long spectrum at -30 dBm per tone. The specification's stretch goal is at least -10 dBm.
 
 | Corner  | IIP3, bench (dBm) | IIP3, 1 us spectrum (dBm) | Side  |
 | ------- | ----------------- | ------------------------- | ----- |
-| tt      | -2.710            | -2.718                    | lower |
-| ss_hot  | -3.023            | not run                   |       |
-| ss_cold | -4.043            | not run                   |       |
-| ff_cold | -1.973            | not run                   |       |
+| tt      | -1.957            | -1.967                    | lower |
+| ss_hot  | -2.224            | not run                   |       |
+| ss_cold | -3.510            | not run                   |       |
+| ff_cold | -1.185            | not run                   |       |
 
 ![two-tone output spectrum of the model](img/model_spectrum.png)
 
-Every other bin from 2.40 to 2.49 GHz lies at or below -179.3 dBm, 161 dB below the tones, which includes the fifth-order products at 2.42 and 2.47 GHz.
+Every other bin from 2.40 to 2.49 GHz lies at or below -181.8 dBm, 162 dB below the tones, which includes the fifth-order products at 2.42 and 2.47 GHz.

@@ -23,18 +23,18 @@ Each unit resistance above was placed as a plain resistor between the gate net a
 
 | Corner  | Gate resistance | mu_min | at (GHz) | mu_min above 30 GHz | at (GHz) |
 | ------- | --------------- | ------ | -------- | ------------------- | -------- |
-| tt      | estimated       | 1.002  | 0.1      | 1.383               | 60.0     |
-| tt      | none            | 1.002  | 0.1      | 1.365               | 57.6     |
-| ss_hot  | estimated       | 1.002  | 0.1      | 1.381               | 60.0     |
-| ss_hot  | none            | 1.002  | 0.1      | 1.362               | 58.9     |
-| ss_cold | estimated       | 1.002  | 0.1      | 1.386               | 59.7     |
-| ss_cold | none            | 1.002  | 0.1      | 1.367               | 57.6     |
-| ff_cold | estimated       | 1.001  | 0.1      | 1.399               | 60.0     |
-| ff_cold | none            | 1.001  | 0.1      | 1.380               | 57.9     |
+| tt      | estimated       | 1.002  | 0.1      | 1.432               | 60.0     |
+| tt      | none            | 1.002  | 0.1      | 1.410               | 60.0     |
+| ss_hot  | estimated       | 1.002  | 0.1      | 1.432               | 60.0     |
+| ss_hot  | none            | 1.002  | 0.1      | 1.409               | 60.0     |
+| ss_cold | estimated       | 1.002  | 0.1      | 1.438               | 60.0     |
+| ss_cold | none            | 1.002  | 0.1      | 1.415               | 60.0     |
+| ff_cold | estimated       | 1.001  | 0.1      | 1.438               | 60.0     |
+| ff_cold | none            | 1.001  | 0.1      | 1.416               | 60.0     |
 
-The sweep ran on 2026-12-24 with `make stability-span` (sweeps/stability_span.tcl) in 0.5 min. The project was copied once to build/stability_span/base, and each case ran in its own copy of that as `signoff sim build/span/span.toml sp_span --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2`. The scratch configuration includes signoff/lna.toml and adds the bench sp_span, whose deck is benches/sp.sp with the mu span widened to 0.1 to 60 GHz. Each run is given in the following table with its signoff exit status and the netlists that signoff reported.
+The sweep ran on 2026-12-25 with `make stability-span` (sweeps/stability_span.tcl) in 0.2 min. The project was copied once to build/stability_span/base, and each case ran in its own copy of that as `signoff sim build/span/span.toml sp_span --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2`. The scratch configuration includes signoff/lna.toml and adds the bench sp_span, whose deck is benches/sp.sp with the mu span widened to 0.1 to 60 GHz. Each run is given in the following table with its signoff exit status and the netlists that signoff reported.
 
 | Case    | signoff exit | Wall time | Netlists                                                                |
 | ------- | ------------ | --------- | ----------------------------------------------------------------------- |
-| with Rg | 0            | 16 s      | Schematic of coil_gate, lna_core, rf_pad, lna_bias, lna_ctrl and 1 more |
-| no Rg   | 0            | 13 s      | Schematic of coil_gate, lna_core, rf_pad, lna_bias, lna_ctrl and 1 more |
+| with Rg | 0            | 6 s       | Schematic of coil_gate, lna_core, rf_pad, lna_bias, lna_ctrl and 1 more |
+| no Rg   | 0            | 5 s       | Schematic of coil_gate, lna_core, rf_pad, lna_bias, lna_ctrl and 1 more |
