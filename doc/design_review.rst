@@ -124,7 +124,7 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious
      - A sweep outside CI runs mu to 60 GHz with the gate resistance of M1 and M2 estimated from the drawn fingers (3.6 and 15.2 ohm per array) in series, in a scratch copy.
      - ``make stability-span`` (Stability to 60 GHz with Estimated Gate Resistance)
-     - met on the schematic with estimated gate resistance of 3.6 ohm (M1) and 15.2 ohm (M2), mu at least 1.001 from 0.1 to 60 GHz at every corner, run of 2026-12-24 on the circuit before the final sizing of rf_pad.
+     - met on the schematic with estimated gate resistance of 3.6 ohm (M1) and 15.2 ohm (M2), mu at least 1.001 from 0.1 to 60 GHz at every corner, run of 2026-12-25 on this revision.
    * - J1
      - The drawn pad put 101 fF of metal on RF_IN beside 111 fF of devices, and S11 read -7.57 dB at ff_cold on the extracted blocks. The gate branch behind the pad is about 47 - j172 ohm, and a series L ahead of a shunt C reaches 50 ohm only where the branch resistance exceeds 50 ohm, so no Lg passed the row.
      - serious
