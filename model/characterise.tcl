@@ -185,7 +185,9 @@ while point < 3
   let reverse_current_im = imag(-i(vout)\[point\])
   let reverse_drain_re = real(v(xlna.xmacro.drn)\[point\])
   let reverse_drain_im = imag(v(xlna.xmacro.drn)\[point\])
-  echo \"reverse \$&point \$&reverse_out_re \$&reverse_out_im \$&reverse_current_re \$&reverse_current_im \$&reverse_drain_re \$&reverse_drain_im\"
+  let reverse_coil_re = real(-i(l.xlna.xmacro.xcoil.xld.lcoil)\[point\])
+  let reverse_coil_im = imag(-i(l.xlna.xmacro.xcoil.xld.lcoil)\[point\])
+  echo \"reverse \$&point \$&reverse_out_re \$&reverse_out_im \$&reverse_current_re \$&reverse_current_im \$&reverse_drain_re \$&reverse_drain_im \$&reverse_coil_re \$&reverse_coil_im\"
   let point = point + 1
 end
 echo \"deck_end = 1\"
@@ -284,22 +286,20 @@ if {[catch {
 
 if {[catch {
     set forward [model::points $network_log forward 12]
-    set reverse [model::points $network_log reverse 6]
+    set reverse [model::points $network_log reverse 8]
     set c_pad   [model::figure $network_log c_pad]
 
     set input_impedances  {}
-    set tank_impedances   {}
-    set output_impedances {}
     foreach row $forward point $band {
         lassign $row vr vi ir ii or oi pr pi
         set current [model::pin_current [list $ir $ii] [list $pr $pi] $c_pad $point]
         lappend input_impedances [model::div [list $vr $vi] $current]
     }
-    foreach row $reverse {
-        lassign $row vr vi ir ii dr di
-        lappend output_impedances [model::div [list $vr $vi] [list $ir $ii]]
-        lappend tank_impedances   [model::div [list $dr $di] [list $ir $ii]]
-    }
+    # the drain per RF_OUT current, and the drain per load coil current
+    lassign [lindex $reverse 1] vr vi ir ii dr di lr li
+    set output_impedance [model::div [list $vr $vi] [list $ir $ii]]
+    set tank_impedance   [model::div [list $dr $di] [list $ir $ii]]
+    set coil_impedance   [model::div [list $dr $di] [list $lr $li]]
     lassign [lindex $forward 1] vr vi ir ii or oi pr pi sr si cr ci
     set current [model::pin_current [list $ir $ii] [list $pr $pi] $c_pad $frequency]
     set transfer [model::div [list $or $oi] $current]
@@ -307,7 +307,7 @@ if {[catch {
 
     set parameters [model::input_network $frequency [lindex $input_impedances 1] $degeneration]
     set parameters [dict merge $parameters \
-        [model::output_network $band $tank_impedances $output_impedances]]
+        [model::output_network $frequency $tank_impedance $coil_impedance $output_impedance]]
     dict set parameters gm [model::transconductance $parameters $frequency $transfer $load]
 
     lassign [model::steps $signal_log $step_count] inputs outputs
@@ -332,7 +332,7 @@ if {[catch {
 
 proc model_card {name parameters gamma} {
     set card ".model $name lna_model"
-    foreach key {r_in l_in c_in gm gm3 g_tank c_tank l_tank c_out i_core i_bias} {
+    foreach key {r_in l_in c_in gm gm3 g_tank c_tank r_tank l_tank c_out i_core i_bias} {
         append card "\n+ $key=[format %.6e [dict get $parameters $key]]"
     }
     append card "\n+ gamma=[format %.6e $gamma]"
@@ -492,6 +492,7 @@ puts [format "gm3_ma_per_v3 = %.3f" [expr {[dict get $parameters gm3]*1e3}]]
 puts [format "gamma = %.3f" $gamma]
 puts [format "g_tank_ms = %.4f" [expr {[dict get $parameters g_tank]*1e3}]]
 puts [format "c_tank_pf = %.4f" [expr {[dict get $parameters c_tank]*1e12}]]
+puts [format "r_tank_ohm = %.3f" [dict get $parameters r_tank]]
 puts [format "l_tank_nh = %.4f" [expr {[dict get $parameters l_tank]*1e9}]]
 puts [format "c_out_pf = %.4f" [expr {[dict get $parameters c_out]*1e12}]]
 puts [format "i_core_ma = %.4f" [expr {[dict get $parameters i_core]*1e3}]]

@@ -26,6 +26,7 @@ module lna_model(rf_in, rf_out, vdd, vdd_core, vss);
     // Output tank and DC block
     parameter real g_tank = 1e-3   from (0:inf);
     parameter real c_tank = 1e-12  from (0:inf);
+    parameter real r_tank = 10     from (0:inf);
     parameter real l_tank = 5e-9   from (0:inf);
     parameter real c_out  = 2e-12  from (0:inf);
 
@@ -48,7 +49,8 @@ module lna_model(rf_in, rf_out, vdd, vdd_core, vss);
         // Output tank and DC block
         I(drain, vss)    <+ g_tank*V(drain, vss) + c_tank*ddt(V(drain, vss));
         I(drain, vss)    <+ white_noise(4*`P_K*$temperature*g_tank, "tank");
-        V(tank_coil)     <+ l_tank*ddt(I(tank_coil));
+        V(tank_coil)     <+ r_tank*I(tank_coil) + l_tank*ddt(I(tank_coil));
+        V(tank_coil)     <+ white_noise(4*`P_K*$temperature*r_tank, "coil");
         I(drain, rf_out) <+ c_out*ddt(V(drain, rf_out));
 
         // Supply currents

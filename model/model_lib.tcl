@@ -165,49 +165,45 @@ proc model::input_network {frequency impedance degeneration} {
 # ----------------------------------------------------------------------------
 # Output tank and DC block
 # ----------------------------------------------------------------------------
-# The drain node is a parallel G, C and L. Its susceptance
-# b = w c - 1/(w l) is met exactly at f0, and its slope is taken from the
-# points either side. c_out is what lies between the drain and RF_OUT.
+# The drain node is a parallel G and C beside the branch of the load coil,
+# an L with a series r. That branch reaches ground through VDD_CORE, whose
+# damped decoupling and bond add to the coil's own loss, so r holds them
+# all; no parallel L and C can follow a branch whose resistance is that
+# large beside its reactance. The branch is read from its own voltage and
+# current at f0, and G and C are what the drain holds beside it there.
+# c_out is what lies between the drain and RF_OUT.
 
-proc model::susceptance_fit {frequencies susceptances} {
-    lassign $frequencies f_low f_centre f_high
-    lassign $susceptances b_low b_centre b_high
-    set w0 [expr {2*$model::pi*$f_centre}]
-    set slope [expr {($b_high - $b_low)/(2*$model::pi*($f_high - $f_low))}]
-    set c [expr {($b_centre/$w0 + $slope)/2}]
-    set inverse_l [expr {$w0*($w0*$slope - $b_centre)/2}]
-    if {$c <= 0 || $inverse_l <= 0} {
-        error "susceptance [format %.3g $b_centre] S with slope [format %.3g $slope] S s has no parallel L and C"
+proc model::output_network {frequency tank_impedance coil_impedance output_impedance} {
+    set w [expr {2*$model::pi*$frequency}]
+    lassign $coil_impedance r x
+    if {$r <= 0} {
+        error "load coil branch resistance $r ohm is not positive"
     }
-    return [list $c [expr {1/$inverse_l}]]
-}
-
-proc model::output_network {frequencies tank_impedances output_impedances} {
-    set admittances {}
-    set susceptances {}
-    foreach z $tank_impedances {
-        set y [model::div {1 0} $z]
-        lappend admittances $y
-        lappend susceptances [lindex $y 1]
+    if {$x <= 0} {
+        error "the load coil branch is not inductive at f0: $x ohm"
     }
-    lassign [model::susceptance_fit $frequencies $susceptances] c_tank l_tank
-    set g [lindex $admittances 1 0]
+    set beside [model::sub [model::div {1 0} $tank_impedance] [model::div {1 0} $coil_impedance]]
+    lassign $beside g b
     if {$g <= 0} {
-        error "tank conductance $g S is not positive"
+        error "tank conductance $g S beside the coil branch is not positive"
     }
-    set w0 [expr {2*$model::pi*[lindex $frequencies 1]}]
-    set block [model::sub [lindex $output_impedances 1] [lindex $tank_impedances 1]]
+    if {$b <= 0} {
+        error "the drain beside the coil branch is not capacitive at f0: $b S"
+    }
+    set block [model::sub $output_impedance $tank_impedance]
     if {[lindex $block 1] >= 0} {
         error "drain to RF_OUT is not capacitive at f0: [lindex $block 1] ohm"
     }
-    set c_out [expr {-1/($w0*[lindex $block 1])}]
-    return [dict create g_tank $g c_tank $c_tank l_tank $l_tank c_out $c_out]
+    set c_out [expr {-1/($w*[lindex $block 1])}]
+    return [dict create g_tank $g c_tank [expr {$b/$w}] r_tank $r l_tank [expr {$x/$w}] \
+        c_out $c_out]
 }
 
 # The model's own impedance of its tank at angular frequency w.
 proc model::tank_impedance {parameters w} {
-    set b [expr {$w*[dict get $parameters c_tank] - 1/($w*[dict get $parameters l_tank])}]
-    return [model::div {1 0} [list [dict get $parameters g_tank] $b]]
+    set coil [list [dict get $parameters r_tank] [expr {$w*[dict get $parameters l_tank]}]]
+    set node [list [dict get $parameters g_tank] [expr {$w*[dict get $parameters c_tank]}]]
+    return [model::div {1 0} [model::add $node [model::div {1 0} $coil]]]
 }
 
 # ----------------------------------------------------------------------------

@@ -518,7 +518,7 @@ if {[catch {
     }] ""
     lappend page "The input network is a series branch from RF_IN to an internal gate node and a capacitance from the gate to ground, so the input impedance is Z_in = r_in + j w l_in + 1/(j w c_in). l_in is the degeneration that M1 sees (Ls and the VSS_RF pin), r_in holds the real part that gm Ls/Cgs and the losses give, and c_in sets the reactance at 2.44 GHz. The fit is exact at 2.44 GHz only, because the reactance of the pin rises more slowly across the band than a series L and C." ""
     lappend page "The control voltage v is the voltage across c_in. The drain current is i_d = gm v + gm3 v^3, so one tone of amplitude V gives the fundamental (gm + 0.75 gm3 V^2) V, and two tones of V each give third-order products of 0.75 |gm3| V^3. gm3 is negative and is fitted to the transistors' compression down to the 1 dB point, so the intercept at the gate is V_IIP3 = sqrt(4 gm / (3 |gm3|))." ""
-    lappend page "The drain node holds g_tank, c_tank and l_tank in parallel to ground, and c_out couples it to RF_OUT. Two white noise currents sit at the drain: the channel noise 4 k T gamma gm and the tank noise 4 k T g_tank, both at the circuit temperature. gamma is set so that the model's noise figure at 2.44 GHz equals that of the transistors. The supply pins draw the constant currents i_core from VDD_CORE and i_bias from VDD, taken from the operating point of the transistors." ""
+    lappend page "The drain node holds g_tank and c_tank in parallel to ground beside the load coil's branch, l_tank in series with r_tank, and c_out couples it to RF_OUT. r_tank holds the coil's own loss and that of its return through VDD_CORE, its damped decoupling and its bond, and the branch is taken from the load coil's own voltage and current at 2.44 GHz. Two white noise currents sit at the drain, the channel noise 4 k T gamma gm and the tank noise 4 k T g_tank, and the coil branch carries the noise voltage 4 k T r_tank, all at the circuit temperature. gamma is set so that the model's noise figure at 2.44 GHz equals that of the transistors. The supply pins draw the constant currents i_core from VDD_CORE and i_bias from VDD, taken from the operating point of the transistors." ""
 
     lappend page "## 2 Run" ""
     set run_rows {}
@@ -548,6 +548,7 @@ if {[catch {
         gamma  gamma  ""      1     3
         g_tank g_tank mS      1e3   3
         c_tank c_tank pF      1e12  4
+        r_tank r_tank ohm     1     2
         l_tank l_tank nH      1e9   3
         c_out  c_out  pF      1e12  3
         i_core i_core mA      1e3   3

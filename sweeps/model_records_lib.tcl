@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] curve_lib.tcl]
 source [file join [file dirname [info script]] .. model model_lib.tcl]
 
 namespace eval records {
-    variable card_keys {r_in l_in c_in gm gm3 gamma g_tank c_tank l_tank c_out i_core i_bias}
+    variable card_keys {r_in l_in c_in gm gm3 gamma g_tank c_tank r_tank l_tank c_out i_core i_bias}
 }
 
 # ----------------------------------------------------------------------------

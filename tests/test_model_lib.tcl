@@ -84,33 +84,36 @@ expect_error input_negative_r {model::input_network $f0 [list -3 [lindex $z 1]] 
 # ----------------------------------------------------------------------------
 # Output tank and DC block
 # ----------------------------------------------------------------------------
-# The susceptance slope comes from points 100 MHz either side, so the tank
-# is recovered to a fraction of a percent.
+# A drain node of known G and C beside a coil branch of known r and L,
+# with the DC block to RF_OUT, is recovered at f0.
 
 set g 2.6e-3
 set ct 0.38e-12
-set lt 7.2e-9
+set rt 27.0
+set lt 5.7e-9
 set co 2.05e-12
-set tank {}
-set output {}
-foreach f $band {
-    set w [expr {2*$pi*$f}]
-    set zt [model::div {1 0} [list $g [expr {$w*$ct - 1/($w*$lt)}]]]
-    lappend tank $zt
-    lappend output [model::add $zt [list 0 [expr {-1/($w*$co)}]]]
-}
-set network [model::output_network $band $tank $output]
+set zc [list $rt [expr {$w0*$lt}]]
+set zt [model::div {1 0} [model::add [list $g [expr {$w0*$ct}]] [model::div {1 0} $zc]]]
+set zo [model::add $zt [list 0 [expr {-1/($w0*$co)}]]]
+set network [model::output_network $f0 $zt $zc $zo]
 expect_near tank_g [dict get $network g_tank] $g 1e-9
-expect_near tank_c [dict get $network c_tank] $ct 0.01
-expect_near tank_l [dict get $network l_tank] $lt 0.01
+expect_near tank_c [dict get $network c_tank] $ct 1e-9
+expect_near tank_r [dict get $network r_tank] $rt 1e-9
+expect_near tank_l [dict get $network l_tank] $lt 1e-9
 expect_near tank_c_out [dict get $network c_out] $co 1e-9
-set inductive {}
-foreach zt $tank {
-    lappend inductive [model::add $zt {0 40}]
-}
-expect_error tank_inductive_block {model::output_network $band $tank $inductive} "*not capacitive*"
-set falling [list [lindex $tank 2] [lindex $tank 1] [lindex $tank 0]]
-expect_error tank_reversed_band {model::output_network $band $falling $output} "*no parallel L and C*"
+expect_near tank_round_trip [lindex [model::tank_impedance $network $w0] 0] [lindex $zt 0] 1e-9
+expect_error tank_inductive_block {model::output_network $f0 $zt $zc [model::add $zt {0 40}]} \
+    "*not capacitive*"
+expect_error tank_capacitive_coil {model::output_network $f0 $zt [list $rt -40] $zo} \
+    "*not inductive*"
+expect_error tank_lossless_coil {model::output_network $f0 $zt [list 0 [lindex $zc 1]] $zo} \
+    "*not positive*"
+# a drain that holds less than the coil branch alone leaves no G and C
+expect_error tank_node_short {model::output_network $f0 [model::mul $zc {2 0}] $zc $zo} \
+    "*not positive*"
+set inductive_node [model::div {1 0} [model::add [list $g [expr {-$w0*$ct}]] [model::div {1 0} $zc]]]
+expect_error tank_inductive_node {model::output_network $f0 $inductive_node $zc $zo} \
+    "*beside the coil branch is not capacitive*"
 
 # ----------------------------------------------------------------------------
 # Transconductance

@@ -20,10 +20,10 @@ proc expect_error {case script pattern} {
 # ----------------------------------------------------------------------------
 
 set card [records::read_card tests/cases/model_card.mod]
-report card_values [expr {[dict get $card c_pad] == 1.5e-13 && [dict get $card gm] == 2.564317e-02
-    && [dict get $card gm3] == -5.548074e-02 && [dict get $card gamma] == 9.242091e-01}] \
+report card_values [expr {[dict get $card c_pad] == 1.71209e-13 && [dict get $card gm] == 2.517855e-02
+    && [dict get $card gm3] == -4.659017e-02 && [dict get $card gamma] == 9.768529e-01}] \
     "read as $card"
-report card_keys [expr {[dict size $card] == 13}] "[dict size $card] keys, expected 13"
+report card_keys [expr {[dict size $card] == 14}] "[dict size $card] keys, expected 14"
 expect_error card_missing_file {records::read_card tests/cases/model_card_none.mod} "cannot read *"
 expect_error card_missing_key {records::read_card tests/cases/model_card_missing.mod} "*: no gm3"
 expect_error card_garbled {records::read_card tests/cases/model_card_garbled.mod} "*c_out is not a number*"

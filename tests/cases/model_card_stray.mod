@@ -1,16 +1,17 @@
 * model_card_stray.mod : the card at tt with a line of no known form
-.param model_c_pad = 1.500000e-13
+.param model_c_pad = 1.712090e-13
 .model lna_model lna_model
-r_in 56.6
-+ r_in=5.666370e+01
-+ l_in=1.145011e-09
-+ c_in=3.361166e-13
-+ gm=2.564317e-02
-+ gm3=-5.548074e-02
-+ g_tank=2.635667e-03
-+ c_tank=3.813873e-13
-+ l_tank=7.165282e-09
-+ c_out=2.052786e-12
++ r_in=4.858743e+01
+r_in 48.6
++ l_in=1.121935e-09
++ c_in=3.495705e-13
++ gm=2.517855e-02
++ gm3=-4.659017e-02
++ g_tank=2.629734e-03
++ c_tank=6.272280e-13
++ r_tank=2.129653e+01
++ l_tank=6.451076e-09
++ c_out=2.176878e-12
 + i_core=4.487570e-03
-+ i_bias=5.453850e-04
-+ gamma=9.242091e-01
++ i_bias=5.453860e-04
++ gamma=9.768529e-01
