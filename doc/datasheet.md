@@ -92,7 +92,7 @@ The stability factor is also held with 0.6 nH on each ground pin. A package with
 
 ## 5 Electrical Characteristics
 
-The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). The figures come from run D2, one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25, on the extracted netlists of lna_core, lna_bias and rf_pad (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics.
+The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). The figures come from run D2, one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25, on the extracted netlists of lna_core, lna_bias and rf_pad (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics. The rows model_s21, iip3 and model_gain come from run M2, the model bench at each corner in `make model-records` on 2026-12-25 06:59 UTC, made after the model's load coil branch gained its series resistance (Design Notes of the LNA Macro, note 6.3).
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |-----|-----------|-----|-----|-----|------|-------|--------|
@@ -109,7 +109,7 @@ The following table gives every row of the specification and of the project. Min
 | function | gain of the whole macro woken from power-down | 9.69 | 10.54 | 11.14 | dB | at least 8 | extracted |
 | bias_loop | phase margin of the reference current loop | 70.65 | 74.43 | 74.63 | deg | at least 60 | extracted |
 | model_s21 | model S21 against transistor S21 at 2.44 GHz | 0.05 | 0.05 | 0.07 | dB | at most 1 | model and extracted |
-| iip3 (stretch) | input third-order intercept | -3.51 | -1.96 | -1.19 | dBm | at least -10 | model |
+| iip3 (stretch) | input third-order intercept | -3.51 | -1.95 | -1.18 | dBm | at least -10 | model |
 | nf_stretch (stretch) | noise figure at 2.44 GHz, tt |  | 1.49 |  | dB | at most 3.0 | extracted |
 | logic_bench | mismatches against the reference model |  | 0 |  |  | 0 | RTL |
 | logic_reset | outputs left unknown after reset |  | 0 |  |  | 0 | RTL |
@@ -187,16 +187,16 @@ With the customary gate noise the ideal stage reads 0.94 dB higher than with the
 
 ## 8 Behavioural Model
 
-model/lna_model.va is a Verilog-A two-port of the macro in its package, compiled by OpenVAF and loaded by ngspice through OSDI. It holds the input network as a series R, L and C (r_in carries the gm Ls/Cgs term), a transconductance gm v + gm3 v^3 driven by the voltage across that C, channel noise 4kT gamma gm and the tank's thermal noise, the drain tank as a parallel G, C and L, the DC block c_out into the load, and the two supply currents. model/characterise.tcl takes every parameter from transistor runs at the same corner: the input network and tank from AC runs with the drive at each port, gm from the transfer into 50 ohm, gm3 from the transimpedance of the p1db bench's power steps, gamma from the transistors' noise figure, and the currents from the operating point. The model is then compared with the transistors on S21 (row model_s21) and gives the intercept (row iip3). The parameters at each corner and the model's own curves are in Behavioural Model of the LNA Macro, written by `make model-records`.
+model/lna_model.va is a Verilog-A two-port of the macro in its package, compiled by OpenVAF and loaded by ngspice through OSDI. It holds the input network as a series R, L and C (r_in carries the gm Ls/Cgs term), a transconductance gm v + gm3 v^3 driven by the voltage across that C, channel noise 4kT gamma gm and the tank's thermal noise, the drain as a parallel G and C beside the load coil's branch, an L in series with the resistance of the coil and of its return through VDD_CORE, the DC block c_out into the load, and the two supply currents. model/characterise.tcl takes every parameter from transistor runs at the same corner: the input network and the drain from AC runs with the drive at each port, the load coil's branch from its own voltage and current, gm from the transfer into 50 ohm, gm3 from the transimpedance of the p1db bench's power steps, gamma from the transistors' noise figure, and the currents from the operating point. The model is then compared with the transistors on S21 (row model_s21) and gives the intercept (row iip3). The parameters at each corner and the model's own curves are in Behavioural Model of the LNA Macro, written by `make model-records`.
 
-The following table gives the model beside the transistors in run D2.
+The following table gives the model beside the transistors in run M2.
 
 | Corner  | S21 model / extracted | IP1dB model / extracted | IIP3 model |
 |---------|-----------------------|-------------------------|------------|
-| tt      | 10.65 / 10.59 dB      | -11.60 / -10.77 dBm     | -1.96 dBm |
+| tt      | 10.65 / 10.59 dB      | -11.60 / -10.78 dBm     | -1.95 dBm |
 | ss_hot  | 9.82 / 9.76 dB        | -11.82 / -11.09 dBm     | -2.22 dBm |
 | ss_cold | 10.69 / 10.61 dB      | -13.16 / -12.34 dBm     | -3.51 dBm |
-| ff_cold | 11.25 / 11.19 dB      | -10.87 / -9.96 dBm      | -1.19 dBm |
+| ff_cold | 11.25 / 11.19 dB      | -10.87 / -9.96 dBm      | -1.18 dBm |
 
 The model is unilateral (S12 is zero), and its input network is exact at 2.44 GHz only, because the pin's reactance rises more slowly across the band than a series L and C can follow.
 
@@ -242,7 +242,7 @@ Every row above is held by `signoff run` on each configuration in signoff/ in CI
 | Fault | Slip | Caught by |
 |-------|------|-----------|
 | missing_sense_pulldown | the M2S gate pull-down left out of the schematic and layout of lna_core | atest_normal |
-| load_coil_decimal | Ld typed as 0.6 nH instead of 6 nH (model S21 7.20 dB at tt) | model_gain |
+| load_coil_decimal | Ld typed as 0.6 nH instead of 6 nH (model S21 3.97 dB at tt) | model_gain |
 | trim_unit_in_base | one unit of trim bit 2 drawn into the base branch of lna_bias | LVS of lna_bias |
 | sense_on_in_power_down | the power-down gate left out of the sense switch drive of lna_ctrl | logic_bench |
 | missing_gate_clamp | the pull-down device on the M1 gate left out of the schematic and layout of rf_pad (6.53 V at tt) | hbm_gate, on the short hbm_goal bench |

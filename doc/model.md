@@ -18,18 +18,18 @@ The input network is a series branch from RF_IN to an internal gate node and a c
 
 The control voltage v is the voltage across c_in. The drain current is i_d = gm v + gm3 v^3, so one tone of amplitude V gives the fundamental (gm + 0.75 gm3 V^2) V, and two tones of V each give third-order products of 0.75 |gm3| V^3. gm3 is negative and is fitted to the transistors' compression down to the 1 dB point, so the intercept at the gate is V_IIP3 = sqrt(4 gm / (3 |gm3|)).
 
-The drain node holds g_tank, c_tank and l_tank in parallel to ground, and c_out couples it to RF_OUT. Two white noise currents sit at the drain: the channel noise 4 k T gamma gm and the tank noise 4 k T g_tank, both at the circuit temperature. gamma is set so that the model's noise figure at 2.44 GHz equals that of the transistors. The supply pins draw the constant currents i_core from VDD_CORE and i_bias from VDD, taken from the operating point of the transistors.
+The drain node holds g_tank and c_tank in parallel to ground beside the load coil's branch, l_tank in series with r_tank, and c_out couples it to RF_OUT. r_tank holds the coil's own loss and that of its return through VDD_CORE, its damped decoupling and its bond, and the branch is taken from the load coil's own voltage and current at 2.44 GHz. Two white noise currents sit at the drain, the channel noise 4 k T gamma gm and the tank noise 4 k T g_tank, and the coil branch carries the noise voltage 4 k T r_tank, all at the circuit temperature. gamma is set so that the model's noise figure at 2.44 GHz equals that of the transistors. The supply pins draw the constant currents i_core from VDD_CORE and i_bias from VDD, taken from the operating point of the transistors.
 
 ## 2 Run
 
-This page and its plots are written by `make model-records` (sweeps/model_records.tcl), here from the run of 2026-12-25 06:18 UTC, which took 286 s of wall time. It ran the model bench at each corner, two at a time, as listed in the following table, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card, the gate coil coil_gate from the run's netlist, the card's RF_IN pad capacitance, a 50 ohm source and a 50 ohm load, at the corner's temperature and supplies.
+This page and its plots are written by `make model-records` (sweeps/model_records.tcl), here from the run of 2026-12-25 06:59 UTC, which took 292 s of wall time. It ran the model bench at each corner, two at a time, as listed in the following table, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card, the gate coil coil_gate from the run's netlist, the card's RF_IN pad capacitance, a 50 ohm source and a 50 ohm load, at the corner's temperature and supplies.
 
 | Corner  | Command                                                                                      | Exit status | Wall time | Netlists                                | Result    |
 | ------- | -------------------------------------------------------------------------------------------- | ----------- | --------- | --------------------------------------- | --------- |
-| tt      | `signoff sim signoff/lna.toml model --corner tt -j 1 --out build/model_records/tt`           | 0           | 95 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ss_hot  | `signoff sim signoff/lna.toml model --corner ss_hot -j 1 --out build/model_records/ss_hot`   | 0           | 95 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ss_cold | `signoff sim signoff/lna.toml model --corner ss_cold -j 1 --out build/model_records/ss_cold` | 0           | 111 s     | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ff_cold | `signoff sim signoff/lna.toml model --corner ff_cold -j 1 --out build/model_records/ff_cold` | 0           | 156 s     | Schematic of coils, lna_ctrl, coil_gate | card read |
+| tt      | `signoff sim signoff/lna.toml model --corner tt -j 1 --out build/model_records/tt`           | 0           | 111 s     | Schematic of coils, lna_ctrl, coil_gate | card read |
+| ss_hot  | `signoff sim signoff/lna.toml model --corner ss_hot -j 1 --out build/model_records/ss_hot`   | 0           | 98 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
+| ss_cold | `signoff sim signoff/lna.toml model --corner ss_cold -j 1 --out build/model_records/ss_cold` | 0           | 97 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
+| ff_cold | `signoff sim signoff/lna.toml model --corner ff_cold -j 1 --out build/model_records/ff_cold` | 0           | 153 s     | Schematic of coils, lna_ctrl, coil_gate | card read |
 
 Every figure on this page comes from the model with its fitted card, except the transistor rows of section 3. Those come from the model bench's own runs of the extracted lna_core and lna_bias with the schematics of the coils, coil_gate and lna_ctrl, in the package model of the macro's benches.
 
@@ -45,9 +45,10 @@ The cards of the run hold the following parameters.
 | gm                | mS     | 25.18  | 24.22  | 26.08   | 24.90   |
 | gm3               | mA/V^3 | -46.59 | -49.34 | -68.33  | -35.73  |
 | gamma             |        | 0.977  | 1.081  | 0.955   | 0.873   |
-| g_tank            | mS     | 4.710  | 5.546  | 5.420   | 4.064   |
-| c_tank            | pF     | 0.6251 | 0.5658 | 0.6022  | 0.6643  |
-| l_tank            | nH     | 6.774  | 7.816  | 7.334   | 5.973   |
+| g_tank            | mS     | 2.630  | 3.593  | 3.455   | 1.815   |
+| c_tank            | pF     | 0.6272 | 0.6460 | 0.6475  | 0.5873  |
+| r_tank            | ohm    | 21.30  | 20.45  | 20.51   | 22.50   |
+| l_tank            | nH     | 6.451  | 6.540  | 6.528   | 6.357   |
 | c_out             | pF     | 2.177  | 2.445  | 2.445   | 1.907   |
 | i_core            | mA     | 4.488  | 4.376  | 4.617   | 4.652   |
 | i_bias            | mA     | 0.545  | 0.521  | 0.549   | 0.580   |
@@ -64,7 +65,7 @@ The model bench printed the following figures at each corner. The transistor row
 | IP1dB, transistors (dBm)           | -10.78 | -11.09 | -12.34  | -9.96   |
 | NF at 2.44 GHz, model (dB)         | 1.487  | 1.966  | 1.159   | 1.050   |
 | NF at 2.44 GHz, transistors (dB)   | 1.487  | 1.966  | 1.159   | 1.050   |
-| IIP3, model, 100 ns two-tone (dBm) | -1.96  | -2.22  | -3.51   | -1.19   |
+| IIP3, model, 100 ns two-tone (dBm) | -1.95  | -2.22  | -3.51   | -1.18   |
 
 The largest S21 difference is 0.070 dB at ss_cold, against the specification's limit of 1 dB.
 
@@ -94,7 +95,7 @@ A 2.44 GHz tone is stepped in 1 dB steps from -30 dBm of available power, each s
 | tt      | 10.63                | -11.55                         | -11.60                    | -10.78                          |
 | ss_hot  | 9.80                 | -11.80                         | -11.82                    | -11.09                          |
 | ss_cold | 10.66                | -13.04                         | -13.16                    | -12.34                          |
-| ff_cold | 11.23                | -10.78                         | -10.87                    | -9.96                           |
+| ff_cold | 11.24                | -10.78                         | -10.87                    | -9.96                           |
 
 ![model gain against input power](img/model_gain.png)
 
@@ -106,14 +107,14 @@ At tt the model is driven by two tones of equal available power at 2.44 and 2.45
 
 | Input per tone (dBm) | P 2.44 GHz (dBm) | P 2.45 GHz (dBm) | P 2.43 GHz (dBm) | P 2.46 GHz (dBm) | IIP3 lower (dBm) | IIP3 upper (dBm) | 2.44 GHz slope | 2.43 GHz slope |
 | -------------------- | ---------------- | ---------------- | ---------------- | ---------------- | ---------------- | ---------------- | -------------- | -------------- |
-| -45                  | -34.35           | -34.40           | -120.46          | -120.53          | -1.947           | -1.934           |                |                |
-| -40                  | -29.36           | -29.40           | -105.46          | -105.53          | -1.948           | -1.936           | 0.999          | 3.000          |
-| -35                  | -24.37           | -24.41           | -90.46           | -90.53           | -1.953           | -1.940           | 0.998          | 3.000          |
-| -30                  | -19.39           | -19.44           | -75.46           | -75.53           | -1.967           | -1.954           | 0.994          | 3.000          |
-| -25                  | -14.48           | -14.53           | -60.46           | -60.53           | -2.011           | -1.999           | 0.982          | 3.000          |
-| -20                  | -9.77            | -9.81            | -45.46           | -45.53           | -2.155           | -2.143           | 0.943          | 3.000          |
-| -15                  | -5.74            | -5.79            | -30.46           | -30.53           | -2.643           | -2.632           | 0.805          | 3.000          |
-| -10                  | -4.84            | -4.90            | -15.46           | -15.53           | -4.691           | -4.687           | 0.181          | 3.000          |
+| -45                  | -34.35           | -34.39           | -120.47          | -120.52          | -1.944           | -1.938           |                |                |
+| -40                  | -29.36           | -29.39           | -105.47          | -105.52          | -1.945           | -1.939           | 0.999          | 3.000          |
+| -35                  | -24.37           | -24.40           | -90.47           | -90.52           | -1.950           | -1.943           | 0.998          | 3.000          |
+| -30                  | -19.39           | -19.43           | -75.47           | -75.52           | -1.964           | -1.957           | 0.994          | 3.000          |
+| -25                  | -14.48           | -14.52           | -60.47           | -60.52           | -2.008           | -2.002           | 0.982          | 3.000          |
+| -20                  | -9.77            | -9.81            | -45.47           | -45.52           | -2.151           | -2.146           | 0.943          | 3.000          |
+| -15                  | -5.74            | -5.79            | -30.47           | -30.52           | -2.639           | -2.635           | 0.805          | 3.000          |
+| -10                  | -4.84            | -4.90            | -15.47           | -15.52           | -4.687           | -4.690           | 0.181          | 3.000          |
 
 From -45 to -30 dBm per tone, the least-squares slope of the 2.43 GHz product is 3.000 dB/dB, that of the 2.46 GHz product 3.000 and that of the 2.44 GHz tone 0.997, so the products rise 3:1 against the tones below compression. The slopes in the table are taken from the level before, in dB/dB. Between the two highest levels the 2.44 GHz tone changes by 0.18 dB per dB and the 2.43 GHz product by 3.00 dB per dB. The gate voltage of the model is a linear function of the source, so its products stay 0.75 |gm3| V^3 at every level, and only the compression of the tones lowers the extrapolated IIP3 there.
 
@@ -121,11 +122,11 @@ The following table compares the IIP3 of the model from the bench, whose window 
 
 | Corner  | IIP3, bench (dBm) | IIP3, 1 us spectrum (dBm) | Side  |
 | ------- | ----------------- | ------------------------- | ----- |
-| tt      | -1.957            | -1.967                    | lower |
-| ss_hot  | -2.224            | not run                   |       |
-| ss_cold | -3.510            | not run                   |       |
-| ff_cold | -1.185            | not run                   |       |
+| tt      | -1.953            | -1.964                    | lower |
+| ss_hot  | -2.220            | not run                   |       |
+| ss_cold | -3.507            | not run                   |       |
+| ff_cold | -1.181            | not run                   |       |
 
 ![two-tone output spectrum of the model](img/model_spectrum.png)
 
-Every other bin from 2.40 to 2.49 GHz lies at or below -181.8 dBm, 162 dB below the tones, which includes the fifth-order products at 2.42 and 2.47 GHz.
+Every other bin from 2.40 to 2.49 GHz lies at or below -179.9 dBm, 160 dB below the tones, which includes the fifth-order products at 2.42 and 2.47 GHz.
