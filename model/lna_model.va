@@ -24,7 +24,7 @@ module lna_model(rf_in, rf_out, vdd, vdd_core, vss);
     parameter real gamma  = 1      from [0:inf);
 
     // Output tank and DC block
-    parameter real g_tank = 1e-3   from (0:inf);
+    parameter real g_tank = 1e-3;
     parameter real c_tank = 1e-12  from (0:inf);
     parameter real r_tank = 10     from (0:inf);
     parameter real l_tank = 5e-9   from (0:inf);
@@ -48,7 +48,8 @@ module lna_model(rf_in, rf_out, vdd, vdd_core, vss);
 
         // Output tank and DC block
         I(drain, vss)    <+ g_tank*V(drain, vss) + c_tank*ddt(V(drain, vss));
-        I(drain, vss)    <+ white_noise(4*`P_K*$temperature*g_tank, "tank");
+        // a negative g_tank is the devices' feedback, with no thermal noise
+        I(drain, vss)    <+ white_noise(4*`P_K*$temperature*max(g_tank, 0.0), "tank");
         V(tank_coil)     <+ r_tank*I(tank_coil) + l_tank*ddt(I(tank_coil));
         V(tank_coil)     <+ white_noise(4*`P_K*$temperature*r_tank, "coil");
         I(drain, rf_out) <+ c_out*ddt(V(drain, rf_out));

@@ -171,7 +171,10 @@ proc model::input_network {frequency impedance degeneration} {
 # all; no parallel L and C can follow a branch whose resistance is that
 # large beside its reactance. The branch is read from its own voltage and
 # current at f0, and G and C are what the drain holds beside it there.
-# c_out is what lies between the drain and RF_OUT.
+# G is the output conductance of the cascode with the snubber, and with a
+# drain far from resonance the devices' feedback can make it negative; the
+# drain as a whole must still take power. c_out is what lies between the
+# drain and RF_OUT.
 
 proc model::output_network {frequency tank_impedance coil_impedance output_impedance} {
     set w [expr {2*$model::pi*$frequency}]
@@ -184,8 +187,9 @@ proc model::output_network {frequency tank_impedance coil_impedance output_imped
     }
     set beside [model::sub [model::div {1 0} $tank_impedance] [model::div {1 0} $coil_impedance]]
     lassign $beside g b
-    if {$g <= 0} {
-        error "tank conductance $g S beside the coil branch is not positive"
+    set total [lindex [model::div {1 0} $tank_impedance] 0]
+    if {$total <= 0} {
+        error "the drain gives power at f0: its conductance is $total S"
     }
     if {$b <= 0} {
         error "the drain beside the coil branch is not capacitive at f0: $b S"

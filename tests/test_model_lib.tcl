@@ -108,9 +108,12 @@ expect_error tank_capacitive_coil {model::output_network $f0 $zt [list $rt -40] 
     "*not inductive*"
 expect_error tank_lossless_coil {model::output_network $f0 $zt [list 0 [lindex $zc 1]] $zo} \
     "*not positive*"
-# a drain that holds less than the coil branch alone leaves no G and C
-expect_error tank_node_short {model::output_network $f0 [model::mul $zc {2 0}] $zc $zo} \
-    "*not positive*"
+# a drain that holds less conductance than the coil branch alone has a
+# negative G beside it, and one that gives power is refused
+set feedback [dict get [model::output_network $f0 [model::mul $zc {2 0}] $zc $zo] g_tank]
+expect_near tank_negative_g $feedback [expr {-0.5*[lindex [model::div {1 0} $zc] 0]}] 1e-9
+set active [model::div {1 0} [model::add [list -0.1 [expr {$w0*$ct}]] [model::div {1 0} $zc]]]
+expect_error tank_active {model::output_network $f0 $active $zc $zo} "*gives power*"
 set inductive_node [model::div {1 0} [model::add [list $g [expr {-$w0*$ct}]] [model::div {1 0} $zc]]]
 expect_error tank_inductive_node {model::output_network $f0 $inductive_node $zc $zo} \
     "*beside the coil branch is not capacitive*"

@@ -92,7 +92,7 @@ The stability factor is also held with 0.6 nH on each ground pin. A package with
 
 ## 5 Electrical Characteristics
 
-The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). The figures come from run D2, one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25, on the extracted netlists of lna_core, lna_bias and rf_pad (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics. The rows model_s21, iip3 and model_gain come from run M2, the model bench at each corner in `make model-records` on 2026-12-25 06:59 UTC, made after the model's load coil branch gained its series resistance (Design Notes of the LNA Macro, note 6.3).
+The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). The figures come from run D2, one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25, on the extracted netlists of lna_core, lna_bias and rf_pad (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics. The rows model_s21, iip3 and model_gain come from run M2, the model bench at each corner in `make model-records` on 2026-12-25 07:28 UTC, made after the model's load coil branch gained its series resistance (Design Notes of the LNA Macro, note 6.3).
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |-----|-----------|-----|-----|-----|------|-------|--------|

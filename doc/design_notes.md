@@ -148,7 +148,7 @@ Lg is now 6.6 nH, and a part 5% either side (6.27 and 6.93 nH) still meets the r
 
 **6.2 The two-tone run needs a fixed time step.** The first long two-tone record of the model used 5 ps steps, and its spectrum floor lay only about 97 dB below the tones, which moved the intercept at -45 dBm a tone by about 1.3 dB. The record now takes fixed 1 ps steps and fails if a step strays, which puts the floor 161 dB below the tones. The bench's 100 ns run at -30 dBm a tone agrees with the long record within 0.01 dB, so it keeps its 5 ps steps.
 
-**6.3 The load coil's return left no parallel L and C at the drain.** Once VDD_CORE was decoupled through two damped branches (note 1.14), the load coil reached ground through the resistance of that decoupling and the VDD_CORE bond as well as its own loss. With the planted slip of Ld typed as 0.6 nH, the drain read a susceptance of -0.0266 S with a slope of 1.2e-13 S s at tt, where a parallel L and C needs a slope of at least 1.7e-12 S s for that susceptance, so the characterisation stopped without a figure, and CI on the revision before this note failed because the fault moved no row from pass to fail. The drain is now g_tank and c_tank beside the load coil's branch, l_tank in series with r_tank. The branch is read from the load coil's own voltage and current at 2.44 GHz and g_tank and c_tank are what the drain holds beside it, so the fit no longer uses the slope across the band. At tt r_tank is 21.30 ohm, of which 9.20 ohm is the coil's own loss, the model's S21 lies 0.05 dB from the transistors' and the slip gives 3.97 dB against the 8 dB of the model_gain row (`signoff sim` of the model bench at tt on scratch copies with and without the slip, 2026-12-25).
+**6.3 The load coil's return left no parallel L and C at the drain.** Once VDD_CORE was decoupled through two damped branches (note 1.14), the load coil reached ground through the resistance of that decoupling and the VDD_CORE bond as well as its own loss. With the planted slip of Ld typed as 0.6 nH, the drain read a susceptance of -0.0266 S with a slope of 1.2e-13 S s at tt, where a parallel L and C needs a slope of at least 1.7e-12 S s for that susceptance, so the characterisation stopped without a figure, and CI on the revision before this note failed because the fault moved no row from pass to fail. The drain is now g_tank and c_tank beside the load coil's branch, l_tank in series with r_tank. The branch is read from the load coil's own voltage and current at 2.44 GHz and g_tank and c_tank are what the drain holds beside it, so the fit no longer uses the slope across the band. At tt r_tank is 21.30 ohm, of which 9.20 ohm is the coil's own loss, the model's S21 lies 0.05 dB from the transistors' and the slip gives 3.97 dB against the 8 dB of the model_gain row (`signoff sim` of the model bench at tt on scratch copies with and without the slip, 2026-12-25). With the slip at ff_cold the drain beside the coil branch then read -0.86 mS, which no passive element gives, and the characterisation stopped again on a conductance that was not positive (CI on a clean clone, 2026-12-25). g_tank may now be negative, the drain as a whole must still take power, and the tank noise is 4kT g_tank only where g_tank is positive. The slip then gives 3.96 dB at ff_cold. OpenVAF compiled max(g_tank, 0), with an integer 0, into a model whose S21 read 40.8 dB in place of 6.1 dB in a plain sp deck of one card, and max(g_tank, 0.0) gives 6.1 dB, so the model writes real constants.
 
 ## 7 Pad and Protection
 
