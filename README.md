@@ -168,7 +168,7 @@ The following table gives the area of each block from its sign-off run and the s
 
 ## 8 Use
 
-The project needs the sign-off command `signoff`, installed on the machine, which judges every bench, layout and configuration against the specification. Only a run whose last line is SIGNOFF PASS is signed off. Run D2 of section 4 is `signoff sim`, which prints each row's verdict but is not a sign-off. The sign-off of this revision is the `signoff run` of each configuration that .ci/run makes, whose log gives the verdict, and this document records none. signoff/pending holds the 2 kV HBM goal and the substitution of MOS junctions for the kit's diodes, both under keys of the project's own that no check of signoff reads. ngspice, OpenVAF, Icarus Verilog, Yosys (with read_slang), the OpenROAD flow scripts at $FLOW_HOME, Magic, Netgen and KLayout are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
+The project needs the sign-off command `signoff`, installed on the machine, which judges every bench, layout and configuration against the specification. Only a run whose last line is SIGNOFF PASS is signed off. Run D2 of section 4 is `signoff sim`, which prints each row's verdict but is not a sign-off. The sign-off is the `signoff run` of each configuration that .ci/run makes, whose log gives the verdict; the datasheet's section 12 names the last whole run of .ci/run and its verdict. signoff/pending holds the 2 kV HBM goal and the substitution of MOS junctions for the kit's diodes, both under keys of the project's own that no check of signoff reads. ngspice, OpenVAF, Icarus Verilog, Yosys (with read_slang), the OpenROAD flow scripts at $FLOW_HOME, Magic, Netgen and KLayout are used as installed on the machine, and CI installs make, Tcl and gnuplot from Debian's packages where they are missing.
 
 Set-up, layout and the main bench (the whole macro at tt):
 
