@@ -2,140 +2,71 @@
 # stability_span.tcl : mu to 60 GHz with estimated gate resistance
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] sweep_lib.tcl]
+set here [file dirname [info script]]
+source [file join $here record_lib.tcl]
+source [file join $here gate_resistance.tcl]
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+set root [file normalize [file join $here ..]]
 cd $root
 
-set corners    {tt ss_hot ss_cold ff_cold}
-set mu_low     0.1e9
-set mu_high    60e9
-set mu_points  600
-set work       [file join $root build stability_span]
-set report     [file join $root doc stability.md]
-set tech       [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
-set started    [clock seconds]
+set corners   {tt ss_hot ss_cold ff_cold}
+set scales    {1 1e-3}
+set mu_low    0.1e9
+set mu_high   60e9
+set mu_points 600
+set bench     sp_span
+set work      build/stability_span
+set copy      [file join $root $work project]
+set config    build/span/span.toml
+set out       build/span/out
+set log       [file join $work sim.log]
+set page      doc/stability.md
+set tech      [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+set title     "# Stability to 60 GHz with Estimated Gate Resistance"
+set problems  {}
 
-proc fail {message} {
+proc give_up {message} {
+    global page title
+    record::write_text $page "$title\n\nThe record could not be prepared, so nothing was run.\n[record::problems 1 [list $message]]"
     puts stderr "stability_span.tcl: $message"
     exit 1
 }
 
 # ----------------------------------------------------------------------------
-# Kit resistances
+# Gate resistors in a copy
 # ----------------------------------------------------------------------------
-# The first extract style of Magic's tech file holds the nominal values, in
-# milliohm per square and per contact.
 
-set tech_text [sweep::read_text $tech]
-foreach {name pattern} {
-    poly_sheet {resist \(allpolynonres\)/active\s+(\d+)}
-    poly_cut   {contact pc,xpc\s+(\d+)}
-    mcon_cut   {contact mcon\s+(\d+)}
-} {
-    if {![regexp -line "^\\s*$pattern" $tech_text -> value]} {
-        fail "no $name in $tech"
-    }
-    set kit($name) [expr {$value / 1000.0}]
+if {[catch {
+    record::copy_project $root $copy
+    set schematic [record::read_text [file join $copy spice lna_core.spice]]
+    set kit [gate::kit [record::read_text $tech]]
+    set estimate [gate::estimate $kit $schematic [record::read_text [file join $copy layout lna_core.tcl]]]
+    record::write_text [file join $copy spice lna_core.spice] "[gate::place $schematic $estimate rg_cell_scale]\n"
+} message]} {
+    give_up $message
 }
 
 # ----------------------------------------------------------------------------
-# Snapshot of the project
+# Span bench and configuration
 # ----------------------------------------------------------------------------
-# Both cases and the estimate are taken from one copy, because the working
-# tree can change while the sweep runs.
+# benches/sp.sp with the mu span widened. It also prints where the minimum
+# lies, and the minimum beyond the span of the mu row. signoff holds a swept
+# parameter to a use in the deck itself, so the deck hands rg_scale on to
+# the name that the copy's gate resistors read.
 
-set base [file join $work base]
-file delete -force $work
-file mkdir [file join $base build]
-foreach item [glob -directory $root -tails *] {
-    if {$item ne "build"} { file copy [file join $root $item] $base }
+set deck [split [string trimright [record::read_text benches/sp.sp] \n] \n]
+set low_index   [lsearch -regexp $deck {^set rf_mu_low\s*=}]
+set high_index  [lsearch -regexp $deck {^set rf_mu_high\s*=}]
+set sweep_index [lsearch -regexp -start [expr {max($low_index, $high_index)}] $deck {^sp\s}]
+set mu_index    [lsearch -exact $deck "source benches/lib/rf_mu.ngs"]
+if {$low_index < 0 || $high_index < 0 || $sweep_index < 0 || $mu_index < $sweep_index
+        || ![regexp {=\s*(\S+)} [lindex $deck $high_index] -> row_high] || ![string is double -strict $row_high]} {
+    give_up "benches/sp.sp has no mu span, sp sweep and rf_mu.ngs in that order"
 }
-foreach built {rtl model} {
-    file copy [file join $root build $built] [file join $base build $built]
-}
-cd $base
-
-# ----------------------------------------------------------------------------
-# Unit geometry and feed
-# ----------------------------------------------------------------------------
-# Each fed end contacts every finger once (licon and mcon on the gate bar),
-# and the fed ends are those with a via1 to a gate line (gate_via).
-
-set schematic [sweep::read_text spice/lna_core.spice]
-set layout    [sweep::read_text layout/lna_core.tcl]
-
-set estimate [dict create]
-foreach {device row} {m1 m1 m2 m2} {
-    set lines [regexp -all -inline -line "^x${device}_\\d+\\s.*$" $schematic]
-    set sizes [lsort -unique [lmap line $lines {
-        if {![regexp {\sl=(\S+)} $line -> length] || ![regexp {\sw=(\S+)} $line -> width] ||
-                ![regexp {\snf=(\d+)} $line -> fingers]} {
-            fail "unparsed unit in spice/lna_core.spice: $line"
-        }
-        list [expr {double($width) / $fingers}] $length $fingers
-    }]]
-    if {[llength $lines] == 0 || [llength $sizes] != 1} {
-        fail "[string toupper $device]: [llength $lines] units of [llength $sizes] sizes"
-    }
-    lassign [lindex $sizes 0] finger_width length fingers
-
-    set bars [regexp -all -inline "gate_bar \[^\\n\]*\\\$fingers_$row\\s+(-?1)" $layout]
-    set vias [regexp -all -inline "gate_via \[^\\n\]*\\\$fingers_$row\\s+(-?1)" $layout]
-    set bar_sides [lsort -unique [lmap {- side} $bars {set side}]]
-    set fed_sides [lsort -unique [lmap {- side} $vias {set side}]]
-    if {[llength $fed_sides] == 0} {
-        fail "no gate_via on the $row row in layout/lna_core.tcl"
-    }
-    foreach side $fed_sides {
-        if {$side ni $bar_sides} { fail "fed end $side of the $row row has no gate bar" }
-    }
-    set ends [llength $fed_sides]
-
-    set squares  [expr {$finger_width / $length}]
-    set poly     [expr {$kit(poly_sheet) * $squares / ($ends == 2 ? 12.0 : 3.0) / $fingers}]
-    set contacts [expr {($kit(poly_cut) + $kit(mcon_cut)) / ($ends * $fingers)}]
-    dict set estimate $device [dict create units [llength $lines] fingers $fingers \
-        width $finger_width length $length ends $ends poly $poly contacts $contacts \
-        unit [expr {$poly + $contacts}]]
-}
-
-# ----------------------------------------------------------------------------
-# Copies, with and without the gate resistors
-# ----------------------------------------------------------------------------
-
-set gated $schematic
-dict for {device values} $estimate {
-    set resistance [format %.1f [dict get $values unit]]
-    set gated [join [lmap line [split $gated \n] {
-        if {[regexp "^(x${device}_\\d+)(\\s+\\S+\\s+)(\\S+)(\\s.*)$" $line -> name head gate tail]} {
-            set line "r${name}_gate $gate ${name}_gate $resistance\n$name$head${name}_gate$tail"
-        }
-        set line
-    }] \n]
-}
-set placed [regexp -all -line {^rxm[12]_\d+_gate } $gated]
-if {$placed != [dict get $estimate m1 units] + [dict get $estimate m2 units]} {
-    fail "$placed gate resistors placed"
-}
-
-# Scratch deck: the sp bench with its mu span widened. It also prints where
-# the minimum lies, and the minimum beyond the span of the mu row.
-set deck_lines [split [string trimright [sweep::read_text benches/sp.sp] \n] \n]
-set low_index  [lsearch -regexp $deck_lines {^set rf_mu_low\s*=}]
-set high_index [lsearch -regexp $deck_lines {^set rf_mu_high\s*=}]
-set sweep_index [lsearch -regexp -start [expr {max($low_index, $high_index)}] $deck_lines {^sp\s}]
-set mu_index   [lsearch -exact $deck_lines "source benches/lib/rf_mu.ngs"]
-if {$low_index < 0 || $high_index < 0 || $sweep_index < 0 || $mu_index < $sweep_index} {
-    fail "benches/sp.sp has no mu span, sp sweep and rf_mu.ngs in that order"
-}
-if {![regexp {=\s*(\S+)} [lindex $deck_lines $high_index] -> row_high] || ![string is double -strict $row_high]} {
-    fail "unparsed line in benches/sp.sp: [lindex $deck_lines $high_index]"
-}
-lset deck_lines $low_index  "set rf_mu_low = $mu_low"
-lset deck_lines $high_index "set rf_mu_high = $mu_high"
-lset deck_lines $sweep_index "sp lin $mu_points $mu_low $mu_high"
-set deck_lines [linsert $deck_lines [expr {$mu_index + 1}] \
+lset deck $low_index   "set rf_mu_low = $mu_low"
+lset deck $high_index  "set rf_mu_high = $mu_high"
+lset deck $sweep_index "sp lin $mu_points $mu_low $mu_high"
+set deck [linsert $deck [expr {$mu_index + 1}] \
     "let span_mu = real(rf_mu)*rf_in_span + 1e6*(1 - rf_in_span)" \
     "let span_at = vecmax((span_mu le vecmin(span_mu))*rf_f)/1e9" \
     "echo \"mu_min_ghz = \$&span_at\"" \
@@ -144,155 +75,149 @@ set deck_lines [linsert $deck_lines [expr {$mu_index + 1}] \
     "let span_at = vecmax((span_mu le span_beyond)*rf_f)/1e9" \
     "echo \"mu_beyond_row = \$&span_beyond\"" \
     "echo \"mu_beyond_row_ghz = \$&span_at\""]
-set deck [join $deck_lines \n]
+set deck [linsert $deck 1 "" "* gate resistor scale, read in the copy's lna_core" \
+    ".param rg_scale      = 1" ".param rg_cell_scale = {rg_scale}"]
+record::write_text [file join $copy build span $bench.sp] "[join $deck \n]\n"
 
-set bench  sp_span
-set config build/span/span.toml
-set configuration [list \
-    "# [string repeat - 76]" \
-    "# span.toml : sp bench with mu to 60 GHz, by sweeps/stability_span.tcl" \
-    "# [string repeat - 76]" \
-    "" \
-    "include = \"signoff/lna.toml\"" \
-    "" \
-    {[[bench]]} \
-    "name = \"$bench\"" \
-    "deck = \"build/span/$bench.sp\""]
+set span    "[record::number [expr {$mu_low/1e9}]] to [record::number [expr {$mu_high/1e9}]] GHz"
+set row_end "[record::number [expr {$row_high/1e9}]] GHz"
+set rule    "# [string repeat - 76]"
+set rows    {}
+foreach {name unit about} [list \
+        mu_span           ""  "Edwards-Sinsky stability factor, worst from $span" \
+        mu_span_ghz       GHz "frequency of the worst stability factor" \
+        mu_beyond_row     ""  "worst stability factor above $row_end" \
+        mu_beyond_row_ghz GHz "frequency of the worst stability factor above $row_end"] {
+    set figure [expr {$name eq "mu_span" ? "mu_min" : [string map {span min} $name]}]
+    lappend rows "" {[[spec]]} [format {name    = "%s"} $name] [format {figure  = "%s.%s"} $bench $figure]
+    lappend rows [expr {$name eq "mu_span" ? "min     = 1" : "stretch = true"}]
+    if {$unit ne ""} { lappend rows [format {unit    = "%s"} $unit] }
+    lappend rows [format {about   = "%s"} $about]
+}
+cd $copy
+if {[catch {record::configuration $config [join [list $rule \
+        "# span.toml : mu to 60 GHz, written by sweeps/stability_span.tcl" $rule "" \
+        {include = "signoff/lna.toml"} "" {[[bench]]} "name = \"$bench\"" "deck = \"build/span/$bench.sp\"" \
+        {*}$rows] \n]\n} message]} {
+    give_up $message
+}
 
 # ----------------------------------------------------------------------------
-# Runs, two cores
+# Run
 # ----------------------------------------------------------------------------
 
-set names    {mu_min mu_min_ghz mu_beyond_row mu_beyond_row_ghz}
-set figures  [dict create]
-set problems {}
-set runs     [dict create]
-foreach {case text} [list gate $gated none $schematic] {
-    set copy [file join $work $case]
-    file copy $base $copy
-    sweep::write_text [file join $copy spice lna_core.spice] $text
-    sweep::write_text [file join $copy build span $bench.sp] "$deck\n"
+set arguments [list sim $config $bench --corner [join $corners ,] --schematic \
+    --at rg_scale=[join $scales ,] -j 2 --out $out]
+set command "signoff [join $arguments]"
+puts "stability_span.tcl: $command"
+lassign [record::run $copy $arguments [file join $root $log]] status seconds
+puts "stability_span.tcl: exit $status after [format %.0f $seconds] s"
+if {$status ni {0 1}} {
+    lappend problems "signoff exited with status $status, see $log"
+}
+if {![file isfile [file join $out netlists lna_core.schematic.spice]]} {
+    lappend problems "lna_core was not simulated from its schematic"
+}
+set table "(signoff wrote no table)"
+set values {}
+if {[catch {
+    set table [record::table_of $out]
+    set values [record::values $out]
+} message]} {
+    lappend problems $message
+}
+cd $root
 
-    cd $copy
-    if {[catch {sweep::write_configuration $config $configuration} validated]} {
-        fail $validated
-    }
-    set out [file join $copy build span out]
-    set output [file join $work $case.log]
-    set arguments [list sim $config $bench --corner [join $corners ,] --schematic -j 2 --out $out]
-    puts "stability_span.tcl: $case: signoff [join $arguments]"
-    if {[catch {sweep::run_signoff $arguments $output} result]} {
-        fail "$case: $result"
-    }
-    lassign $result status seconds
-    set printed [sweep::read_output $output]
-    dict set runs $case [list $status $seconds [dict get $printed netlists]]
-    puts "stability_span.tcl: $case: exit $status after [format %.0f $seconds] s"
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
 
-    if {$status != 0} {
-        lappend problems "$case: signoff exited with $status, see $output"
-    }
-    foreach line [concat [dict get $printed failures] [dict get $printed unread]] {
-        lappend problems "$case: $output: $line"
-    }
-    if {![file isfile [file join $out netlists lna_core.schematic.spice]]} {
-        lappend problems "$case: lna_core was not simulated from its schematic ([dict get $printed netlists])"
-    }
-    foreach corner $corners {
-        set log [file join $out spec $bench $corner run.log]
-        if {[catch {sweep::read_figures $log $names} found]} {
-            lappend problems "$case at $corner: $found"
-        } elseif {[dict size $found] != [llength $names]} {
-            lappend problems "$case at $corner: not every one of $names in $log"
-        } else {
-            dict set figures $case $corner $found
+proc value_at {values row corner scale} {
+    foreach entry $values {
+        if {[dict get $entry row] eq $row && [dict get $entry corner] eq $corner
+                && [regexp {^rg_scale=(\S+)$} [dict get $entry settings] -> given] && $given == $scale} {
+            return [dict get $entry value]
         }
     }
-}
-set minutes [expr {([clock seconds] - $started) / 60.0}]
-
-# ----------------------------------------------------------------------------
-# Report
-# ----------------------------------------------------------------------------
-
-set estimate_rows {}
-dict for {device values} $estimate {
-    dict with values {
-        lappend estimate_rows [list [string toupper $device] $units $fingers \
-            [format "%.2f / %.2f" $width $length] [expr {$ends == 2 ? "both" : "one"}] \
-            [format %.1f $poly] [format %.1f $contacts] [format %.1f $unit] \
-            [format %.1f [expr {$unit / $units}]]]
-    }
+    error "no $row at $corner with rg_scale=$scale in spec/values.csv"
 }
 
-set run_rows {}
-dict for {case run} $runs {
-    lassign $run status seconds netlists
-    lappend run_rows [list [expr {$case eq "gate" ? "with Rg" : "no Rg"}] $status "[format %.0f $seconds] s" $netlists]
-}
-
-set result_rows {}
-set misses {}
+set results {}
 foreach corner $corners {
-    foreach case {gate none} {
-        set row [list $corner [expr {$case eq "gate" ? "estimated" : "none"}]]
-        if {![dict exists $figures $case $corner]} {
-            lappend result_rows [concat $row {{not run} - {not run} -}]
-            continue
-        }
-        dict with figures $case $corner {
-            lappend row [format %.3f $mu_min] [format %.1f $mu_min_ghz] \
-                [format %.3f $mu_beyond_row] [format %.1f $mu_beyond_row_ghz]
-            if {$case eq "gate" && $mu_min < 1} {
-                lappend misses [format "%s (%.3f at %.1f GHz)" $corner $mu_min $mu_min_ghz]
+    foreach scale $scales {
+        set row [list $corner [expr {$scale == 1 ? "estimated" : "estimate times $scale"}]]
+        foreach {name digits} {mu_span %.4f mu_span_ghz %.1f mu_beyond_row %.4f mu_beyond_row_ghz %.1f} {
+            if {[catch {format $digits [value_at $values $name $corner $scale]} value]} {
+                lappend problems $value
+                set value "not read"
             }
+            lappend row $value
         }
-        lappend result_rows $row
+        lappend results $row
     }
 }
 
-set span "[sweep::number_text [expr {$mu_low / 1e9}]] to [sweep::number_text [expr {$mu_high / 1e9}]] GHz"
-set row_end "[sweep::number_text [expr {$row_high / 1e9}]] GHz"
-if {[llength $problems]} {
-    set verdict "Not met, because the sweep did not complete (section 4)."
-} elseif {[llength $misses]} {
-    set verdict "Not met. With the estimated gate resistance mu falls below 1 at [join $misses {, }]."
-} else {
-    set verdict "Met. With the estimated gate resistance mu_min is at least 1 at every corner."
+set worst ""
+if {![catch {lmap corner $corners {value_at $values mu_span $corner 1}} lows]} {
+    set least [tcl::mathfunc::min {*}$lows]
+    set where [lmap corner $corners low $lows {
+        if {$low != $least} continue
+        set corner
+    }]
+    set worst "With the estimated gate resistance the worst mu_min over the four corners is [format %.4f $least], at [join $where { and }].\n\n"
 }
 
+# ----------------------------------------------------------------------------
+# Page
+# ----------------------------------------------------------------------------
+
+set estimate_rows [lmap device {m1 m2} {
+    dict with estimate $device {
+        list [string toupper $device] $units $fingers [format "%.2f / %.2f" $width $length] \
+            [expr {$ends == 2 ? "both" : "one"}] [format %.1f $poly] [format %.1f $contacts] \
+            [format %.1f $unit] [format %.1f [expr {$unit/$units}]]
+    }
+}]
+set scale [lindex $scales 1]
+set low_case "[format %.3f [expr {[dict get $estimate m1 unit]*$scale}]] ohm on every M1 unit and [format %.3f [expr {[dict get $estimate m2 unit]*$scale}]] ohm on every M2 unit"
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-set text "# Stability to 60 GHz with Estimated Gate Resistance
 
-The kit's MOS model has no gate resistance, so M1 keeps power gain up to fmax, well above the $row_end where the mu row of the sp bench ends. The Edwards-Sinsky stability factor is therefore swept from $span on the schematic of lna_core with the drawn gate resistance of every M1 and M2 unit estimated from the layout and placed in series with its gate. This is a sweep outside CI, and its figures are of the schematic with estimated gate resistance, not of the extracted layout.
+set text "$title
 
-## 1 Verdict
+The kit's MOS model has no gate resistance, so M1 keeps power gain up to fmax, well above the $row_end where the mu row of the sp bench ends. The Edwards-Sinsky stability factor is therefore swept from $span on the schematic of lna_core, with the drawn gate resistance of every M1 and M2 unit estimated from the layout and placed in series with its gate. This record runs outside CI, and its figures are of the schematic with estimated gate resistance, not of the extracted layout.
 
-$verdict The limit is mu_min of at least 1 from $span at [join [lrange $corners 0 end-1] {, }] and [lindex $corners end].
+## 1 Gate Resistance Estimate
 
-## 2 Gate Resistance Estimate
+The poly sheet resistance is [format %.1f [dict get $kit poly_sheet]] ohm/sq, a poly contact (licon) is [format %.0f [dict get $kit poly_cut]] ohm and an mcon is [format %.1f [dict get $kit mcon_cut]] ohm, from the nominal extraction style of Magic's technology file for sky130A. Every finger is contacted once at each end by the poly bars of the layout, and an end counts as fed where a via1 joins its bar to a gate line. A finger of sheet resistance Rsh, width W and length L has an effective distributed resistance of Rsh W / (12 L) when fed from both ends and Rsh W / (3 L) from one end. The contact term is one licon and one mcon per finger and fed end, all in parallel. The estimate of one unit is given in the following table.
 
-The poly sheet resistance is [format %.1f $kit(poly_sheet)] ohm/sq, a poly contact (licon) is [format %.0f $kit(poly_cut)] ohm and an mcon is [format %.1f $kit(mcon_cut)] ohm, from the nominal extraction style of Magic's technology file for sky130A. Every finger is contacted once at each end by the poly bars of the layout, and an end counts as fed where a via1 joins its bar to a gate line. A finger of sheet resistance Rsh, width W and length L has an effective distributed resistance of Rsh W / (12 L) when fed from both ends and Rsh W / (3 L) from one end. The contact term is one licon and one mcon per finger and fed end, all in parallel. The estimate of one unit is given in the following table.
-
-[sweep::table {Device Units Fingers {Finger W / L (um)} {Ends fed} {Poly (ohm)} {Contacts (ohm)} {Unit (ohm)} {Array (ohm)}} $estimate_rows]
+[record::table {Device Units Fingers {Finger W / L (um)} {Ends fed} {Poly (ohm)} {Contacts (ohm)} {Unit (ohm)} {Array (ohm)}} $estimate_rows]
 
 The poly bars are strapped by locali and metal1 at every finger, so their resistance is left out. The via1 cuts from the bars to the gate lines and the gate lines shared by the units are also left out, so the estimate is low by a few ohm at the array.
 
+## 2 Run and Verdict
+
+Each unit resistance R above is placed as a resistor of {rg_scale*R} between the gate net and the gate of every M1 and M2 unit in one scratch copy of the project ($work/project), and rg_scale is swept. At rg_scale = 1 the estimate is in place. The comparison case is rg_scale = $scale, which leaves $low_case. It is not 0 because ngspice raises a zero resistor to 1e-12 ohm with a warning. In a trial run of this bench at ff_cold, rg_scale = 0 gave no operating point (gmin and source stepping failed) and was stopped after 10 minutes, while rg_scale = 1e-6 needed gmin stepping and gave mu within 5e-5 of the run at $scale.
+
+The bench $bench is benches/sp.sp with the mu span widened to $span ($mu_points points) and rg_scale = 1 as its default. [record::run_text $config $command $status $seconds $log] The command was run from the copy on $date by `make stability-span` (sweeps/stability_span.tcl). The row mu_span holds mu_min of at least 1 in both cases, and the other rows carry figures without a limit.
+
+$table
+
 ## 3 Results
 
-Each unit resistance above was placed as a plain resistor between the gate net and the gate of every M1 and M2 unit in a scratch copy of the project. The copy without the resistors was run the same way for comparison. The worst mu from $span ($mu_points points) and the frequency of that minimum are given in the following table, with the worst mu beyond the $row_end where the mu row ends.
+The worst mu from $span and the frequency of that minimum are given in the following table, with the worst mu above the $row_end where the mu row ends, as signoff wrote them into spec/values.csv.
 
-[sweep::table [list Corner {Gate resistance} {mu_min} {at (GHz)} "mu_min above $row_end" {at (GHz)}] $result_rows]
+[record::table [list Corner {Gate resistance} mu_min {at (GHz)} "mu_min above $row_end" {at (GHz)}] $results]
 
-The sweep ran on $date with `make stability-span` (sweeps/stability_span.tcl) in [format %.1f $minutes] min. The project was copied once to build/stability_span/base, and each case ran in its own copy of that as `signoff sim $config $bench --corner [join $corners ,] --schematic -j 2`. The scratch configuration includes signoff/lna.toml and adds the bench $bench, whose deck is benches/sp.sp with the mu span widened to $span. Each run is given in the following table with its signoff exit status and the netlists that signoff reported.
+${worst}Only the schematic of lna_core was run, at the four locked corners and without mismatch. The crossing corners, the extracted layout and the resistance of the via1 cuts and gate lines were not run.
 
-[sweep::table {Case {signoff exit} {Wall time} Netlists} $run_rows]
+## 4 Changes from the Previous Record
+
+The previous record ran the two cases as two signoff runs on two copies and judged mu_min against 1 itself. Both cases are now one signoff run with rg_scale swept, and the verdict is signoff's. The comparison case held no gate resistors before and now holds $low_case. Figures are given to four decimals in place of three.
 "
-append text [sweep::unread_section 4 $problems]
+append text [record::problems 5 $problems]
 
-sweep::write_text $report $text
-puts "stability_span.tcl: wrote $report"
-puts $verdict
+record::write_text $page $text
+puts "stability_span.tcl: wrote $page"
 if {[llength $problems]} {
     foreach problem $problems {
         puts stderr "stability_span.tcl: $problem"
