@@ -4,6 +4,7 @@
 
 set here [file dirname [info script]]
 source [file join $here record_lib.tcl]
+source [file join $here scratch_lib.tcl]
 source [file join $here gate_resistance.tcl]
 
 set root [file normalize [file join $here ..]]
@@ -20,17 +21,17 @@ set copy      [file join $root $work project]
 set config    build/span/span.toml
 set out       build/span/out
 set log       [file join $work sim.log]
-set page      doc/stability.md
+set page      [file join $root doc stability.md]
 set tech      [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
 set title     "# Stability to 60 GHz with Estimated Gate Resistance"
-set problems  {}
 
-proc give_up {message} {
-    global page title
-    record::write_text $page "$title\n\nThe record could not be prepared, so nothing was run.\n[record::problems 1 [list $message]]"
-    puts stderr "stability_span.tcl: $message"
-    exit 1
-}
+# last figures of the previous script (2026-12-25), mu_min and above 30 GHz,
+# with the estimate and without resistors
+set previous [dict create \
+    tt      {1.002 1.432 1.002 1.410} \
+    ss_hot  {1.002 1.432 1.002 1.409} \
+    ss_cold {1.002 1.438 1.002 1.415} \
+    ff_cold {1.001 1.438 1.001 1.416}]
 
 # ----------------------------------------------------------------------------
 # Gate resistors in a copy
@@ -43,7 +44,7 @@ if {[catch {
     set estimate [gate::estimate $kit $schematic [record::read_text [file join $copy layout lna_core.tcl]]]
     record::write_text [file join $copy spice lna_core.spice] "[gate::place $schematic $estimate rg_cell_scale]\n"
 } message]} {
-    give_up $message
+    scratch::give_up $page $title $message
 }
 
 # ----------------------------------------------------------------------------
@@ -54,14 +55,14 @@ if {[catch {
 # parameter to a use in the deck itself, so the deck hands rg_scale on to
 # the name that the copy's gate resistors read.
 
-set deck [split [string trimright [record::read_text benches/sp.sp] \n] \n]
+set deck [split [string trimright [record::read_text [file join $copy benches sp.sp]] \n] \n]
 set low_index   [lsearch -regexp $deck {^set rf_mu_low\s*=}]
 set high_index  [lsearch -regexp $deck {^set rf_mu_high\s*=}]
 set sweep_index [lsearch -regexp -start [expr {max($low_index, $high_index)}] $deck {^sp\s}]
 set mu_index    [lsearch -exact $deck "source benches/lib/rf_mu.ngs"]
 if {$low_index < 0 || $high_index < 0 || $sweep_index < 0 || $mu_index < $sweep_index
         || ![regexp {=\s*(\S+)} [lindex $deck $high_index] -> row_high] || ![string is double -strict $row_high]} {
-    give_up "benches/sp.sp has no mu span, sp sweep and rf_mu.ngs in that order"
+    scratch::give_up $page $title "benches/sp.sp has no mu span, sp sweep and rf_mu.ngs in that order"
 }
 lset deck $low_index   "set rf_mu_low = $mu_low"
 lset deck $high_index  "set rf_mu_high = $mu_high"
@@ -83,23 +84,22 @@ set span    "[record::number [expr {$mu_low/1e9}]] to [record::number [expr {$mu
 set row_end "[record::number [expr {$row_high/1e9}]] GHz"
 set rule    "# [string repeat - 76]"
 set rows    {}
-foreach {name unit about} [list \
-        mu_span           ""  "Edwards-Sinsky stability factor, worst from $span" \
-        mu_span_ghz       GHz "frequency of the worst stability factor" \
-        mu_beyond_row     ""  "worst stability factor above $row_end" \
-        mu_beyond_row_ghz GHz "frequency of the worst stability factor above $row_end"] {
-    set figure [expr {$name eq "mu_span" ? "mu_min" : [string map {span min} $name]}]
-    lappend rows "" {[[spec]]} [format {name    = "%s"} $name] [format {figure  = "%s.%s"} $bench $figure]
+foreach {name figure unit about} [list \
+        mu_span           mu_min            ""  "Edwards-Sinsky stability factor, worst from $span" \
+        mu_span_ghz       mu_min_ghz        GHz "frequency of the worst stability factor" \
+        mu_beyond_row     mu_beyond_row     ""  "worst stability factor above $row_end" \
+        mu_beyond_row_ghz mu_beyond_row_ghz GHz "frequency of the worst stability factor above $row_end"] {
+    lappend rows "" {[[spec]]} "name    = \"$name\"" "figure  = \"$bench.$figure\""
     lappend rows [expr {$name eq "mu_span" ? "min     = 1" : "stretch = true"}]
-    if {$unit ne ""} { lappend rows [format {unit    = "%s"} $unit] }
-    lappend rows [format {about   = "%s"} $about]
+    if {$unit ne ""} { lappend rows "unit    = \"$unit\"" }
+    lappend rows "about   = \"$about\""
 }
 cd $copy
 if {[catch {record::configuration $config [join [list $rule \
         "# span.toml : mu to 60 GHz, written by sweeps/stability_span.tcl" $rule "" \
         {include = "signoff/lna.toml"} "" {[[bench]]} "name = \"$bench\"" "deck = \"build/span/$bench.sp\"" \
         {*}$rows] \n]\n} message]} {
-    give_up $message
+    scratch::give_up $page $title $message
 }
 
 # ----------------------------------------------------------------------------
@@ -108,24 +108,8 @@ if {[catch {record::configuration $config [join [list $rule \
 
 set arguments [list sim $config $bench --corner [join $corners ,] --schematic \
     --at rg_scale=[join $scales ,] -j 2 --out $out]
-set command "signoff [join $arguments]"
-puts "stability_span.tcl: $command"
-lassign [record::run $copy $arguments [file join $root $log]] status seconds
-puts "stability_span.tcl: exit $status after [format %.0f $seconds] s"
-if {$status ni {0 1}} {
-    lappend problems "signoff exited with status $status, see $log"
-}
-if {![file isfile [file join $out netlists lna_core.schematic.spice]]} {
-    lappend problems "lna_core was not simulated from its schematic"
-}
-set table "(signoff wrote no table)"
-set values {}
-if {[catch {
-    set table [record::table_of $out]
-    set values [record::values $out]
-} message]} {
-    lappend problems $message
-}
+set run [scratch::sim $copy $arguments [file join $root $log]]
+dict with run {}
 cd $root
 
 # ----------------------------------------------------------------------------
@@ -133,13 +117,11 @@ cd $root
 # ----------------------------------------------------------------------------
 
 proc value_at {values row corner scale} {
-    foreach entry $values {
-        if {[dict get $entry row] eq $row && [dict get $entry corner] eq $corner
-                && [regexp {^rg_scale=(\S+)$} [dict get $entry settings] -> given] && $given == $scale} {
-            return [dict get $entry value]
-        }
+    set found [scratch::at $values $row $corner rg_scale $scale]
+    if {[dict size $found] != 1} {
+        error "[dict size $found] values of $row at $corner with rg_scale=$scale in spec/values.csv"
     }
-    error "no $row at $corner with rg_scale=$scale in spec/values.csv"
+    return [dict get $found ""]
 }
 
 set results {}
@@ -153,8 +135,19 @@ foreach corner $corners {
             }
             lappend row $value
         }
-        lappend results $row
+        set offset [expr {$scale == 1 ? 0 : 2}]
+        lappend results [concat $row [lrange [dict get $previous $corner] $offset $offset+1]]
     }
+}
+
+set change ""
+if {![catch {
+    set shifts [lmap row $results {
+        lassign $row - - low - high - old_low old_high
+        list [expr {abs($low - $old_low)}] [expr {abs($high - $old_high)}]
+    }]
+} message]} {
+    set change " The largest change against the previous figures is [format %.4f [tcl::mathfunc::max {*}[lmap shift $shifts {lindex $shift 0}]]] in mu_min and [format %.4f [tcl::mathfunc::max {*}[lmap shift $shifts {lindex $shift 1}]]] above $row_end."
 }
 
 set worst ""
@@ -204,23 +197,17 @@ $table
 
 ## 3 Results
 
-The worst mu from $span and the frequency of that minimum are given in the following table, with the worst mu above the $row_end where the mu row ends, as signoff wrote them into spec/values.csv.
+The worst mu from $span and the frequency of that minimum are given in the following table, with the worst mu above the $row_end where the mu row ends, as signoff wrote them into spec/values.csv. The last two columns are the figures of the previous record (2026-12-25, three decimals), whose comparison case had no gate resistors.
 
-[record::table [list Corner {Gate resistance} mu_min {at (GHz)} "mu_min above $row_end" {at (GHz)}] $results]
+[record::table [list Corner {Gate resistance} mu_min {at (GHz)} "mu_min above $row_end" {at (GHz)} \
+    {Previous mu_min} "Previous above $row_end"] $results]
 
 ${worst}Only the schematic of lna_core was run, at the four locked corners and without mismatch. The crossing corners, the extracted layout and the resistance of the via1 cuts and gate lines were not run.
 
 ## 4 Changes from the Previous Record
 
-The previous record ran the two cases as two signoff runs on two copies and judged mu_min against 1 itself. Both cases are now one signoff run with rg_scale swept, and the verdict is signoff's. The comparison case held no gate resistors before and now holds $low_case. Figures are given to four decimals in place of three.
+The previous record ran the two cases as two signoff runs on two copies and judged mu_min against 1 itself. Both cases are now one signoff run with rg_scale swept, and the verdict is signoff's. The comparison case held no gate resistors before and now holds $low_case. Figures are given to four decimals in place of three.$change
 "
 append text [record::problems 5 $problems]
 
-record::write_text $page $text
-puts "stability_span.tcl: wrote $page"
-if {[llength $problems]} {
-    foreach problem $problems {
-        puts stderr "stability_span.tcl: $problem"
-    }
-    exit 1
-}
+scratch::finish $page $text $problems
