@@ -2,97 +2,156 @@
 # source_bus.tcl : sense error with a resistive M1 source bus
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] sweep_lib.tcl]
+set here [file dirname [info script]]
+source [file join $here record_lib.tcl]
+source [file join $here scratch_lib.tcl]
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+set root [file normalize [file join $here ..]]
 cd $root
 
 set corner     ff_cold
+set samples    20
 set resistance 0.3
-set work       [file join $root build source_bus]
-set report     [file join $root doc source_bus.md]
+set work       build/source_bus
+set copy       [file join $root $work project]
+set config     build/bus/bus.toml
+set out        build/bus/out
+set log        [file join $work sim.log]
+set page       [file join $root doc source_bus.md]
+set title      "# Sense Error Against the Source Bus Resistance"
 
-proc fail {message} {
-    puts stderr "source_bus.tcl: $message"
-    exit 1
+# source_bus (ohm): above the taps when positive, below them when negative
+set cases [list \
+    0            "no bus resistance" \
+    $resistance  "M1 sources $resistance ohm above the taps" \
+    -$resistance "taps $resistance ohm of M1 current above the M1 sources"]
+
+# last signed mean and worst errors of the previous script (2026-12-24)
+set previous [list {+1.66 +6.36} {+3.82 +8.57} {-0.48 -5.97}]
+
+
+# ----------------------------------------------------------------------------
+# Copy with the bus
+# ----------------------------------------------------------------------------
+# The M1 sources and the MB and M1S taps get nets of their own. vbus carries
+# the M1 current, and each CCVS drops source_bus times that current on one
+# side, so 0 leaves both sides exactly on src. signoff holds a swept
+# parameter to a use in the deck itself, so the sense deck hands source_bus
+# on to the name that the copy's lna_core reads.
+
+if {[catch {
+    record::copy_project $root $copy
+    set schematic [record::read_text [file join $copy spice lna_core.spice]]
+    set m1_lines  [regsub -all -line {^(xm1_\d+\s+cascode\s+gate\s+)src(\s)} $schematic {\1m1_source\2} schematic]
+    set tap_lines [regsub -all -line {^(xm(?:b|1s)_\d+\s+\S+\s+vb\s+)src(\s)} $schematic {\1tap\2} schematic]
+    if {$m1_lines != 20 || $tap_lines != 4} {
+        error "expected 20 M1 and 4 tap devices on src, found $m1_lines and $tap_lines"
+    }
+    set bus [join {
+        "vbus   m1_source bus_m1 0"
+        "hbus_1 bus_m1    src    vbus {max(source_bus_cell, 0)}"
+        "hbus_2 tap       src    vbus {max(-source_bus_cell, 0)}"
+        ".ends lna_core"} \n]
+    record::write_text [file join $copy spice lna_core.spice] [string map [list ".ends lna_core" $bus] $schematic]
+
+    set deck [split [record::read_text [file join $copy benches sense.sp]] \n]
+    set deck [linsert $deck 1 "" "* M1 source bus, read in the copy's lna_core" \
+        ".param source_bus      = 0" ".param source_bus_cell = {source_bus}"]
+    record::write_text [file join $copy benches sense.sp] [join $deck \n]
+} message]} {
+    scratch::give_up $page $title $message
 }
 
 # ----------------------------------------------------------------------------
-# Copies with the bus resistance
+# Configuration and run
 # ----------------------------------------------------------------------------
-# above: M1 sources sit the resistance above the MB and M1S taps, which the
-# M1 current crosses. below: the taps sit that drop above the M1 sources,
-# drawn as a voltage that follows the M1 current, which only a scratch copy
-# may hold.
+# The sense row holds the magnitude of the error, so the test-pin and core
+# currents are added as rows without a limit to give its sign.
 
-set schematic [sweep::read_text spice/lna_core.spice]
-set m1_lines [regexp -all -line {^xm1_\d+\s+cascode\s+gate\s+src\s} $schematic]
-set tap_lines [regexp -all -line {^xm(b|1s)_\d+\s+\S+\s+vb\s+src\s} $schematic]
-if {$m1_lines != 20 || $tap_lines != 4} {
-    fail "expected 20 M1 and 4 tap devices on src, found $m1_lines and $tap_lines"
+set rule "# [string repeat - 76]"
+set rows {}
+foreach {name figure unit about} {
+    sense_atest atest_ua uA "test-pin current, ATEST at 0.9 V"
+    sense_core  core_ma  mA "VDD_CORE current in test mode"
+} {
+    lappend rows "" {[[spec]]} "name    = \"$name\"" "figure  = \"sense.$figure\"" "stretch = true" \
+        "unit    = \"$unit\"" "about   = \"$about\"" "samples = $samples" "corners = \[\"$corner\"\]" \
+        {reason  = "read beside the sense row for the sign of its error"}
 }
-regsub -all -line {^(xm1_\d+\s+cascode\s+gate\s+)src(\s)} $schematic {\1m1_source\2} moved
+cd $copy
+if {[catch {record::configuration $config [join [list $rule \
+        "# bus.toml : sense with a source bus, written by sweeps/source_bus.tcl" $rule "" \
+        {include = "signoff/lna.toml"} {*}$rows] \n]\n} message]} {
+    scratch::give_up $page $title $message
+}
 
-set cases [dict create \
-    above [string map [list ".ends lna_core" \
-        "rbus m1_source src $resistance\n.ends lna_core"] $moved] \
-    below [string map [list ".ends lna_core" \
-        "vbus m1_source src 0\nhbus tap src vbus $resistance\n.ends lna_core"] \
-        [regsub -all -line {^(xm(?:b|1s)_\d+\s+\S+\s+vb\s+)src(\s)} $moved {\1tap\2}]] \
-    none $schematic]
+set settings [join [lmap {value label} $cases {set value}] ,]
+set arguments [list sim $config sense --corner $corner --samples $samples --schematic \
+    --at source_bus=$settings -j 2 --out $out]
+set run [scratch::sim $copy $arguments [file join $root $log]]
+dict with run {}
+cd $root
 
 # ----------------------------------------------------------------------------
-# Sense runs, 20 samples at the corner
+# Figures
 # ----------------------------------------------------------------------------
+# Signed error of each sample from its two currents, against one tenth of
+# the core current (mA to uA over ten is times 100).
 
-set results [dict create]
-dict for {name text} $cases {
-    set copy [file join $work $name]
-    file delete -force $copy
-    file mkdir $copy
-    foreach item [glob -directory $root -tails *] {
-        if {$item ne "build"} { file copy [file join $root $item] $copy }
+set results {}
+foreach {value label} $cases old $previous {
+    set magnitude [scratch::at $values sense $corner source_bus $value]
+    set atest     [scratch::at $values sense_atest $corner source_bus $value]
+    set core      [scratch::at $values sense_core $corner source_bus $value]
+    if {[dict size $magnitude] != $samples || [dict size $atest] != $samples || [dict size $core] != $samples} {
+        lappend problems "source_bus=$value: [dict size $magnitude], [dict size $atest] and [dict size $core] samples of sense, sense_atest and sense_core, not $samples"
+        lappend results [list $label "not read" "not read" - "not read" - {*}$old]
+        continue
     }
-    file mkdir [file join $copy build]
-    file copy [file join $root build rtl] [file join $copy build rtl]
-    sweep::write_text [file join $copy spice lna_core.spice] $text
-
-    set out [file join $copy build sense]
-    if {[catch {exec sh -c "cd '$copy' && signoff sim signoff/lna.toml sense --corner $corner --schematic -j 2 --out '$out'" \
-            > [file join $work $name.log] 2>@1} message]} {
-        fail "$name: signoff sim failed ($message), see $work/$name.log"
-    }
-
-    set errors {}
-    foreach folder [lsort -dictionary [glob -nocomplain -directory [file join $out spec sense] ${corner}_sample_*]] {
-        set log [sweep::read_text [file join $folder run.log]]
-        if {![regexp -line {^atest_ua = (\S+)$} $log -> atest] ||
-            ![regexp -line {^core_ma = (\S+)$} $log -> core]} {
-            fail "$name: no test-pin or core current in $folder"
+    set signed [dict create]
+    dict for {sample error} $magnitude {
+        dict set signed $sample [expr {100.0*([dict get $atest $sample]/(100.0*[dict get $core $sample]) - 1.0)}]
+        if {abs(abs([dict get $signed $sample]) - $error) > 0.02} {
+            lappend problems "source_bus=$value sample $sample: the currents give [format %.3f [dict get $signed $sample]]% against a sense error of $error%"
         }
-        lappend errors [expr {100.0 * ($atest / ($core * 100.0) - 1.0)}]
     }
-    if {[llength $errors] != 20} { fail "$name: [llength $errors] samples, not 20" }
-    set mean [dict get [sweep::statistics $errors] mean]
-    set worst [lindex $errors [sweep::worst $errors magnitude]]
-    dict set results $name [list $mean $worst]
+    set worst [lindex [lsort -real -decreasing -stride 2 -index 1 $magnitude] 0]
+    set spread [record::statistics [dict values $signed]]
+    lappend results [list $label [format %+.2f [dict get $spread mean]] [format %.2f [dict get $spread sigma]] \
+        $worst [format %.2f [dict get $magnitude $worst]] [format %+.2f [dict get $signed $worst]] {*}$old]
 }
 
 # ----------------------------------------------------------------------------
-# Report
+# Page
 # ----------------------------------------------------------------------------
 
-set lines {}
-lappend lines "# Sense Error Against the Source Bus Resistance" ""
-lappend lines "The MB and M1S sources must see the M1 source potential, because a millivolt between them moves the sense ratio by more than a point. The table gives the signed test-pin error at $corner over 20 fixed-seed mismatch samples, on the schematic of lna_core with $resistance ohm placed each way in a scratch copy. It was made by `make source-bus` (sweeps/source_bus.tcl, `signoff sim` with --schematic) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]." ""
-lappend lines "| Case | Mean error (%) | Worst error (%) | Limit (%) |"
-lappend lines "|---|---|---|---|"
-foreach {name label} [list \
-        none  "no bus resistance" \
-        above "M1 sources $resistance ohm above the taps" \
-        below "taps $resistance ohm of M1 current above the M1 sources"] {
-    lassign [dict get $results $name] mean worst
-    lappend lines [format "| %s | %+.2f | %+.2f | 10 |" $label $mean $worst]
-}
-sweep::write_text $report "[join $lines \n]\n"
-puts [join $lines \n]
+set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+set text "$title
+
+The MB and M1S sources must see the M1 source potential, because a millivolt between them moves the sense ratio by more than a point. The sense bench was therefore run at $corner over $samples fixed-seed mismatch samples on the schematic of lna_core, with $resistance ohm of M1 source bus placed each way in a scratch copy and with none. This record runs outside CI.
+
+## 1 Bus Cases
+
+In the copy ($work/project) the M1 sources and the MB and M1S taps are moved off src onto nets of their own. A zero-volt source carries the M1 current, and two current-controlled voltage sources drop source_bus times that current between src and one of the two nets. A positive source_bus lifts the M1 sources above the taps, as a bus that the M1 current crosses before the taps. A negative one lifts the taps by the drop of the M1 current, which only a scratch copy can hold, and it gives the offset of the other sign. At 0 both sources are exactly 0 V and the circuit is that of the project. The sense bench takes source_bus = 0 as its default.
+
+## 2 Run and Verdict
+
+[record::run_text $config $command $status $seconds $log] It was run from the copy on $date by `make source-bus` (sweeps/source_bus.tcl). The sense row holds 10% at most, and its figure error_pct is the magnitude of the error. The rows sense_atest and sense_core have no limit and carry the test-pin and core currents of the same runs, so that the sign can be read. signoff gives one verdict for each row over the three cases together.
+
+$table
+
+## 3 Results
+
+The following table gives, for each case, the mean and sigma of the signed error over the $samples samples, computed from the two currents as ATEST / (I(VDD_CORE) / 10) - 1, and the worst sample of the sense row's figure (the magnitude) with the sign of that sample. The last two columns are the signed mean and worst errors of the previous record (2026-12-24).
+
+[record::table {Case {Mean error (%)} {Sigma (%)} {Worst sample} {Worst error (%)} {Signed (%)} {Previous mean (%)} {Previous worst (%)}} $results]
+
+Only the schematic of lna_core was run, at $corner alone. The extracted core, the other corners and a bus resistance other than $resistance ohm were not run.
+
+## 4 Changes from the Previous Record
+
+The previous record ran each case in a copy of its own and read each sample's currents from its run log, and gave the signed worst error. The three cases are now one signoff run with source_bus swept, the worst error is the sense row's figure as signoff wrote it, and the sign is read from the two rows without a limit. The zero-volt source and the two controlled sources are in the netlist of every case now, no case matching the previous netlists device for device, so the samples of the same seeds need not draw the same mismatch as before. The previous record was also made on an earlier revision, before rf_pad was in place.
+"
+append text [record::problems 5 $problems]
+
+scratch::finish $page $text $problems
