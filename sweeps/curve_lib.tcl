@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
-# curve_lib.tcl : read wrdata curves and pick figures from them
+# curve_lib.tcl : wrdata curves and the corner of a run deck
 # ----------------------------------------------------------------------------
-# Needs sweep_lib.tcl.
+# Needs record_lib.tcl.
 
 namespace eval curve {}
 
@@ -10,12 +10,11 @@ namespace eval curve {}
 # scale first, every row must hold one number for each and the scale must
 # rise. Returns a dict of column name to list of values.
 proc curve::read_wrdata {path names {rows ""}} {
-    set lines [split [string trim [sweep::read_text $path]] \n]
+    set lines [split [string trim [record::read_text $path]] \n]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {$header ne $names} {
         error "$path:1: columns \"$header\", expected \"$names\""
     }
-
     set table [dict create]
     foreach name $names {
         dict set table $name {}
@@ -29,7 +28,7 @@ proc curve::read_wrdata {path names {rows ""}} {
             error "$path:$index: unparsed line: $line"
         }
         foreach name $names field $fields {
-            if {![regexp "^${sweep::number}\$" $field] || ![string is double -strict $field]} {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
                 error "$path:$index: unparsed line: $line"
             }
             dict lappend table $name $field
@@ -40,13 +39,9 @@ proc curve::read_wrdata {path names {rows ""}} {
         }
         set previous $scale
     }
-
     set count [expr {[llength $lines] - 1}]
-    if {$count < 2} {
-        error "$path: $count rows, a curve needs two or more"
-    }
-    if {$rows ne "" && $count != $rows} {
-        error "$path: $count rows, expected $rows"
+    if {$count < 2 || ($rows ne "" && $count != $rows)} {
+        error "$path: $count rows, expected [expr {$rows eq "" ? "two or more" : $rows}]"
     }
     return $table
 }
@@ -66,32 +61,76 @@ proc curve::value_at {table x column {tolerance 1}} {
     return [lindex $found 0]
 }
 
-# Worst value of a column where the scale lies from low to high, both ends
-# on the grid, under a rule of sweep::worst. Returns {value scale}.
-proc curve::worst_between {table low high column rule {tolerance 1}} {
-    set scale [lindex [dict keys $table] 0]
-    foreach edge [list $low $high] {
-        value_at $table $edge $column $tolerance
-    }
-    set values {}
-    set points {}
-    foreach point [dict get $table $scale] value [dict get $table $column] {
-        if {$point >= $low - $tolerance && $point <= $high + $tolerance} {
-            lappend values $value
-            lappend points $point
-        }
-    }
-    set index [sweep::worst $values $rule]
-    return [list [lindex $values $index] [lindex $points $index]]
-}
-
-# Scale of the row whose column value lies nearest the target, the first of
-# equal distances.
+# Scale of the row whose column lies nearest the target, the first of equal
+# distances.
 proc curve::nearest {table column target} {
     set scale [lindex [dict keys $table] 0]
-    set distances {}
-    foreach value [dict get $table $column] {
-        lappend distances [expr {abs($value - $target)}]
+    set best ""
+    foreach point [dict get $table $scale] value [dict get $table $column] {
+        set distance [expr {abs($value - $target)}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set nearest $point
+        }
     }
-    return [lindex [dict get $table $scale] [sweep::worst $distances least]]
+    return $nearest
+}
+
+# ----------------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------------
+
+# Process, passives, temperature and supplies of the deck that signoff
+# wrote for one run, read from its model includes and parameters.
+proc curve::corner_of {deck} {
+    set text [record::read_text $deck]
+    set patterns {
+        process  {/corners/(\w+)\.spice}
+        res      {/rescap/res_([a-z]+)__cap_}
+        cap      {/rescap/res_[a-z]+__cap_([a-z]+)}
+        temp     {^\.temp\s+(\S+)\s*$}
+        vdd      {^\.param\s+vdd\s*=\s*(\S+)\s*$}
+        vdd_core {^\.param\s+vdd_core\s*=\s*(\S+)\s*$}
+    }
+    set corner [dict create]
+    foreach {key pattern} $patterns {
+        if {![regexp -line -nocase $pattern $text -> value]} {
+            error "$deck holds no $key"
+        }
+        dict set corner $key $value
+    }
+    return $corner
+}
+
+# Cells that the run's cells.spice marks as extracted by Magic.
+proc curve::extracted {folder} {
+    set text [record::read_text [file join $folder cells.spice]]
+    set cells {}
+    foreach {line cell} [regexp -all -inline -line {^\* (\w+), extracted by Magic$} $text] {
+        lappend cells $cell
+    }
+    return $cells
+}
+
+# Writes and validates the scratch configuration, then runs the signoff
+# command from root. Returns status, seconds, table, values and problems,
+# each as far as it could be read.
+proc curve::record_run {root scratch text command log out} {
+    set run [dict create status "" seconds 0 table "" values {} problems {}]
+    if {[catch {
+        record::configuration $scratch $text
+        puts "[join $command]"
+        lassign [record::run $root [lrange $command 1 end] $log] status seconds
+        puts "exit $status after [format %.0f $seconds] s"
+        dict set run status $status
+        dict set run seconds $seconds
+        if {$status != 0} {
+            dict lappend run problems "`signoff sim` exited with status $status (see $log)"
+        }
+        dict set run table [record::table_of $out]
+        dict set run values [record::values $out]
+    } message]} {
+        dict lappend run problems $message
+    }
+    return $run
 }

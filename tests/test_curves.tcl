@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_curves.tcl : wrdata curves and the figures picked from them
+# test_curves.tcl : wrdata curves, figures and run decks
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib.tcl]
-source [file join $root sweeps sweep_lib.tcl]
+source [file join $root sweeps record_lib.tcl]
 source [file join $root sweeps curve_lib.tcl]
 
 set sp_columns   {frequency s11_db s21_db s22_db s12_db}
@@ -56,19 +56,6 @@ expect_error carrier_missing {curve::value_at $short 2.44e9 s21_db} "s21_db has 
 expect_error carrier_wide_tolerance {curve::value_at $table 2.44e9 s21_db 2e7} "s21_db has 3 points*"
 
 # ----------------------------------------------------------------------------
-# Worst S11 in the band
-# ----------------------------------------------------------------------------
-# Both files are worse outside the band (-3 and -2 dB) than in it.
-
-set low [curve::read_wrdata tests/cases/curve_band_worst_low.txt $sp_columns]
-expect_value band_worst_high {curve::worst_between $table 2.40e9 2.48e9 s11_db greatest} \
-    {-9.5000000000e+00 2.4800000000e+09}
-expect_value band_worst_low {curve::worst_between $low 2.40e9 2.48e9 s11_db greatest} \
-    {-9.5000000000e+00 2.4000000000e+09}
-expect_error band_edge_missing {curve::worst_between $table 2.40e9 2.49e9 s11_db greatest} \
-    "s11_db has 0 points at frequency 2.49e9*"
-
-# ----------------------------------------------------------------------------
 # Trim code nearest the target
 # ----------------------------------------------------------------------------
 
@@ -77,5 +64,16 @@ set falling [curve::read_wrdata tests/cases/curve_trim_falling.txt $trim_columns
 expect_value nearest_rising  {curve::nearest $rising core_ma 4.5} 2.0000000000e+00
 expect_value nearest_falling {curve::nearest $falling core_ma 4.5} 1.0000000000e+00
 expect_value nearest_low_target {curve::nearest $rising core_ma 3.0} 0.0000000000e+00
+
+# ----------------------------------------------------------------------------
+# Run decks
+# ----------------------------------------------------------------------------
+
+expect_value corner_hot {curve::corner_of tests/cases/curve_run/run.sp} \
+    {process ss res high cap high temp 85 vdd 1.62 vdd_core 1.62}
+expect_error corner_no_temp {curve::corner_of tests/cases/curve_run_garbled/run.sp} "*holds no temp"
+expect_error corner_missing {curve::corner_of tests/cases/curve_run_none/run.sp} "cannot read *"
+expect_value extracted_cells {curve::extracted tests/cases/curve_run} {lna_core rf_pad}
+expect_error extracted_missing {curve::extracted tests/cases/curve_run_none} "cannot read *"
 
 finish
