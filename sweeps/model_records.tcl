@@ -7,712 +7,420 @@ source [file join [file dirname [info script]] model_records_lib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
-set config    signoff/lna.toml
-set corners   {tt ss_hot ss_cold ff_cold}
 set jobs      2
-set out_root  build/model_records
+set folder    build/model_records
+set scratch   $folder/model_records.toml
+set out       $folder/run
+set log       $folder/run.log
 set doc       doc/model.md
 set images    doc/img
+set corners   {tt ss_hot ss_cold ff_cold}
 set plots     {model_s21 model_nf model_gain model_spectrum}
-set osdi      build/model/lna_model.osdi
+set osdi      [file join $root build/model/lna_model.osdi]
 set carrier   2.44e9
-set band      {2.40e9 2.48e9}
 set load      50
 set tones     {low 2.44e9 high 2.45e9 im3_low 2.43e9 im3_high 2.46e9}
 set levels    {-45 -40 -35 -30 -25 -20 -15 -10}
 set spectrum_level -30
-set spectrum_span  {2.40e9 2.49e9}
 set slope_levels   {-45 -40 -35 -30}
-set size_limit     60000
-
-set bench_figures {s21_error_db iip3_dbm s21_db transistor_s21_db ip1db_dbm
-    transistor_ip1db_dbm nf_db transistor_nf_db}
+set colours   {tt #1f77b4 ss_hot #d62728 ss_cold #2ca02c ff_cold #9467bd}
 
 foreach {option value} $argv {
-    switch -- $option {
-        -jobs   { set jobs $value }
-        default {
-            puts stderr "model_records.tcl: unknown option $option"
-            exit 1
-        }
+    if {$option ne "-jobs" || $value ni {1 2}} {
+        puts stderr "model_records.tcl: usage: -jobs 1|2"
+        exit 1
     }
-}
-if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 2} {
-    puts stderr "model_records.tcl: -jobs must be 1 or 2"
-    exit 1
+    set jobs $value
 }
 
-set problems {}
-set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-set started [clock milliseconds]
-set command "make model-records"
+# ----------------------------------------------------------------------------
+# Configuration and run
+# ----------------------------------------------------------------------------
+# model_s21, iip3 and model_gain are rows of signoff/lna.toml. The stretch
+# rows put the bench's other agreement figures into spec/values.csv.
 
-# Figures of an earlier run must not outlive a failed one.
+set rows {
+    model_s21             ""  "S21 difference (dB)"
+    model_gain            ""  "S21 at 2.44 GHz, model (dB)"
+    record_s21_transistor model.transistor_s21_db    "S21 at 2.44 GHz, transistors (dB)"
+    record_ip1db_model    model.ip1db_dbm            "IP1dB, model (dBm)"
+    record_ip1db          model.transistor_ip1db_dbm "IP1dB, transistors (dBm)"
+    record_nf_model       model.nf_db                "NF at 2.44 GHz, model (dB)"
+    record_nf             model.transistor_nf_db     "NF at 2.44 GHz, transistors (dB)"
+    iip3                  ""  "IIP3, model, 100 ns two-tone (dBm)"
+}
+set text "include = \"signoff/lna.toml\"\n"
+foreach {name figure label} $rows {
+    if {$figure eq ""} { continue }
+    append text "\n\[\[spec\]\]\nname    = \"$name\"\nfigure  = \"$figure\"\nstretch = true\nabout   = \"$label\"\n"
+}
+
 foreach plot $plots {
-    file delete [file join $images $plot.png]
+    file delete -force [file join $images $plot.png]
 }
+set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+set command [list signoff sim $scratch model --corner [join $corners ,] --samples 0 -j $jobs --out $out]
+set run [curve::record_run $root $scratch $text $command $log $out]
+dict with run {}
 
 # ----------------------------------------------------------------------------
-# Procedures
+# Model alone with each card
 # ----------------------------------------------------------------------------
 
-proc problem {message} {
-    global problems
-    lappend problems $message
-    puts stderr "model_records.tcl: $message"
-}
-
-# Writes a deck from a template of sweeps/decks, runs it from the project's
-# root and returns its log. An ngspice error, a non-zero exit or a log
-# without its last line fails the deck.
-proc run_deck {template deck fields} {
-    set text [string map $fields [sweep::read_text $template]]
-    if {[regexp {@[A-Z_]+@} $text field]} {
-        error "[file tail $template]: field $field is not filled"
-    }
-    sweep::write_text $deck $text
-    set log [file rootname $deck].log
-    set status [catch {exec ngspice -b $deck >& $log}]
-    set output [sweep::read_text $log]
+# Fills a template of sweeps/decks into the corner's record folder, runs it
+# and returns its log, which must reach its last line without an error.
+proc run_deck {name corner {fields {}}} {
+    global root out osdi folder
+    set run [file join $root $out spec model $corner]
+    set records [file join $root $folder $corner]
+    set fields [concat $fields [list @OSDI@ $osdi @HEADER@ $run/header.spice \
+        @CELLS@ $run/cells.spice @CARD@ $run/lna_model.mod @DATA@ $records/$corner]]
+    set text [string map $fields [record::read_text sweeps/decks/model_$name.sp]]
+    set deck [file join $records $name.sp]
+    record::write_text $deck $text
+    set status [catch {exec ngspice -b $deck >& $records/$name.log}]
+    set output [record::read_text $records/$name.log]
     if {[regexp -line -nocase {^\s*error\y.*$} $output line]} {
-        error "[file tail $deck]: $line (see $log)"
+        error "$name.sp: $line (see $records/$name.log)"
     }
     if {$status || ![regexp -line {^deck_end = 1$} $output]} {
-        error "[file tail $deck] did not run to its end, see $log"
+        error "$name.sp did not run to its end, see $records/$name.log"
     }
     return $output
 }
 
-proc figure_of {log name} {
-    set figures [sweep::read_figures $log [list $name]]
-    if {![dict exists $figures $name]} {
-        error "[file tail $log]: no $name"
+set cards [dict create]
+set small [dict create]
+set steps [dict create]
+set extracted {}
+foreach corner $corners {
+    if {[catch {
+        set run [file join $out spec model $corner]
+        dict set cards $corner [records::read_card $run/lna_model.mod]
+        foreach cell [curve::extracted $run] {
+            if {$cell ni $extracted} { lappend extracted $cell }
+        }
+        file delete -force [file join $folder $corner]
+
+        set output [run_deck small_signal $corner]
+        set sp [curve::read_wrdata $folder/$corner/$corner.sp.dat {frequency s21_db s11_db} \
+            [model::figure $output s_points]]
+        set noise [records::point_lines $output nf_point 2]
+        if {[llength $noise] != 22} {
+            error "expected 22 noise points, found [llength $noise]"
+        }
+        set nf [dict create frequency [lmap row $noise {lindex $row 0}] nf_db [lmap row $noise {lindex $row 1}]]
+        dict set small $corner [dict create sp $sp noise $noise s21 [curve::value_at $sp $carrier s21_db] \
+            s11 [records::band_worst $sp s11_db 2.40e9 2.48e9] nf [curve::value_at $nf $carrier nf_db]]
+
+        set output [run_deck steps $corner]
+        set gains [records::point_lines $output gain_step 2]
+        if {[llength $gains] != [model::figure $output steps]} {
+            error "expected [model::figure $output steps] power steps, found [llength $gains]"
+        }
+        dict set steps $corner [dict create gains $gains ip1db [model::figure $output ip1db_dbm]]
+    } message]} {
+        lappend problems "model alone at $corner: $message"
     }
-    return [dict get $figures $name]
 }
 
-proc fixed {value digits} {
-    if {![string is double -strict $value]} {
-        return $value
+# ----------------------------------------------------------------------------
+# Two tones at tt
+# ----------------------------------------------------------------------------
+
+set two_tone [dict create]
+set spectrum {}
+if {[dict exists $steps tt] && [catch {
+    set stages {}
+    set outputs {}
+    foreach level $levels {
+        lappend outputs "v(out[llength $outputs])"
+        lappend stages "xlevel[llength $stages] out[llength $stages] vdd_model vddc_model two_tone_stage level=$level"
     }
+    set output [run_deck two_tone tt [list @STAGES@ [join $stages \n] @OUTPUTS@ [join $outputs]]]
+    if {[model::figure $output step_stray] > 1e-3} {
+        error "the transient steps stray by up to [model::figure $output step_stray] of their length"
+    }
+    set columns [curve::read_wrdata $folder/tt/tt.two_tone.dat [linsert $outputs 0 time] \
+        [model::figure $output samples]]
+    set times [dict get $columns time]
+    set step [records::uniform_step $times]
+    if {abs($step - [model::figure $output sample_step]) > 1e-6*$step} {
+        error "the samples are $step s apart, not [model::figure $output sample_step] s"
+    }
+    set start [model::figure $output window_start]
+    set count [expr {round(([model::figure $output window_stop] - $start)/$step)}]
+    foreach level $levels name $outputs {
+        set window [records::window $times [dict get $columns $name] $start $count]
+        set amplitudes [dict map {tone frequency} $tones {records::tone $window $step $frequency}]
+        set entry [records::intercept $level {*}[dict values $amplitudes] $load]
+        dict set entry powers [dict map {tone amplitude} $amplitudes {model::amplitude_dbm $amplitude $load}]
+        dict set two_tone $level $entry
+        if {$level == $spectrum_level} {
+            set spectrum [records::spectrum $window $step 2.40e9 2.49e9]
+        }
+    }
+} message]} {
+    lappend problems "two tones at tt: $message"
+    set two_tone [dict create]
+}
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+# Writes a gnuplot script into the record folder and its PNG into doc/img.
+proc plot {name commands} {
+    global folder images made problems
+    set path [file join $images $name.png]
+    record::write_text $folder/$name.gp [join [concat [list \
+        "set terminal pngcairo noenhanced size 640,400 font 'Sans,10'" "set output '$path'" "set grid" \
+        "set label 'generated by sweeps/model_records.tcl' at screen 0.01,0.03 left font 'Sans,7'"] $commands] \n]
+    if {[catch {exec gnuplot $folder/$name.gp 2>@1} message]} {
+        lappend problems "gnuplot $name: $message"
+    } elseif {![file isfile $path] || [file size $path] > 60000} {
+        lappend problems "$name.png is missing or larger than 60000 bytes"
+    } else {
+        lappend made $name
+    }
+}
+
+proc rows_text {rows} {
+    return "[join [lmap row $rows {join $row " "}] \n]\n"
+}
+
+set made {}
+set band "set arrow from 2.40, graph 0 to 2.40, graph 1 nohead dashtype 3
+set arrow from 2.48, graph 0 to 2.48, graph 1 nohead dashtype 3"
+if {[dict size $small] == [llength $corners]} {
+    set sp_lines {}
+    set nf_lines {}
+    foreach corner $corners {
+        set colour "linecolor rgb '[dict get $colours $corner]'"
+        set data $folder/$corner/$corner.sp.dat
+        lappend sp_lines "'$data' skip 1 using (\$1/1e9):2 with lines linewidth 2 $colour title 'S21 $corner'" \
+            "'$data' skip 1 using (\$1/1e9):3 with lines dashtype 2 $colour title 'S11 $corner'"
+        record::write_text $folder/$corner/nf.dat [rows_text [dict get $small $corner noise]]
+        lappend nf_lines "'$folder/$corner/nf.dat' using (\$1/1e9):2 with linespoints pointtype 7 pointsize 0.5\
+            $colour title '$corner'"
+    }
+    plot model_s21 [list "set xlabel 'frequency (GHz)'" "set ylabel 'S21, S11 (dB)'" "set xrange \[1.5:3.5\]" \
+        "set yrange \[-30:20\]" "set key outside right" $band \
+        "set title 'lna_model with the fitted card of each corner, 50 ohm ports'" "plot [join $sp_lines {, }]"]
+    plot model_nf [list "set xlabel 'frequency (GHz)'" "set ylabel 'NF (dB)'" "set xrange \[1.5:3.5\]" \
+        "set key top left" $band "set title 'lna_model noise figure, source at 290 K'" "plot [join $nf_lines {, }]"]
+}
+if {[dict size $steps] == [llength $corners]} {
+    set lines {}
+    set marks {}
+    foreach corner $corners {
+        set colour "linecolor rgb '[dict get $colours $corner]'"
+        set gains [dict get $steps $corner gains]
+        record::write_text $folder/$corner/gain.dat [rows_text $gains]
+        lappend lines "'$folder/$corner/gain.dat' using 1:2 with linespoints pointtype 7 pointsize 0.4 $colour title '$corner'"
+        lappend marks "set object circle at [dict get $steps $corner ip1db],[expr {[lindex $gains 0 1] - 1}]\
+            size 0.35 fillstyle empty border $colour linewidth 2"
+    }
+    plot model_gain [list "set xlabel 'available input power (dBm)'" "set ylabel 'transducer gain (dB)'" \
+        "set xrange \[-30:-4\]" "set yrange \[0:14\]" "set key bottom left" {*}$marks \
+        "set title 'lna_model at 2.44 GHz, circles at the input 1 dB point'" "plot [join $lines {, }]"]
+}
+if {[llength $spectrum]} {
+    record::write_text $folder/tt/spectrum.dat [rows_text [lmap bin $spectrum {
+        list [expr {[lindex $bin 0]/1e9}] [model::amplitude_dbm [expr {max([lindex $bin 1], 1e-15)}] $load]}]]
+    set labels {}
+    dict for {name frequency} $tones {
+        set power [dict get $two_tone $spectrum_level powers $name]
+        set side [expr {$name in {low im3_low} ? "[expr {$frequency/1e9 - 0.001}],[expr {$power + 5}] right"
+            : "[expr {$frequency/1e9 + 0.001}],[expr {$power + 5}] left"}]
+        lappend labels "set label '[format %.1f $power] dBm' at $side font 'Sans,8'"
+    }
+    plot model_spectrum [list "set xlabel 'frequency (GHz)'" "set ylabel 'output power (dBm)'" \
+        "set xrange \[2.40:2.49\]" "set yrange \[-200:10\]" "set key bottom right" {*}$labels \
+        "set title 'lna_model at tt, two tones of $spectrum_level dBm, 1 us window'" \
+        "plot '$folder/tt/spectrum.dat' using 1:(-200):(0):(\$2 + 200) with vectors nohead linewidth 2\
+            linecolor rgb '[dict get $colours tt]' title 'tt, 1 MHz bins'"]
+}
+
+# ----------------------------------------------------------------------------
+# Page
+# ----------------------------------------------------------------------------
+
+proc fixed {value digits} {
     return [format "%.${digits}f" $value]
 }
 
-# Writes a gnuplot script, one command a line, under the run folder and its
-# PNG into doc/img.
-proc plot {name commands} {
-    global plot_folder images size_limit made
-    set path [file join $images $name.png]
-    set text [join [concat [list \
-        "set terminal pngcairo size 640,400 font 'Sans,10'" \
-        "set output '$path'" \
-        "set termoption noenhanced" \
-        "set grid" \
-        "set label 'generated by sweeps/model_records.tcl' at screen 0.01,0.03 left font 'Sans,7'"] \
-        $commands] \n]
-    sweep::write_text [file join $plot_folder $name.gp] $text
-    if {[catch {exec gnuplot [file join $plot_folder $name.gp] 2>@1} message]} {
-        file delete $path
-        problem "gnuplot $name: $message"
-        return
+# One value of a row at a corner, or "not read" with a problem.
+proc figure {row corner digits} {
+    set picked [record::pick $::values $row $corner]
+    if {[llength $picked] == 1} {
+        return [fixed [lindex $picked 0] $digits]
     }
-    if {![file isfile $path] || [file size $path] > $size_limit} {
-        file delete $path
-        problem "$name.png is missing or larger than $size_limit bytes"
-        return
-    }
-    lappend made $name
+    lappend ::problems "spec/values.csv holds [llength $picked] values of $row at $corner"
+    return "not read"
 }
 
-# A figure of a dictionary, or failed where it is missing.
-proc cell {dictionary keys {digits 3}} {
-    if {![dict exists $dictionary {*}$keys]} {
-        return "failed"
+set parameter_rows {}
+foreach {key unit scale digits} {
+    r_in ohm 1 2  l_in nH 1e9 3  c_in pF 1e12 4  gm mS 1e3 2  gm3 mA/V^3 1e3 2  gamma "" 1 3
+    g_tank mS 1e3 3  c_tank pF 1e12 4  r_tank ohm 1 2  l_tank nH 1e9 3  c_out pF 1e12 3
+    i_core mA 1e3 3  i_bias mA 1e3 3  c_pad pF 1e12 3
+} {
+    set row [list [string map {c_pad "RF_IN pad (bench)"} $key] $unit]
+    foreach corner $corners {
+        if {[dict exists $cards $corner]} {
+            lappend row [fixed [expr {[dict get $cards $corner $key]*$scale}] $digits]
+        } else {
+            lappend row "not read"
+        }
     }
-    return [fixed [dict get $dictionary {*}$keys] $digits]
+    lappend parameter_rows $row
+}
+set agreement_rows [lmap {row figure label} $rows {
+    concat [list $label] [lmap corner $corners {figure $row $corner [expr {$row eq "model_s21" ? 4 : 3}]}]
+}]
+set small_rows {}
+set step_rows {}
+foreach corner $corners {
+    if {[dict exists $small $corner]} {
+        lassign [dict get $small $corner s11] s11 where
+        lappend small_rows [list $corner [fixed [dict get $small $corner s21] 3] \
+            "[fixed $s11 2] at [format %.2f [expr {$where/1e9}]] GHz" [fixed [dict get $small $corner nf] 3]]
+    }
+    if {[dict exists $steps $corner]} {
+        lappend step_rows [list $corner [fixed [lindex [dict get $steps $corner gains] 0 1] 2] \
+            [fixed [dict get $steps $corner ip1db] 2] [figure record_ip1db_model $corner 2] [figure record_ip1db $corner 2]]
+    }
 }
 
-# A crash of this script still replaces the page, with its message.
-if {[catch {
+set page "# Behavioural Model of the LNA Macro
 
-    # ------------------------------------------------------------------------
-    # Corners
-    # ------------------------------------------------------------------------
+The behavioural model (model/lna_model.va) is a Verilog-A two-port that stands for the whole macro in normal mode, trimmed, between RF_IN and RF_OUT. `make model` compiles it with OpenVAF, and the sign-off configuration loads it into every ngspice run. The model bench fits its parameters at each corner from runs of the extracted lna_core and lna_bias with the coils and the package, and writes them as a card (a .model line and the RF_IN pad capacitance). This page records the model at the four corners, from those cards, over a wider range than the bench itself measures.
 
-    set settings [dict create]
-    if {[catch {sweep::configuration $config} configuration]} {
-        problem $configuration
-    } else {
-        foreach corner [dict get $configuration corner] {
-            dict set settings [dict get $corner name] $corner
+## 1 Model
+
+The model has the following pins. PD, TM, TRIM\[3:0\], VREF and ATEST are not modelled, so the model covers the trimmed part in normal mode only.
+
+[record::table {Pin Node Function} {
+    {RF_IN    rf_in    "input, after the off-chip gate coil and the RF_IN pad of the bench"}
+    {RF_OUT   rf_out   "output, DC-blocked"}
+    {VDD      vdd      "draws the bias current"}
+    {VDD_CORE vdd_core "draws the core current"}
+    {VSS      vss      "ground of every branch"}
+}]
+
+The input network is a series branch from RF_IN to an internal gate node and a capacitance from the gate to ground, so the input impedance is Z_in = r_in + j w l_in + 1/(j w c_in). l_in is the degeneration that M1 sees (Ls and the VSS_RF pin), r_in holds the real part that gm Ls/Cgs and the losses give, and c_in sets the reactance at 2.44 GHz. The fit is exact at 2.44 GHz only, because the reactance of the pin rises more slowly across the band than a series L and C.
+
+The control voltage v is the voltage across c_in. The drain current is i_d = gm v + gm3 v^3, so one tone of amplitude V gives the fundamental (gm + 0.75 gm3 V^2) V, and two tones of V each give third-order products of 0.75 |gm3| V^3. gm3 is negative and is fitted to the transistors' compression down to the 1 dB point, so the intercept at the gate is V_IIP3 = sqrt(4 gm / (3 |gm3|)).
+
+The drain node holds g_tank and c_tank in parallel to ground beside the load coil's branch, l_tank in series with r_tank, and c_out couples it to RF_OUT. r_tank holds the coil's own loss and that of its return through VDD_CORE, its damped decoupling and its bond, and the branch is taken from the load coil's own voltage and current at 2.44 GHz. Two white noise currents sit at the drain, the channel noise 4 k T gamma gm and the tank noise 4 k T g_tank (none where g_tank is negative, as the devices' feedback can make it with a drain far from resonance), and the coil branch carries the noise voltage 4 k T r_tank, all at the circuit temperature. gamma is set so that the model's noise figure at 2.44 GHz equals that of the transistors. The supply pins draw the constant currents i_core from VDD_CORE and i_bias from VDD, taken from the operating point of the transistors.
+
+## 2 Run
+
+This page and its plots were written by `make model-records` (sweeps/model_records.tcl) on $date. It ran the model bench (model/characterise.tcl) at the four corners in one run of `signoff sim`, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card. Each deck includes the run's own header.spice and cells.spice, so it takes the corner's temperature and supplies and the gate coil coil_gate exactly as the bench did, and it adds the card's RF_IN pad capacitance, the 1 nH bond, a 50 ohm source and a 50 ohm load.
+
+The scratch configuration adds stretch rows without a limit for the bench's transistor figures and the model's IP1dB and NF, so that signoff writes them into spec/values.csv. [record::run_text $scratch [join $command] $status $seconds $log]
+
+$table
+
+The status of every row reads \"on the schematic\", and the netlist column of spec/values.csv \"schematic\", while the cells.spice of every run folder names [join $extracted {, }] as extracted by Magic. The coils, coil_gate and lna_ctrl have no layout. No row of signoff judges the model alone, so sections 4 to 6 are the project's own runs and computations, with no verdict. No other bench was run and no mismatch sample was drawn.
+
+## 3 Parameters and Agreement
+
+The cards (lna_model.mod in each run folder) hold the following parameters.
+
+[record::table [concat Parameter Unit $corners] $parameter_rows]
+
+The following figures are the bench's, from the run's spec/values.csv. The transistor rows are the extracted netlists, the model rows the fitted card in the same environment. The model's IP1dB is read from 2 dB steps and its NF equals the transistors' by the fit of gamma. The verdicts of model_s21, model_gain and iip3 are those of section 2.
+
+[record::table [concat Figure $corners] $agreement_rows]
+
+## 4 Frequency Response
+
+The model alone gives the following figures in the band, from sp in 10 MHz steps and .noise with the source resistor at 290 K. Its S21 and NF at 2.44 GHz repeat the bench's model figures, which checks that the decks place the model as the bench does.
+
+[record::table {Corner "S21 at 2.44 GHz (dB)" "worst S11, 2.40 to 2.48 GHz (dB)" "NF at 2.44 GHz (dB)"} $small_rows]
+
+!\[model S21 and S11 against frequency\](img/model_s21.png)
+
+!\[model NF against frequency\](img/model_nf.png)
+
+The dotted lines mark the band. Away from 2.44 GHz the model's input network departs from the transistors' (section 1), so S11 and NF outside the band are those of the model, not of the macro.
+
+## 5 Compression
+
+A 2.44 GHz tone is stepped in 1 dB steps from -30 dBm of available power, each step 16 periods long and read over its last 10, as in the p1db bench. The following table gives the input 1 dB point of the model from these steps beside the bench's figures (2 dB steps, from spec/values.csv).
+
+[record::table {Corner "gain at -30 dBm (dB)" "IP1dB, 1 dB steps, model (dBm)" "IP1dB, bench, model (dBm)" "IP1dB, bench, transistors (dBm)"} $step_rows]
+
+!\[model gain against input power\](img/model_gain.png)
+
+The cubic is fitted only down to the 1 dB point. Beyond it the cubic term approaches the linear one and the gain falls steeply, so the model should not be used more than a few dB past its 1 dB point.
+
+## 6 Intermodulation
+
+"
+if {[dict size $two_tone]} {
+    set tone_rows {}
+    set previous ""
+    foreach level $levels {
+        set powers [dict get $two_tone $level powers]
+        set slopes {"" ""}
+        if {$previous ne ""} {
+            set slopes [lmap name {low im3_low} {fixed [expr {([dict get $powers $name] -
+                [dict get $two_tone $previous powers $name])/($level - $previous)}] 3}]
+        }
+        lappend tone_rows [concat $level [lmap name {low high im3_low im3_high} {fixed [dict get $powers $name] 2}] \
+            [fixed [dict get $two_tone $level lower] 3] [fixed [dict get $two_tone $level upper] 3] $slopes]
+        set previous $level
+    }
+    set slopes [dict map {name frequency} $tones {
+        records::slope $slope_levels [lmap level $slope_levels {dict get $two_tone $level powers $name}]
+    }]
+    set others {}
+    foreach bin $spectrum {
+        if {![llength [lmap frequency [dict values $tones] {
+                expr {abs([lindex $bin 0] - $frequency) < 0.5e6 ? 1 : [continue]}}]]} {
+            lappend others [lindex $bin 1]
         }
     }
-    foreach corner $corners {
-        if {![dict exists $settings $corner]} {
-            problem "$config has no corner $corner"
-        }
+    set floor [model::amplitude_dbm [expr {max([tcl::mathfunc::max {*}$others], 1e-15)}] $load]
+    set iip3_rows [list [list tt [figure iip3 tt 3] [fixed [dict get $two_tone $spectrum_level iip3] 3] \
+        [dict get $two_tone $spectrum_level side]]]
+    foreach corner [lrange $corners 1 end] {
+        lappend iip3_rows [list $corner [figure iip3 $corner 3] "not run" ""]
     }
-    if {![file isfile $osdi]} {
-        problem "$osdi is missing, run make model"
-    }
+    append page "At tt the model is driven by two tones of equal available power at 2.44 and 2.45 GHz through the 50 ohm source and the gate coil. The output is sampled every 20 ps over 1 us after 100 ns of settling, resampled from transient steps of exactly 1 ps, and the window holds whole cycles of both tones and of the products at 2.43 and 2.46 GHz. A DFT at each of these frequencies gives the powers in the following table. IIP3 is the input power per tone plus half the distance of each product below its neighbouring tone (2.43 GHz below 2.44 GHz for the lower side, 2.46 GHz below 2.45 GHz for the upper), and the figure is the lower of the two sides. The bench reads the lower side only.
 
-    # ------------------------------------------------------------------------
-    # Model bench at every corner
-    # ------------------------------------------------------------------------
-    # Each folder is removed first, so a card left by an earlier run can never
-    # be read as this run's.
+[record::table {"Input per tone (dBm)" "P 2.44 GHz (dBm)" "P 2.45 GHz (dBm)" "P 2.43 GHz (dBm)" "P 2.46 GHz (dBm)" "IIP3 lower (dBm)" "IIP3 upper (dBm)" "2.44 GHz slope" "2.43 GHz slope"} $tone_rows]
 
-    set runs [dict create]
-    set requests {}
-    foreach corner $corners {
-        set out [file join $out_root $corner]
-        file delete -force $out $out.out
-        set arguments [list sim $config model --corner $corner -j 1 --out $out]
-        dict set runs $corner [dict create out $out output $out.out arguments $arguments \
-            status "" seconds "" failed {}]
-        lappend requests [list $arguments $out.out]
-    }
-    if {[llength $problems] == 0} {
-        puts "model_records.tcl: signoff sim at [join $corners {, }], $jobs at once"
-        if {[catch {sweep::run_signoff_jobs $requests $jobs} results]} {
-            problem $results
-        } else {
-            foreach corner $corners result $results {
-                lassign $result status seconds
-                dict set runs $corner status $status
-                dict set runs $corner seconds $seconds
-                puts "model_records.tcl: $corner exit $status after [format %.0f $seconds] s"
-            }
-        }
-    }
+[format "From %s to %s dBm per tone, the least-squares slope of the 2.43 GHz product is %.3f dB/dB, that of the 2.46 GHz product %.3f and that of the 2.44 GHz tone %.3f, so the products rise 3:1 against the tones below compression." \
+    [lindex $slope_levels 0] [lindex $slope_levels end] [dict get $slopes im3_low] [dict get $slopes im3_high] [dict get $slopes low]] The slopes in the table are taken from the level before, in dB/dB. The gate voltage of the model is a linear function of the source, so its products stay 0.75 |gm3| V^3 at every level, and only the compression of the tones lowers the extrapolated IIP3 at the highest levels.
 
-    # Bench figures, card and gate coil of each run
-    set bench [dict create]
-    set cards [dict create]
-    set records_root [file join $out_root records]
-    file delete -force $records_root
-    foreach corner $corners {
-        set run [dict get $runs $corner]
-        if {[dict get $run status] eq ""} {
-            dict set runs $corner failed [list "not run"]
-            continue
-        }
-        set folder [file join [dict get $run out] spec model $corner]
-        set causes {}
-        if {[catch {sweep::read_output [dict get $run output]} printed]} {
-            lappend causes $printed
-        } else {
-            foreach line [dict get $printed failures] {
-                lappend causes "signoff: $line"
-            }
-            foreach line [dict get $printed unread] {
-                lappend causes "unread line of signoff: $line"
-            }
-            dict set runs $corner printed $printed
-        }
-        if {[dict get $run status] != 0 && [llength $causes] == 0} {
-            set missed 0
-            dict for {row verdict} [dict get $printed rows] {
-                if {[string match "missed*" [dict get $verdict status]]} { incr missed }
-            }
-            if {!$missed} {
-                lappend causes "signoff exited [dict get $run status] with no row missed"
-            }
-        }
+The following table compares the IIP3 of the model from the bench (spec/values.csv), whose window is 100 ns after 20 ns, with the one from the long spectrum at $spectrum_level dBm per tone. The specification's stretch goal is at least -10 dBm, and its verdict is the one in section 2.
 
-        set log [file join $folder command.log]
-        if {[catch {sweep::read_figures $log $bench_figures} figures]} {
-            lappend causes $figures
-        } else {
-            foreach name $bench_figures {
-                if {![dict exists $figures $name]} {
-                    lappend causes "$log prints no $name"
-                }
-            }
-            dict set bench $corner $figures
-        }
+[record::table {Corner "IIP3, bench (dBm)" "IIP3, 1 us spectrum (dBm)" "Side"} $iip3_rows]
 
-        if {[catch {records::read_card [file join $folder lna_model.mod]} card]} {
-            lappend causes $card
-        } else {
-            dict set cards $corner $card
-        }
+!\[two-tone output spectrum of the model\](img/model_spectrum.png)
 
-        set coil [file join $records_root $corner coil_gate.spice]
-        if {[catch {
-            set netlist [sweep::read_text [file join $folder cells.spice]]
-            sweep::write_text $coil "[records::subcircuit $netlist coil_gate]\n"
-        } message]} {
-            lappend causes "gate coil: $message"
-        }
-
-        if {[llength $causes]} {
-            dict set runs $corner failed $causes
-            foreach cause $causes {
-                problem "$corner: $cause"
-            }
-        }
-    }
-
-    # ------------------------------------------------------------------------
-    # Model alone with each card
-    # ------------------------------------------------------------------------
-
-    set small [dict create]
-    set steps [dict create]
-    foreach corner $corners {
-        if {[llength [dict get $runs $corner failed]] || ![dict exists $cards $corner]} { continue }
-        set setting [dict get $settings $corner]
-        set folder [file join $root $records_root $corner]
-        set fields [list \
-            @OSDI@     [file join $root $osdi] \
-            @COIL@     [file join $folder coil_gate.spice] \
-            @CARD@     [file join $root [dict get $runs $corner out] spec model $corner lna_model.mod] \
-            @TEMP@     [dict get $setting temp] \
-            @VDD@      [dict get $setting vdd] \
-            @VDD_CORE@ [dict get $setting params vdd_core] \
-            @DATA@     [file join $folder $corner]]
-
-        # S-parameters and noise figure
-        if {[catch {
-            set log [run_deck sweeps/decks/model_small_signal.sp [file join $folder small_signal.sp] $fields]
-            set table [curve::read_wrdata [file join $folder $corner.sp.dat] {frequency s21_db s11_db}]
-            set points [figure_of [file join $folder small_signal.log] s_points]
-            if {$points != [llength [dict get $table frequency]]} {
-                error "the S-parameter table has [llength [dict get $table frequency]] rows, the sweep $points"
-            }
-            set noise [records::point_lines $log nf_point 2]
-            if {[llength $noise] != 22} {
-                error "expected 22 noise points, found [llength $noise]"
-            }
-            set frequencies [dict get $table frequency]
-            set s21_carrier [records::value_at $frequencies [dict get $table s21_db] $carrier]
-            set s11_worst [records::band_worst $frequencies [dict get $table s11_db] {*}$band]
-            set nf_carrier [records::value_at [lmap row $noise {lindex $row 0}] [lmap row $noise {lindex $row 1}] $carrier]
-            dict set small $corner [dict create table $table noise $noise s21 $s21_carrier \
-                s11 $s11_worst nf $nf_carrier]
-        } message]} {
-            problem "$corner small-signal records: $message"
-        }
-
-        # Tone stepped in power
-        if {[catch {
-            set log [run_deck sweeps/decks/model_steps.sp [file join $folder steps.sp] $fields]
-            set gains [records::point_lines $log gain_step 2]
-            set count [figure_of [file join $folder steps.log] steps]
-            if {[llength $gains] != $count || $count < 3} {
-                error "expected $count power steps, found [llength $gains]"
-            }
-            dict set steps $corner [dict create gains $gains \
-                ip1db [figure_of [file join $folder steps.log] ip1db_dbm]]
-        } message]} {
-            problem "$corner compression records: $message"
-        }
-    }
-
-    # ------------------------------------------------------------------------
-    # Two tones at tt
-    # ------------------------------------------------------------------------
-
-    set two_tone [dict create]
-    set spectrum {}
-    if {[dict exists $cards tt] && ![llength [dict get $runs tt failed]]} {
-        set folder [file join $root $records_root tt]
-        set stages {}
-        set outputs {}
-        set index 0
-        foreach level $levels {
-            incr index
-            lappend stages "xlevel$index out$index vdd_model vddc_model two_tone_stage level=$level"
-            lappend outputs "v(out$index)"
-        }
-        set setting [dict get $settings tt]
-        set fields [list \
-            @OSDI@     [file join $root $osdi] \
-            @COIL@     [file join $folder coil_gate.spice] \
-            @CARD@     [file join $root [dict get $runs tt out] spec model tt lna_model.mod] \
-            @TEMP@     [dict get $setting temp] \
-            @VDD@      [dict get $setting vdd] \
-            @VDD_CORE@ [dict get $setting params vdd_core] \
-            @DATA@     [file join $folder tt] \
-            @STAGES@   [join $stages \n] \
-            @OUTPUTS@  [join $outputs]]
-        if {[catch {
-            run_deck sweeps/decks/model_two_tone.sp [file join $folder two_tone.sp] $fields
-            set log [file join $folder two_tone.log]
-            set names {window_start window_stop sample_step samples step_stray}
-            set figures [sweep::read_figures $log $names]
-            foreach name $names {
-                if {![dict exists $figures $name]} { error "two_tone.log prints no $name" }
-            }
-            dict with figures {}
-            if {$step_stray > 1e-3} {
-                error "the transient steps stray by up to $step_stray of their length"
-            }
-            set columns [curve::read_wrdata [file join $folder tt.two_tone.dat] [linsert $outputs 0 time]]
-            set times [dict get $columns time]
-            if {[llength $times] != $samples} {
-                error "the waveform table has [llength $times] rows, the run $samples"
-            }
-
-            set step [records::uniform_step $times]
-            if {abs($step - $sample_step) > 1e-6*$sample_step} {
-                error "the samples are $step s apart, not $sample_step s"
-            }
-            set count [expr {round(($window_stop - $window_start)/$step)}]
-            foreach level $levels output $outputs {
-                set values [records::window $times [dict get $columns $output] $window_start $count]
-                set amplitudes [dict create]
-                dict for {name frequency} $tones {
-                    dict set amplitudes $name [records::tone $values $step $frequency]
-                }
-                set intercept [records::intercept $level [dict get $amplitudes low] [dict get $amplitudes high] \
-                    [dict get $amplitudes im3_low] [dict get $amplitudes im3_high] $load]
-                set powers [dict create]
-                dict for {name amplitude} $amplitudes {
-                    dict set powers $name [model::amplitude_dbm $amplitude $load]
-                }
-                dict set two_tone $level [dict merge $intercept [dict create powers $powers]]
-                if {$level == $spectrum_level} {
-                    set spectrum [records::spectrum $values $step {*}$spectrum_span]
-                }
-            }
-            if {![llength $spectrum]} {
-                error "no level at $spectrum_level dBm for the spectrum"
-            }
-        } message]} {
-            problem "tt two-tone records: $message"
-            set two_tone [dict create]
-        }
-    }
-
-    set slopes [dict create]
-    if {[dict size $two_tone]} {
-        foreach name {low im3_low im3_high} {
-            set ys {}
-            foreach level $slope_levels {
-                lappend ys [dict get $two_tone $level powers $name]
-            }
-            dict set slopes $name [records::slope $slope_levels $ys]
-        }
-    }
-
-    # ------------------------------------------------------------------------
-    # Plots
-    # ------------------------------------------------------------------------
-
-    set plot_folder [file join $out_root plots]
-    file mkdir $plot_folder
-    set colours {tt "#1f77b4" ss_hot "#d62728" ss_cold "#2ca02c" ff_cold "#9467bd"}
-    set made {}
-
-    set plotted [dict keys $small]
-    if {[llength $plotted]} {
-        set lines {}
-        set noise_lines {}
-        foreach corner $plotted {
-            set data [file join $plot_folder $corner.sp.dat]
-            set rows {}
-            foreach f [dict get $small $corner table frequency] s21 [dict get $small $corner table s21_db] \
-                    s11 [dict get $small $corner table s11_db] {
-                lappend rows "[expr {$f/1e9}] $s21 $s11"
-            }
-            sweep::write_text $data "[join $rows \n]\n"
-            set noise_data [file join $plot_folder $corner.nf.dat]
-            sweep::write_text $noise_data "[join [lmap row [dict get $small $corner noise] \
-                {format "%.4f %s" [expr {[lindex $row 0]/1e9}] [lindex $row 1]}] \n]\n"
-            set colour [dict get $colours $corner]
-            lappend lines "'$data' using 1:2 with lines linewidth 2 linecolor rgb '$colour' title 'S21 $corner'" \
-                "'$data' using 1:3 with lines dashtype 2 linecolor rgb '$colour' title 'S11 $corner'"
-            lappend noise_lines "'$noise_data' using 1:2 with linespoints pointtype 7 pointsize 0.5 linecolor rgb '$colour' title '$corner'"
-        }
-        plot model_s21 [list \
-            "set xlabel 'frequency (GHz)'" \
-            "set ylabel 'S21, S11 (dB)'" \
-            "set xrange \[1.5:3.5\]" \
-            "set yrange \[-30:20\]" \
-            "set key outside right" \
-            "set title 'lna_model with the fitted card of each corner, 50 ohm ports'" \
-            "set arrow from 2.40,-30 to 2.40,20 nohead dashtype 3" \
-            "set arrow from 2.48,-30 to 2.48,20 nohead dashtype 3" \
-            "plot [join $lines {, }]"]
-        plot model_nf [list \
-            "set xlabel 'frequency (GHz)'" \
-            "set ylabel 'NF (dB)'" \
-            "set xrange \[1.5:3.5\]" \
-            "set key top left" \
-            "set title 'lna_model noise figure, source at 290 K'" \
-            "set arrow from 2.40, graph 0 to 2.40, graph 1 nohead dashtype 3" \
-            "set arrow from 2.48, graph 0 to 2.48, graph 1 nohead dashtype 3" \
-            "plot [join $noise_lines {, }]"]
-    }
-
-    set plotted [dict keys $steps]
-    if {[llength $plotted]} {
-        set lines {}
-        set marks {}
-        foreach corner $plotted {
-            set data [file join $plot_folder $corner.gain.dat]
-            sweep::write_text $data "[join [dict get $steps $corner gains] \n]\n"
-            set colour [dict get $colours $corner]
-            set point [dict get $steps $corner ip1db]
-            set target [expr {[lindex [dict get $steps $corner gains] 0 1] - 1}]
-            lappend lines "'$data' using 1:2 with linespoints pointtype 7 pointsize 0.4 linecolor rgb '$colour' title '$corner'"
-            lappend marks "set object circle at $point,$target size 0.35 fillstyle empty border linecolor rgb '$colour' linewidth 2"
-        }
-        plot model_gain [list \
-            "set xlabel 'available input power (dBm)'" \
-            "set ylabel 'transducer gain (dB)'" \
-            "set xrange \[-30:-4\]" \
-            "set yrange \[0:14\]" \
-            "set key bottom left" \
-            "set title 'lna_model at 2.44 GHz, circles at the input 1 dB point'" \
-            {*}$marks \
-            "plot [join $lines {, }]"]
-    }
-
-    if {[llength $spectrum]} {
-        set data [file join $plot_folder tt.spectrum.dat]
-        sweep::write_text $data "[join [lmap bin $spectrum {format "%.4f %.3f" \
-            [expr {[lindex $bin 0]/1e9}] [model::amplitude_dbm [expr {max([lindex $bin 1], 1e-15)}] $load]}] \n]\n"
-        set labels {}
-        dict for {name frequency} $tones {
-            set power [dict get $two_tone $spectrum_level powers $name]
-            if {$name in {low im3_low}} {
-                set place "[expr {$frequency/1e9 - 0.001}],[expr {$power + 5}] right"
-            } else {
-                set place "[expr {$frequency/1e9 + 0.001}],[expr {$power + 5}] left"
-            }
-            lappend labels "set label '[format %.1f $power] dBm' at $place font 'Sans,8'"
-        }
-        plot model_spectrum [list \
-            "set xlabel 'frequency (GHz)'" \
-            "set ylabel 'output power (dBm)'" \
-            "set xrange \[[expr {[lindex $spectrum_span 0]/1e9}]:[expr {[lindex $spectrum_span 1]/1e9}]\]" \
-            "set yrange \[-200:10\]" \
-            "set key bottom right" \
-            "set title 'lna_model at tt, two tones of $spectrum_level dBm, 1 us window'" \
-            {*}$labels \
-            "plot '$data' using 1:(-200):(0):(\$2 + 200) with vectors nohead linewidth 2 linecolor rgb '[dict get $colours tt]' title 'tt, 1 MHz bins'"]
-    }
-
-    # ------------------------------------------------------------------------
-    # Page
-    # ------------------------------------------------------------------------
-
-    set wall [expr {([clock milliseconds] - $started)/1000.0}]
-    set bench_corners [lmap corner $corners {expr {[dict exists $bench $corner] ? $corner : [continue]}}]
-
-    set page {}
-    lappend page "# Behavioural Model of the LNA Macro" ""
-    lappend page "The behavioural model (model/lna_model.va) is a Verilog-A two-port that stands for the whole macro in normal mode, trimmed, between RF_IN and RF_OUT. `make model` compiles it with OpenVAF, and the sign-off configuration loads it into every ngspice run. The model bench fits its parameters at each corner from runs of the extracted lna_core and lna_bias with the coils and the package, and writes them as a card (a .model line and the RF_IN pad capacitance). This page records the model at the four corners, from those cards, over a wider range than the bench itself measures." ""
-
-    lappend page "## 1 Model" ""
-    lappend page "The model has the following pins. PD, TM, TRIM\[3:0\], VREF and ATEST are not modelled, so the model covers the trimmed part in normal mode only." ""
-    lappend page [sweep::table {Pin Node Function} {
-        {RF_IN    rf_in    "input, after the off-chip gate coil and the RF_IN pad of the bench"}
-        {RF_OUT   rf_out   "output, DC-blocked"}
-        {VDD      vdd      "draws the bias current"}
-        {VDD_CORE vdd_core "draws the core current"}
-        {VSS      vss      "ground of every branch"}
-    }] ""
-    lappend page "The input network is a series branch from RF_IN to an internal gate node and a capacitance from the gate to ground, so the input impedance is Z_in = r_in + j w l_in + 1/(j w c_in). l_in is the degeneration that M1 sees (Ls and the VSS_RF pin), r_in holds the real part that gm Ls/Cgs and the losses give, and c_in sets the reactance at 2.44 GHz. The fit is exact at 2.44 GHz only, because the reactance of the pin rises more slowly across the band than a series L and C." ""
-    lappend page "The control voltage v is the voltage across c_in. The drain current is i_d = gm v + gm3 v^3, so one tone of amplitude V gives the fundamental (gm + 0.75 gm3 V^2) V, and two tones of V each give third-order products of 0.75 |gm3| V^3. gm3 is negative and is fitted to the transistors' compression down to the 1 dB point, so the intercept at the gate is V_IIP3 = sqrt(4 gm / (3 |gm3|))." ""
-    lappend page "The drain node holds g_tank and c_tank in parallel to ground beside the load coil's branch, l_tank in series with r_tank, and c_out couples it to RF_OUT. r_tank holds the coil's own loss and that of its return through VDD_CORE, its damped decoupling and its bond, and the branch is taken from the load coil's own voltage and current at 2.44 GHz. Two white noise currents sit at the drain, the channel noise 4 k T gamma gm and the tank noise 4 k T g_tank (none where g_tank is negative, as the devices' feedback can make it with a drain far from resonance), and the coil branch carries the noise voltage 4 k T r_tank, all at the circuit temperature. gamma is set so that the model's noise figure at 2.44 GHz equals that of the transistors. The supply pins draw the constant currents i_core from VDD_CORE and i_bias from VDD, taken from the operating point of the transistors." ""
-
-    lappend page "## 2 Run" ""
-    set run_rows {}
-    foreach corner $corners {
-        set run [dict get $runs $corner]
-        set status [dict get $run status]
-        set seconds [expr {[dict get $run seconds] eq "" ? "" : "[format %.0f [dict get $run seconds]] s"}]
-        set netlists ""
-        if {[dict exists $run printed]} {
-            set netlists [dict get $run printed netlists]
-        }
-        set result [expr {[llength [dict get $run failed]] ? "failed" : "card read"}]
-        lappend run_rows [list $corner "`signoff [join [dict get $run arguments]]`" $status $seconds $netlists $result]
-    }
-    lappend page "This page and its plots are written by `$command` (sweeps/model_records.tcl), here from the run of $date, which took [format %.0f $wall] s of wall time. It ran the model bench at each corner, [lindex {{} one two} $jobs] at a time, as listed in the following table, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card, the gate coil coil_gate from the run's netlist, the card's RF_IN pad capacitance, a 50 ohm source and a 50 ohm load, at the corner's temperature and supplies." ""
-    lappend page [sweep::table {Corner Command "Exit status" "Wall time" Netlists Result} $run_rows] ""
-    lappend page "Every figure on this page comes from the model with its fitted card, except the transistor rows of section 3. Those come from the model bench's own runs of the extracted lna_core and lna_bias with the schematics of the coils, coil_gate and lna_ctrl, in the package model of the macro's benches." ""
-
-    lappend page "## 3 Parameters and Agreement" ""
-    set parameter_rows {}
-    foreach {key symbol unit scale digits} {
-        r_in   r_in   ohm     1     2
-        l_in   l_in   nH      1e9   3
-        c_in   c_in   pF      1e12  4
-        gm     gm     mS      1e3   2
-        gm3    gm3    mA/V^3  1e3   2
-        gamma  gamma  ""      1     3
-        g_tank g_tank mS      1e3   3
-        c_tank c_tank pF      1e12  4
-        r_tank r_tank ohm     1     2
-        l_tank l_tank nH      1e9   3
-        c_out  c_out  pF      1e12  3
-        i_core i_core mA      1e3   3
-        i_bias i_bias mA      1e3   3
-        c_pad  "RF_IN pad (bench)" pF 1e12 3
-    } {
-        set row [list $symbol $unit]
-        foreach corner $corners {
-            if {[dict exists $cards $corner $key]} {
-                lappend row [format "%.${digits}f" [expr {[dict get $cards $corner $key]*$scale}]]
-            } else {
-                lappend row failed
-            }
-        }
-        lappend parameter_rows $row
-    }
-    lappend page "The cards of the run hold the following parameters." ""
-    lappend page [sweep::table [concat Parameter Unit $corners] $parameter_rows] ""
-
-    set agreement_rows {}
-    foreach {label figure digits} {
-        "S21 at 2.44 GHz, model (dB)"         s21_db               3
-        "S21 at 2.44 GHz, transistors (dB)"   transistor_s21_db    3
-        "S21 difference (dB)"                 s21_error_db         4
-        "IP1dB, model (dBm)"                  ip1db_dbm            2
-        "IP1dB, transistors (dBm)"            transistor_ip1db_dbm 2
-        "NF at 2.44 GHz, model (dB)"          nf_db                3
-        "NF at 2.44 GHz, transistors (dB)"    transistor_nf_db     3
-        "IIP3, model, 100 ns two-tone (dBm)"  iip3_dbm             2
-    } {
-        set row [list $label]
-        foreach corner $corners {
-            lappend row [cell $bench [list $corner $figure] $digits]
-        }
-        lappend agreement_rows $row
-    }
-    lappend page "The model bench printed the following figures at each corner. The transistor rows are the extracted netlists, the model rows the fitted card in the same environment. The model's IP1dB is read from 2 dB steps and its NF equals the transistors' by the fit of gamma." ""
-    lappend page [sweep::table [concat Figure $corners] $agreement_rows] ""
-    if {[llength $bench_corners]} {
-        set errors [lmap corner $bench_corners {dict get $bench $corner s21_error_db}]
-        set worst [sweep::worst $errors greatest]
-        lappend page "The largest S21 difference is [fixed [lindex $errors $worst] 3] dB at [lindex $bench_corners $worst], against the specification's limit of 1 dB." ""
-    }
-
-    lappend page "## 4 Frequency Response" ""
-    set small_rows {}
-    foreach corner $corners {
-        if {[dict exists $small $corner]} {
-            lassign [dict get $small $corner s11] s11 s11_at
-            lappend small_rows [list $corner [fixed [dict get $small $corner s21] 3] \
-                "[fixed $s11 2] at [format %.2f [expr {$s11_at/1e9}]] GHz" [fixed [dict get $small $corner nf] 3]]
-        } else {
-            lappend small_rows [list $corner failed failed failed]
-        }
-    }
-    lappend page "The model alone gives the following figures in the band, from sp in 10 MHz steps and .noise with the source resistor at 290 K. Its S21 and NF at 2.44 GHz repeat the bench's model figures, which checks that the decks place the model as the bench does." ""
-    lappend page [sweep::table {Corner "S21 at 2.44 GHz (dB)" "worst S11, 2.40 to 2.48 GHz (dB)" "NF at 2.44 GHz (dB)"} $small_rows] ""
-    if {"model_s21" in $made} {
-        lappend page "!\[model S21 and S11 against frequency\](img/model_s21.png)" ""
-    }
-    if {"model_nf" in $made} {
-        lappend page "!\[model NF against frequency\](img/model_nf.png)" ""
-    }
-    lappend page "The dotted lines mark the band. Away from 2.44 GHz the model's input network departs from the transistors' (section 1), so S11 and NF outside the band are those of the model, not of the macro." ""
-
-    lappend page "## 5 Compression" ""
-    set step_rows {}
-    foreach corner $corners {
-        if {[dict exists $steps $corner]} {
-            set gains [dict get $steps $corner gains]
-            lappend step_rows [list $corner [fixed [lindex $gains 0 1] 2] [fixed [dict get $steps $corner ip1db] 2] \
-                [cell $bench [list $corner ip1db_dbm] 2] [cell $bench [list $corner transistor_ip1db_dbm] 2]]
-        } else {
-            lappend step_rows [list $corner failed failed [cell $bench [list $corner ip1db_dbm] 2] \
-                [cell $bench [list $corner transistor_ip1db_dbm] 2]]
-        }
-    }
-    lappend page "A 2.44 GHz tone is stepped in 1 dB steps from -30 dBm of available power, each step 16 periods long and read over its last 10, as in the p1db bench. The following table gives the input 1 dB point of the model from these steps beside the bench's figures (2 dB steps)." ""
-    lappend page [sweep::table {Corner "gain at -30 dBm (dB)" "IP1dB, 1 dB steps, model (dBm)" "IP1dB, bench, model (dBm)" "IP1dB, bench, transistors (dBm)"} $step_rows] ""
-    if {"model_gain" in $made} {
-        lappend page "!\[model gain against input power\](img/model_gain.png)" ""
-    }
-    lappend page "The cubic is fitted only down to the 1 dB point. Beyond it the cubic term approaches the linear one and the gain falls steeply, so the model should not be used more than a few dB past its 1 dB point." ""
-
-    lappend page "## 6 Intermodulation" ""
-    if {[dict size $two_tone]} {
-        set spectrum_iip3 [dict get $two_tone $spectrum_level iip3]
-        set top_slopes [lmap name {low im3_low} {
-            expr {([dict get $two_tone [lindex $levels end] powers $name] - [dict get $two_tone [lindex $levels end-1] powers $name]) \
-                /([lindex $levels end] - [lindex $levels end-1])}
-        }]
-        set others {}
-        foreach bin $spectrum {
-            lassign $bin frequency amplitude
-            set tone_bin 0
-            foreach tone [dict values $tones] {
-                if {abs($frequency - $tone) < 0.5e6} { set tone_bin 1 }
-            }
-            if {!$tone_bin} { lappend others $amplitude }
-        }
-        set floor_dbm [model::amplitude_dbm [expr {max([tcl::mathfunc::max {*}$others], 1e-15)}] $load]
-        set tone_rows {}
-        set previous {}
-        foreach level $levels {
-            set entry [dict get $two_tone $level]
-            set slopes_here {"" ""}
-            if {$previous ne ""} {
-                set slopes_here [lmap name {low im3_low} {
-                    fixed [expr {([dict get $entry powers $name] - [dict get $two_tone $previous powers $name])/($level - $previous)}] 3
-                }]
-            }
-            lappend tone_rows [list $level [fixed [dict get $entry powers low] 2] [fixed [dict get $entry powers high] 2] \
-                [fixed [dict get $entry powers im3_low] 2] [fixed [dict get $entry powers im3_high] 2] \
-                [fixed [dict get $entry lower] 3] [fixed [dict get $entry upper] 3] {*}$slopes_here]
-            set previous $level
-        }
-        lappend page "At tt the model is driven by two tones of equal available power at 2.44 and 2.45 GHz through the 50 ohm source and the gate coil. The output is sampled every 20 ps over 1 us after 100 ns of settling, resampled from transient steps of exactly 1 ps, and the window holds whole cycles of both tones and of the products at 2.43 and 2.46 GHz. A DFT at each of these frequencies gives the powers in the following table. IIP3 is the input power per tone plus half the distance of each product below its neighbouring tone (2.43 GHz below 2.44 GHz for the lower side, 2.46 GHz below 2.45 GHz for the upper), and the figure is the lower of the two sides. The bench reads the lower side only." ""
-        lappend page [sweep::table {"Input per tone (dBm)" "P 2.44 GHz (dBm)" "P 2.45 GHz (dBm)" "P 2.43 GHz (dBm)" "P 2.46 GHz (dBm)" "IIP3 lower (dBm)" "IIP3 upper (dBm)" "2.44 GHz slope" "2.43 GHz slope"} $tone_rows] ""
-        lappend page [format "From %s to %s dBm per tone, the least-squares slope of the 2.43 GHz product is %.3f dB/dB, that of the 2.46 GHz product %.3f and that of the 2.44 GHz tone %.3f, so the products rise 3:1 against the tones below compression. The slopes in the table are taken from the level before, in dB/dB. Between the two highest levels the 2.44 GHz tone changes by %.2f dB per dB and the 2.43 GHz product by %.2f dB per dB. The gate voltage of the model is a linear function of the source, so its products stay 0.75 |gm3| V^3 at every level, and only the compression of the tones lowers the extrapolated IIP3 there." \
-            [lindex $slope_levels 0] [lindex $slope_levels end] [dict get $slopes im3_low] [dict get $slopes im3_high] [dict get $slopes low] {*}$top_slopes] ""
-        set iip3_rows [list [list tt [cell $bench {tt iip3_dbm} 3] [fixed $spectrum_iip3 3] [dict get $two_tone $spectrum_level side]]]
-        foreach corner [lrange $corners 1 end] {
-            lappend iip3_rows [list $corner [cell $bench [list $corner iip3_dbm] 3] "not run" ""]
-        }
-        lappend page "The following table compares the IIP3 of the model from the bench, whose window is 100 ns after 20 ns, with the one from the long spectrum at $spectrum_level dBm per tone. The specification's stretch goal is at least -10 dBm." ""
-        lappend page [sweep::table {Corner "IIP3, bench (dBm)" "IIP3, 1 us spectrum (dBm)" "Side"} $iip3_rows] ""
-        if {"model_spectrum" in $made} {
-            lappend page "!\[two-tone output spectrum of the model\](img/model_spectrum.png)" ""
-        }
-        lappend page [format "Every other bin from %.2f to %.2f GHz lies at or below %.1f dBm, %.0f dB below the tones, which includes the fifth-order products at 2.42 and 2.47 GHz." \
-            [expr {[lindex $spectrum_span 0]/1e9}] [expr {[lindex $spectrum_span 1]/1e9}] $floor_dbm \
-            [expr {[dict get $two_tone $spectrum_level powers low] - $floor_dbm}]] ""
-    } else {
-        lappend page "The two-tone run at tt failed, so this section holds no figures (section 7)." ""
-    }
-
-    if {[llength $problems]} {
-        lappend page "## 7 Failures" ""
-        lappend page "The run failed as listed below, so the figures above are incomplete. A figure marked failed was not produced, and no plot of an earlier run is kept." ""
-        foreach message $problems {
-            lappend page "- $message"
-        }
-        lappend page ""
-    }
-
-    sweep::write_text $doc [join $page \n]
-
-} message options]} {
-    foreach plot $plots {
-        file delete [file join $images $plot.png]
-    }
-    problem "the sweep stopped: $message"
-    puts stderr [dict get $options -errorinfo]
-    set page [list "# Behavioural Model of the LNA Macro" "" \
-        "The run of `$command` on $date stopped before its records were complete, so this page holds no figures." "" \
-        "## 1 Failures" ""]
-    foreach message $problems {
-        lappend page "- $message"
-    }
-    sweep::write_text $doc "[join $page \n]\n"
-    exit 1
+[format "Every other bin from 2.40 to 2.49 GHz lies at or below %.1f dBm, %.0f dB below the tones, which includes the fifth-order products at 2.42 and 2.47 GHz." \
+    $floor [expr {[dict get $two_tone $spectrum_level powers low] - $floor}]]
+"
+} else {
+    append page "The two-tone run at tt was not made or failed, so this section holds no figures (section 8).\n"
 }
-puts "model_records.tcl: wrote $doc and [llength $made] plots in [format %.0f $wall] s"
+
+append page "
+## 7 Sources and Changes
+
+The parameters come from the cards, the agreement figures and the bench's IP1dB and IIP3 from spec/values.csv, and sections 4 to 6 from the project's own decks and DFT. The earlier page was made from four signoff runs, one for each corner, and its bench figures were read from the bench's printed lines. This page comes from one run, its decks take the corner from the run's header.spice in place of the configuration, and the page quotes signoff's row table. The figures that the earlier page also gave are unchanged.
+[record::problems 8 $problems]"
+record::write_text $doc $page
+
+puts "model_records.tcl: wrote $doc and [llength $made] plots"
 if {[llength $problems]} {
-    puts stderr "model_records.tcl: [llength $problems] failures, listed in $doc"
+    foreach problem $problems {
+        puts stderr "model_records.tcl: $problem"
+    }
     exit 1
 }

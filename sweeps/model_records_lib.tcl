@@ -2,7 +2,7 @@
 # model_records_lib.tcl : cards, tables and spectra of the model records
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] sweep_lib.tcl]
+source [file join [file dirname [info script]] record_lib.tcl]
 source [file join [file dirname [info script]] curve_lib.tcl]
 source [file join [file dirname [info script]] .. model model_lib.tcl]
 
@@ -24,7 +24,7 @@ proc records::read_card {path} {
     set models 0
     set in_model 0
     set index 0
-    foreach line [split [sweep::read_text $path] \n] {
+    foreach line [split [record::read_text $path] \n] {
         incr index
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} { continue }
@@ -60,38 +60,6 @@ proc records::read_card {path} {
         }
     }
     return $card
-}
-
-# ----------------------------------------------------------------------------
-# Netlist text
-# ----------------------------------------------------------------------------
-
-# Text of one subcircuit, from its .subckt line to its .ends line.
-proc records::subcircuit {text name} {
-    set found {}
-    set body {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $name]\\s" "$line "]} {
-            set inside 1
-            set body [list $line]
-            continue
-        }
-        if {$inside} {
-            lappend body $line
-            if {[regexp -nocase {^\s*\.ends\y} $line]} {
-                lappend found [join $body \n]
-                set inside 0
-            }
-        }
-    }
-    if {$inside} {
-        error "subcircuit $name has no .ends"
-    }
-    if {[llength $found] != 1} {
-        error "expected one subcircuit $name, found [llength $found]"
-    }
-    return [lindex $found 0]
 }
 
 # ----------------------------------------------------------------------------
@@ -215,9 +183,8 @@ proc records::spectrum {values step low high} {
 proc records::intercept {input_dbm low high im3_low im3_high load} {
     set lower [model::iip3_dbm $input_dbm $low $im3_low $load]
     set upper [model::iip3_dbm $input_dbm $high $im3_high $load]
-    set worse [sweep::worst [list $lower $upper] least]
-    return [dict create lower $lower upper $upper iip3 [lindex [list $lower $upper] $worse] \
-        side [lindex {lower upper} $worse]]
+    set side [expr {$upper < $lower ? "upper" : "lower"}]
+    return [dict create lower $lower upper $upper iip3 [expr {min($lower, $upper)}] side $side]
 }
 
 # Least-squares slope of y against x.
@@ -240,37 +207,17 @@ proc records::slope {xs ys} {
     return [expr {$sum_xy/$sum_xx}]
 }
 
-# ----------------------------------------------------------------------------
-# Tables against frequency
-# ----------------------------------------------------------------------------
-
-# Value at a point that the sweep must hold, to 1 Hz.
-proc records::value_at {xs ys x} {
-    set found {}
-    foreach point $xs value $ys {
-        if {abs($point - $x) < 1} {
-            lappend found $value
+# Greatest value of a column from low to high, and where: {value x}.
+proc records::band_worst {table column low high} {
+    set worst ""
+    foreach point [dict get $table frequency] value [dict get $table $column] {
+        if {$point > $low - 1 && $point < $high + 1 && ($worst eq "" || $value > $worst)} {
+            set worst $value
+            set where $point
         }
     }
-    if {[llength $found] != 1} {
-        error "the sweep holds [format %.6g $x] [llength $found] times, not once"
-    }
-    return [lindex $found 0]
-}
-
-# Greatest value from low to high, and where: {value x}.
-proc records::band_worst {xs ys low high} {
-    set points {}
-    set values {}
-    foreach point $xs value $ys {
-        if {$point > $low - 1 && $point < $high + 1} {
-            lappend points $point
-            lappend values $value
-        }
-    }
-    if {[llength $values] == 0} {
+    if {$worst eq ""} {
         error "no point from $low to $high"
     }
-    set worst [sweep::worst $values greatest]
-    return [list [lindex $values $worst] [lindex $points $worst]]
+    return [list $worst $where]
 }

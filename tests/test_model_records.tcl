@@ -31,18 +31,6 @@ expect_error card_twice {records::read_card tests/cases/model_card_twice.mod} "*
 expect_error card_stray {records::read_card tests/cases/model_card_stray.mod} "*unparsed line*"
 
 # ----------------------------------------------------------------------------
-# Gate coil from a netlist
-# ----------------------------------------------------------------------------
-
-set netlist [sweep::read_text tests/cases/model_netlist.spice]
-set coil [records::subcircuit $netlist coil_gate]
-report coil_text [expr {[llength [split $coil \n]] == 4 && [string match "*8.2n/30*" $coil]
-    && ![string match "*coil_gate_spare*" $coil]}] "got: $coil"
-expect_error coil_missing {records::subcircuit $netlist coil_drain} "expected one subcircuit coil_drain, found 0"
-expect_error coil_open {records::subcircuit [sweep::read_text tests/cases/model_netlist_open.spice] coil_gate} \
-    "*has no .ends"
-
-# ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
 
@@ -55,20 +43,15 @@ expect_error columns_short {curve::read_wrdata tests/cases/model_columns_short.d
 expect_error columns_header {curve::read_wrdata tests/cases/model_columns.dat {frequency s21_db}} "*columns*"
 expect_error columns_missing {curve::read_wrdata tests/cases/model_columns_none.dat $names} "cannot read *"
 
-set frequencies [dict get $table frequency]
-report value_at_carrier [expr {[records::value_at $frequencies [dict get $table s21_db] 2.44e9] == 12.1117265}] \
-    "S21 at the carrier"
-expect_error value_at_missing {records::value_at $frequencies [dict get $table s21_db] 2.45e9} "*0 times*"
-expect_error value_at_twice {records::value_at {2.44e9 2.44e9} {1 2} 2.44e9} "*2 times*"
-
 # worst S11 at the first and at the last point of the band
-lassign [records::band_worst $frequencies [dict get $table s11_db] 2.40e9 2.48e9] value where
+lassign [records::band_worst $table s11_db 2.40e9 2.48e9] value where
 report band_worst_first [expr {$value == -11 && $where == 2.40e9}] "$value at $where, expected -11 at 2.40e9"
-lassign [records::band_worst $frequencies [lreverse [dict get $table s11_db]] 2.40e9 2.48e9] value where
-report band_worst_last [expr {$value == -11 && $where == 2.48e9}] "$value at $where, expected -11 at 2.48e9"
-lassign [records::band_worst $frequencies [dict get $table s11_db] 2.41e9 2.48e9] value where
+lassign [records::band_worst $table s11_db 2.41e9 2.48e9] value where
 report band_worst_inside [expr {$value == -12 && $where == 2.48e9}] "$value at $where, expected -12 at 2.48e9"
-expect_error band_worst_empty {records::band_worst $frequencies [dict get $table s11_db] 3e9 4e9} "no point*"
+dict set table s11_db [lreverse [dict get $table s11_db]]
+lassign [records::band_worst $table s11_db 2.40e9 2.48e9] value where
+report band_worst_last [expr {$value == -11 && $where == 2.48e9}] "$value at $where, expected -11 at 2.48e9"
+expect_error band_worst_empty {records::band_worst $table s11_db 3e9 4e9} "no point*"
 
 set text "nf_point 2.4e9 1.39\n nf_point 2.44e9 1.42\nnf_points = 2"
 report point_lines [expr {[records::point_lines $text nf_point 2] eq {{2.4e9 1.39} {2.44e9 1.42}}}] \

@@ -2,19 +2,20 @@ model small-signal records: S21, S11 and NF against frequency
 * ----------------------------------------------------------------------------
 * model_small_signal.sp : S-parameters and noise figure of one model card
 * ----------------------------------------------------------------------------
-* Template of sweeps/model_records.tcl, which fills in the paths and the
-* corner.
+* Template of sweeps/model_records.tcl. The header and cells are those of
+* the model bench's run at the corner, so the deck takes its temperature,
+* supplies and gate coil from there.
 
 .control
 pre_osdi @OSDI@
 .endc
 
-.include @COIL@
+.include @HEADER@
+.include @CELLS@
 .include @CARD@
-.temp @TEMP@
 
-vdd_model       vdd_model   0  @VDD@
-vdd_core_model  vddc_model  0  @VDD_CORE@
+vdd_model       vdd_model   0  {vdd}
+vdd_core_model  vddc_model  0  {vdd_core}
 
 * ----------------------------------------------------------------------------
 * Model between 50 ohm ports

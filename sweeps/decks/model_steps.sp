@@ -2,16 +2,17 @@ model compression records: gain against input power at 2.44 GHz
 * ----------------------------------------------------------------------------
 * model_steps.sp : tone stepped in power into one model card
 * ----------------------------------------------------------------------------
-* Template of sweeps/model_records.tcl, which fills in the paths and the
-* corner.
+* Template of sweeps/model_records.tcl. The header and cells are those of
+* the model bench's run at the corner, so the deck takes its temperature,
+* supplies and gate coil from there.
 
 .control
 pre_osdi @OSDI@
 .endc
 
-.include @COIL@
+.include @HEADER@
+.include @CELLS@
 .include @CARD@
-.temp @TEMP@
 
 * ----------------------------------------------------------------------------
 * Power steps
@@ -33,8 +34,8 @@ pre_osdi @OSDI@
 .csparam rf_settle_cycles = {settle_cycles}
 .csparam t_stop           = {t_stop}
 
-vdd_model       vdd_model   0  @VDD@
-vdd_core_model  vddc_model  0  @VDD_CORE@
+vdd_model       vdd_model   0  {vdd}
+vdd_core_model  vddc_model  0  {vdd_core}
 
 * available power in dBm on pin_level, 50 ohm source, off-chip gate coil
 blevel   pin_level  0         v = pin_first + pin_step*floor(time*2.44e9/step_cycles)

@@ -2,16 +2,17 @@ model two-tone records: 2.44 and 2.45 GHz at several input powers
 * ----------------------------------------------------------------------------
 * model_two_tone.sp : two tones into one model card, waveforms for a DFT
 * ----------------------------------------------------------------------------
-* Template of sweeps/model_records.tcl, which fills in the paths and the
-* corner.
+* Template of sweeps/model_records.tcl. The header and cells are those of
+* the model bench's run at the corner, so the deck takes its temperature,
+* supplies and gate coil from there.
 
 .control
 pre_osdi @OSDI@
 .endc
 
-.include @COIL@
+.include @HEADER@
+.include @CELLS@
 .include @CARD@
-.temp @TEMP@
 
 * ----------------------------------------------------------------------------
 * Window
@@ -34,8 +35,8 @@ pre_osdi @OSDI@
 .csparam t_sample = {t_sample}
 .csparam t_max    = {t_max}
 
-vdd_model       vdd_model   0  @VDD@
-vdd_core_model  vddc_model  0  @VDD_CORE@
+vdd_model       vdd_model   0  {vdd}
+vdd_core_model  vddc_model  0  {vdd_core}
 
 * ----------------------------------------------------------------------------
 * One model at each power per tone

@@ -22,20 +22,26 @@ The drain node holds g_tank and c_tank in parallel to ground beside the load coi
 
 ## 2 Run
 
-This page and its plots are written by `make model-records` (sweeps/model_records.tcl), here from the run of 2026-12-25 07:28 UTC, which took 231 s of wall time. It ran the model bench at each corner, two at a time, as listed in the following table, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card, the gate coil coil_gate from the run's netlist, the card's RF_IN pad capacitance, a 50 ohm source and a 50 ohm load, at the corner's temperature and supplies.
+This page and its plots were written by `make model-records` (sweeps/model_records.tcl) on 2026-12-25 08:35 UTC. It ran the model bench (model/characterise.tcl) at the four corners in one run of `signoff sim`, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card. Each deck includes the run's own header.spice and cells.spice, so it takes the corner's temperature and supplies and the gate coil coil_gate exactly as the bench did, and it adds the card's RF_IN pad capacitance, the 1 nH bond, a 50 ohm source and a 50 ohm load.
 
-| Corner  | Command                                                                                      | Exit status | Wall time | Netlists                                | Result    |
-| ------- | -------------------------------------------------------------------------------------------- | ----------- | --------- | --------------------------------------- | --------- |
-| tt      | `signoff sim signoff/lna.toml model --corner tt -j 1 --out build/model_records/tt`           | 0           | 88 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ss_hot  | `signoff sim signoff/lna.toml model --corner ss_hot -j 1 --out build/model_records/ss_hot`   | 0           | 87 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ss_cold | `signoff sim signoff/lna.toml model --corner ss_cold -j 1 --out build/model_records/ss_cold` | 0           | 92 s      | Schematic of coils, lna_ctrl, coil_gate | card read |
-| ff_cold | `signoff sim signoff/lna.toml model --corner ff_cold -j 1 --out build/model_records/ff_cold` | 0           | 117 s     | Schematic of coils, lna_ctrl, coil_gate | card read |
+The scratch configuration adds stretch rows without a limit for the bench's transistor figures and the model's IP1dB and NF, so that signoff writes them into spec/values.csv. The scratch configuration build/model_records/model_records.toml includes signoff/lna.toml. It was run as `signoff sim build/model_records/model_records.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/model_records/run`, which exited with status 0 after 235 s (its output is in build/model_records/run.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it.
 
-Every figure on this page comes from the model with its fitted card, except the transistor rows of section 3. Those come from the model bench's own runs of the extracted lna_core and lna_bias with the schematics of the coils, coil_gate and lna_ctrl, in the package model of the macro's benches.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| model S21 against transistor S21 at 2.44 GHz, same corner | at most 1 | 0.0703 | dB | ss_cold | 0.0544 | 0.0703 | met on the schematic |
+| input third-order intercept from the model | at least -10 | -3.507 | dBm | ss_cold | -3.507 | -1.181 | met on the schematic (stretch) |
+| S21 of the model at 2.44 GHz, from its parameters at the same corner | at least 8 | 9.816 | dB | ss_hot | 9.816 | 11.251 | met on the schematic |
+| S21 at 2.44 GHz, transistors (dB) | no limit | 10.594 |  | tt | 9.757 | 11.19 | measured on the schematic (stretch) |
+| IP1dB, model (dBm) | no limit | -11.601 |  | tt | -13.159 | -10.868 | measured on the schematic (stretch) |
+| IP1dB, transistors (dBm) | no limit | -10.775 |  | tt | -12.338 | -9.956 | measured on the schematic (stretch) |
+| NF at 2.44 GHz, model (dB) | no limit | 1.487 |  | tt | 1.05 | 1.966 | measured on the schematic (stretch) |
+| NF at 2.44 GHz, transistors (dB) | no limit | 1.487 |  | tt | 1.05 | 1.966 | measured on the schematic (stretch) |
+
+The status of every row reads "on the schematic", and the netlist column of spec/values.csv "schematic", while the cells.spice of every run folder names lna_core, lna_bias, rf_pad as extracted by Magic. The coils, coil_gate and lna_ctrl have no layout. No row of signoff judges the model alone, so sections 4 to 6 are the project's own runs and computations, with no verdict. No other bench was run and no mismatch sample was drawn.
 
 ## 3 Parameters and Agreement
 
-The cards of the run hold the following parameters.
+The cards (lna_model.mod in each run folder) hold the following parameters.
 
 | Parameter         | Unit   | tt     | ss_hot | ss_cold | ff_cold |
 | ----------------- | ------ | ------ | ------ | ------- | ------- |
@@ -54,20 +60,18 @@ The cards of the run hold the following parameters.
 | i_bias            | mA     | 0.545  | 0.521  | 0.549   | 0.580   |
 | RF_IN pad (bench) | pF     | 0.171  | 0.183  | 0.178   | 0.160   |
 
-The model bench printed the following figures at each corner. The transistor rows are the extracted netlists, the model rows the fitted card in the same environment. The model's IP1dB is read from 2 dB steps and its NF equals the transistors' by the fit of gamma.
+The following figures are the bench's, from the run's spec/values.csv. The transistor rows are the extracted netlists, the model rows the fitted card in the same environment. The model's IP1dB is read from 2 dB steps and its NF equals the transistors' by the fit of gamma. The verdicts of model_s21, model_gain and iip3 are those of section 2.
 
-| Figure                             | tt     | ss_hot | ss_cold | ff_cold |
-| ---------------------------------- | ------ | ------ | ------- | ------- |
-| S21 at 2.44 GHz, model (dB)        | 10.648 | 9.816  | 10.685  | 11.251  |
-| S21 at 2.44 GHz, transistors (dB)  | 10.594 | 9.757  | 10.614  | 11.190  |
-| S21 difference (dB)                | 0.0544 | 0.0584 | 0.0703  | 0.0611  |
-| IP1dB, model (dBm)                 | -11.60 | -11.82 | -13.16  | -10.87  |
-| IP1dB, transistors (dBm)           | -10.78 | -11.09 | -12.34  | -9.96   |
-| NF at 2.44 GHz, model (dB)         | 1.487  | 1.966  | 1.159   | 1.050   |
-| NF at 2.44 GHz, transistors (dB)   | 1.487  | 1.966  | 1.159   | 1.050   |
-| IIP3, model, 100 ns two-tone (dBm) | -1.95  | -2.22  | -3.51   | -1.18   |
-
-The largest S21 difference is 0.070 dB at ss_cold, against the specification's limit of 1 dB.
+| Figure                             | tt      | ss_hot  | ss_cold | ff_cold |
+| ---------------------------------- | ------- | ------- | ------- | ------- |
+| S21 difference (dB)                | 0.0544  | 0.0584  | 0.0703  | 0.0611  |
+| S21 at 2.44 GHz, model (dB)        | 10.648  | 9.816   | 10.685  | 11.251  |
+| S21 at 2.44 GHz, transistors (dB)  | 10.594  | 9.757   | 10.614  | 11.190  |
+| IP1dB, model (dBm)                 | -11.601 | -11.824 | -13.159 | -10.868 |
+| IP1dB, transistors (dBm)           | -10.775 | -11.090 | -12.338 | -9.956  |
+| NF at 2.44 GHz, model (dB)         | 1.487   | 1.966   | 1.159   | 1.050   |
+| NF at 2.44 GHz, transistors (dB)   | 1.487   | 1.966   | 1.159   | 1.050   |
+| IIP3, model, 100 ns two-tone (dBm) | -1.953  | -2.220  | -3.507  | -1.181  |
 
 ## 4 Frequency Response
 
@@ -88,7 +92,7 @@ The dotted lines mark the band. Away from 2.44 GHz the model's input network dep
 
 ## 5 Compression
 
-A 2.44 GHz tone is stepped in 1 dB steps from -30 dBm of available power, each step 16 periods long and read over its last 10, as in the p1db bench. The following table gives the input 1 dB point of the model from these steps beside the bench's figures (2 dB steps).
+A 2.44 GHz tone is stepped in 1 dB steps from -30 dBm of available power, each step 16 periods long and read over its last 10, as in the p1db bench. The following table gives the input 1 dB point of the model from these steps beside the bench's figures (2 dB steps, from spec/values.csv).
 
 | Corner  | gain at -30 dBm (dB) | IP1dB, 1 dB steps, model (dBm) | IP1dB, bench, model (dBm) | IP1dB, bench, transistors (dBm) |
 | ------- | -------------------- | ------------------------------ | ------------------------- | ------------------------------- |
@@ -116,9 +120,9 @@ At tt the model is driven by two tones of equal available power at 2.44 and 2.45
 | -15                  | -5.74            | -5.79            | -30.47           | -30.52           | -2.639           | -2.635           | 0.805          | 3.000          |
 | -10                  | -4.84            | -4.90            | -15.47           | -15.52           | -4.687           | -4.690           | 0.181          | 3.000          |
 
-From -45 to -30 dBm per tone, the least-squares slope of the 2.43 GHz product is 3.000 dB/dB, that of the 2.46 GHz product 3.000 and that of the 2.44 GHz tone 0.997, so the products rise 3:1 against the tones below compression. The slopes in the table are taken from the level before, in dB/dB. Between the two highest levels the 2.44 GHz tone changes by 0.18 dB per dB and the 2.43 GHz product by 3.00 dB per dB. The gate voltage of the model is a linear function of the source, so its products stay 0.75 |gm3| V^3 at every level, and only the compression of the tones lowers the extrapolated IIP3 there.
+From -45 to -30 dBm per tone, the least-squares slope of the 2.43 GHz product is 3.000 dB/dB, that of the 2.46 GHz product 3.000 and that of the 2.44 GHz tone 0.997, so the products rise 3:1 against the tones below compression. The slopes in the table are taken from the level before, in dB/dB. The gate voltage of the model is a linear function of the source, so its products stay 0.75 |gm3| V^3 at every level, and only the compression of the tones lowers the extrapolated IIP3 at the highest levels.
 
-The following table compares the IIP3 of the model from the bench, whose window is 100 ns after 20 ns, with the one from the long spectrum at -30 dBm per tone. The specification's stretch goal is at least -10 dBm.
+The following table compares the IIP3 of the model from the bench (spec/values.csv), whose window is 100 ns after 20 ns, with the one from the long spectrum at -30 dBm per tone. The specification's stretch goal is at least -10 dBm, and its verdict is the one in section 2.
 
 | Corner  | IIP3, bench (dBm) | IIP3, 1 us spectrum (dBm) | Side  |
 | ------- | ----------------- | ------------------------- | ----- |
@@ -130,3 +134,7 @@ The following table compares the IIP3 of the model from the bench, whose window 
 ![two-tone output spectrum of the model](img/model_spectrum.png)
 
 Every other bin from 2.40 to 2.49 GHz lies at or below -179.9 dBm, 160 dB below the tones, which includes the fifth-order products at 2.42 and 2.47 GHz.
+
+## 7 Sources and Changes
+
+The parameters come from the cards, the agreement figures and the bench's IP1dB and IIP3 from spec/values.csv, and sections 4 to 6 from the project's own decks and DFT. The earlier page was made from four signoff runs, one for each corner, and its bench figures were read from the bench's printed lines. This page comes from one run, its decks take the corner from the run's header.spice in place of the configuration, and the page quotes signoff's row table. The figures that the earlier page also gave are unchanged.
