@@ -274,7 +274,7 @@ foreach corner $corners {
     }
     if {[dict exists $settings curves_trim $corner]} {
         dict with settings curves_trim $corner {
-            lappend trim_settings "$temp C, VDD $vdd V and VDD_CORE $vdd_core V at $corner"
+            dict lappend trim_settings "$temp C, VDD $vdd V and VDD_CORE $vdd_core V" $corner
         }
     }
 }
@@ -293,7 +293,16 @@ if {[dict size $nearest] == [llength $corners]} {
         lappend trim_rows $row
     }
 }
-set chosen [join [lmap {corner code} $nearest {set _ "$code at $corner"}] {, }]
+# A list in words: a, b and c
+proc words {items} {
+    return [join [lreplace $items end-1 end [join [lrange $items end-1 end] " and "]] ", "]
+}
+
+set trim_text [words [lmap {setting names} $trim_settings {set _ "$setting at [words $names]"}]]
+set chosen [words [lmap {corner code} $nearest {
+    set current [lindex [dict get $curves curves_trim $corner table core_ma] $code]
+    format "code %d at %s (%+.2f%%)" $code $corner [expr {100*($current/$target_ma - 1)}]
+}]]
 set run_text [record::run_text $scratch "[join $command]" $status $seconds $log]
 
 record::write_text $doc "# RF Curves of the LNA Macro
@@ -348,7 +357,7 @@ A 2.44 GHz tone is stepped from -30 dBm in 2 dB steps of 16 periods, and each st
 
 ## 5 Bias Trim
 
-The VDD_CORE current is solved at every trim code at the tester's settings, without mismatch. The runs' decks read [join $trim_settings {, }]. ss_hot and ss_cold differ only in temperature, which these settings replace, so their columns are equal. The following table gives the current at each code, with the code nearest 4.5 mA in bold.
+The VDD_CORE current is solved at every trim code at the tester's settings, without mismatch. The runs' decks read $trim_text. ss_hot and ss_cold differ only in temperature, which these settings replace, so their columns are equal. The following table gives the current at each code, with the code nearest 4.5 mA in bold.
 
 [section_table [concat Code [lmap corner $corners {set _ "$corner (mA)"}]] $trim_rows]
 
@@ -364,7 +373,7 @@ The scratch configuration adds the four curve benches (decks in sweeps/decks) an
 
 $table
 
-The status of every row reads \"on the schematic\", and the netlist column of spec/values.csv \"schematic\", while the cells.spice of every run folder names [join $extracted {, }] as extracted by Magic. The coils, coil_gate and lna_ctrl have no layout. No other bench of signoff/lna.toml was run, and no mismatch sample was drawn.
+The status of every row reads \"on the schematic\", and the netlist column of spec/values.csv \"schematic\", while the cells.spice of every run folder names [words $extracted] as extracted by Magic. The coils, coil_gate and lna_ctrl have no layout. No other bench of signoff/lna.toml was run, and no mismatch sample was drawn.
 
 ## 7 Sources and Changes
 
