@@ -100,7 +100,7 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious once drawn
      - MB and M1S sit in the middle of the M1 row, where the src pin leaves the bus, so their sources tap the bus at the centroid of M1. By a hand estimate from the drawn bus the M1 sources sit about 0.1 mV above the taps on average, because capacitance extraction gives no resistance. The replica and sense drains were also aligned with the M1 drain (design notes 1.7), which centres the sense error.
      - a sense run at ff_cold, 20 samples, with 0.3 ohm placed each way in a scratch copy (``make source-bus``), and the sense row on the extracted core
-     - With 0.3 ohm either way the mean sense error at ff_cold moved from +1.66% to +3.82% and -0.48%, and the worst of 20 samples from 6.36% to 8.57% and 5.97% (schematic, doc/source_bus.md). On the extracted core the sense row is met at every corner (worst 9.79% at ss_cold).
+     - With 0.3 ohm either way the mean sense error at ff_cold moves from +0.45% to +2.59% and -1.67%, and the worst of 20 samples from 5.35% to 7.54% and 6.63%, the sense row being met in all three cases (schematic, Sense Error Against the Source Bus Resistance, run of 2026-12-25 on this revision). On the extracted core the sense row is met at every corner (worst 9.79% at ss_cold).
    * - H1
      - The stability factor was checked only from 0.5 to 12 GHz. From 0.1 to 30 GHz it fell to 0.816 at 16.7 GHz (ss_cold), where the input behind the gate coil is almost lossless, and M1 still has gain there.
      - serious

@@ -72,7 +72,7 @@ Every bench places the macro in the environment below, which benches/fixture.spi
 
 ## 4 Results
 
-lna_core, lna_bias and rf_pad are drawn, and every bench of the macro simulates their extracted netlists (capacitance only) with the coils, the package model and the control gates of lna_ctrl as schematics. The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over the 20 fixed-seed mismatch samples of the row. Every figure of the macro comes from run D2, `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25 (9 min 36 s on 8 cores), except the rows model_s21, iip3 and model_gain, which come from run M2, the model bench at each corner in `make model-records` on 2026-12-25 07:28 UTC, made after the model's load coil branch gained its series resistance (Design Notes of the LNA Macro, note 6.3). The last three rows come from the blocks' own configurations on the same day. Section 8 says where the sign-off verdict of this revision is found.
+lna_core, lna_bias and rf_pad are drawn, and every bench of the macro simulates their extracted netlists (capacitance only) with the coils, the package model and the control gates of lna_ctrl as schematics. The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over the 20 fixed-seed mismatch samples of the row. Every figure of the macro comes from run D2, `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25 (9 min 36 s on 8 cores), except the rows model_s21, iip3 and model_gain, which come from run M2, the model bench at each corner in one `signoff sim` run of `make model-records` on 2026-12-25 08:35 UTC, made after the model's load coil branch gained its series resistance (Design Notes of the LNA Macro, note 6.3). The last three rows come from the blocks' own configurations on the same day. Section 8 says where the sign-off verdict of this revision is found.
 
 | Row | Limit | Value | Worst corner | Source | Status |
 |---|---|---|---|---|---|

@@ -92,7 +92,7 @@ The stability factor is also held with 0.6 nH on each ground pin. A package with
 
 ## 5 Electrical Characteristics
 
-The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). The figures come from run D2, one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25, on the extracted netlists of lna_core, lna_bias and rf_pad (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics. The rows model_s21, iip3 and model_gain come from run M2, the model bench at each corner in `make model-records` on 2026-12-25 07:28 UTC, made after the model's load coil branch gained its series resistance (Design Notes of the LNA Macro, note 6.3).
+The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). The figures come from run D2, one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25, on the extracted netlists of lna_core, lna_bias and rf_pad (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics. The rows model_s21, iip3 and model_gain come from run M2, the model bench at each corner in one `signoff sim` run of `make model-records` on 2026-12-25 08:35 UTC, made after the model's load coil branch gained its series resistance (Design Notes of the LNA Macro, note 6.3).
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |-----|-----------|-----|-----|-----|------|-------|--------|
@@ -164,7 +164,7 @@ The curves below come from `make datasheet-plots` on 2026-12-25 (extracted core,
 
 The input match is centred in the band (S11 lowest near 2.42 GHz at tt), but the gain is broad and highest below it. S21 is highest near 1.55 GHz and falls by 0.47 dB across the band at tt (10.82 dB at 2.40 GHz to 10.35 dB at 2.48 GHz), and the noise figure is lowest near 2.14 GHz. Signals from 1.5 to 2.4 GHz therefore see up to 1.8 dB more gain than the band does, which the receiver's blocker plan must allow for.
 
-![Gain against input power at tt](img/rf_compression.png)
+![Gain against input power at the four corners](img/rf_compression.png)
 
 The trim transfer is the VDD_CORE current at every code with both supplies at 1.8 V and 27 C, without mismatch, at one corner of each process. The tester picks code 7 at tt, 11 at ss_cold and 3 at ff_cold.
 
