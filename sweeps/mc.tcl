@@ -2,350 +2,235 @@
 # mc.tcl : mismatch sweeps of the trim and the sense copy
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] sweep_lib.tcl]
+source [file join [file dirname [info script]] run_lib.tcl]
 
-set config   signoff/lna.toml
-set out_root build/mc
-set doc      doc/mc.md
-set samples  200
-set jobs     4
-set corners  {tt ss_cold ff_cold}
-set mid_code 8
+namespace eval mc {}
 
-proc fail {message} {
-    puts stderr "mc.tcl: $message"
-    exit 1
+# Values of one row at one corner as a dict of sample number and value.
+proc mc::samples {values row corner} {
+    set samples [dict create]
+    foreach entry $values {
+        if {[dict get $entry row] eq $row && [dict get $entry corner] eq $corner
+                && [dict get $entry sample] ne ""} {
+            dict set samples [dict get $entry sample] [dict get $entry value]
+        }
+    }
+    return $samples
 }
 
+# first less second in mV, for the samples that hold both.
+proc mc::difference {first second} {
+    set difference [dict create]
+    dict for {sample value} $first {
+        if {[dict exists $second $sample]} {
+            dict set difference $sample [expr {1e3*($value - [dict get $second $sample])}]
+        }
+    }
+    return $difference
+}
+
+# The worst sample as {sample value}: the largest magnitude, the least
+# value, or the value farthest from a middle ({distance 8}).
+proc mc::worst {samples rule} {
+    set worst {}
+    set badness ""
+    dict for {sample value} $samples {
+        switch -- [lindex $rule 0] {
+            magnitude { set score [expr {abs($value)}] }
+            least     { set score [expr {-$value}] }
+            distance  { set score [expr {abs($value - [lindex $rule 1])}] }
+            default   { error "unknown rule $rule" }
+        }
+        if {$badness eq "" || $score > $badness} {
+            set badness $score
+            set worst [list $sample $value]
+        }
+    }
+    return $worst
+}
+
+# Sample numbers from 1 to count that hold no value.
+proc mc::missing {samples count} {
+    set missing {}
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        if {![dict exists $samples $sample]} { lappend missing $sample }
+    }
+    return $missing
+}
+
+# Samples whose code sits at an end of the 4-bit range.
+proc mc::range_ends {codes} {
+    set ends {}
+    dict for {sample code} $codes {
+        if {$code == 0 || $code == 15} { lappend ends [list $sample [expr {int($code)}]] }
+    }
+    return $ends
+}
+
+# sourced for the procedures alone
+if {[file normalize $argv0] ne [file normalize [info script]]} { return }
+
+# ----------------------------------------------------------------------------
+# Configuration
+# ----------------------------------------------------------------------------
+
+cd [file normalize [file join [file dirname [info script]] ..]]
+
+set samples 200
+set jobs    4
+set corners {tt ss_cold ff_cold}
+set folder  build/mc
+set doc     doc/mc.md
 foreach {option value} $argv {
     switch -- $option {
         -samples { set samples $value }
         -jobs    { set jobs $value }
-        default  { fail "unknown option $option" }
+        default  { puts stderr "mc.tcl: unknown option $option"; exit 1 }
     }
 }
-if {![string is integer -strict $samples] || $samples < 2} {
-    fail "the sample count must be a whole number of at least 2"
-}
-if {![string is integer -strict $jobs] || $jobs < 1} {
-    fail "the core count must be a whole number of at least 1"
+if {![string is integer -strict $samples] || $samples < 2 || ![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "mc.tcl: -samples must be at least 2 and -jobs at least 1"
+    exit 1
 }
 
-# Figures, units and worst-sample rules
-set figures [dict create \
-    trim [list \
-        error_pct            %   magnitude \
-        untrimmed_error_pct  %   magnitude \
-        drift_pct            %   magnitude \
-        code                 {}  [list distance $mid_code] \
-        vd_m1_v              V   least \
-        vd_mb_v              V   least] \
-    sense [list \
-        error_pct            %   magnitude]]
-set drain_difference vd_m1_minus_vd_mb
+# row, figure, unit, worst rule; the trim figures without a row of their own
+# get stretch rows so that their values reach values.csv
+set figures {
+    trim  {
+        trim           error_pct            %  magnitude
+        trim_untrimmed untrimmed_error_pct  %  magnitude
+        trim_drift     drift_pct            %  magnitude
+        trim_code      code                 {} {distance 8}
+        trim_vd_m1     vd_m1_v              V  least
+        trim_vd_mb     vd_mb_v              V  least
+    }
+    sense {
+        sense          error_pct            %  magnitude
+    }
+}
+set stretch {
+    trim_code  code    {}  "trim code chosen at 27 C and 1.8 V (reported)"
+    trim_vd_m1 vd_m1_v V   "lowest M1 drain voltage over 1.62, 1.8 and 1.98 V at 27 C (reported)"
+    trim_vd_mb vd_mb_v V   "lowest MB drain voltage over 1.62, 1.8 and 1.98 V at 27 C (reported)"
+}
 
-if {[catch {sweep::configuration $config} configuration]} {
-    fail $configuration
+set configuration $folder/mc.toml
+set text "# [string repeat - 76]\n# mc.toml : trim figures without a row, written by sweeps/mc.tcl\n# [string repeat - 76]\n\ninclude = \"signoff/lna.toml\"\n"
+foreach {row figure unit about} $stretch {
+    append text "\n\[\[spec\]\]\nname    = \"$row\"\nfigure  = \"trim.$figure\"\nstretch = true\n"
+    if {$unit ne ""} { append text "unit    = \"$unit\"\n" }
+    append text "about   = \"$about\"\nsamples = 20\ncorners = \[\"tt\", \"ss_cold\", \"ff_cold\"\]\n"
+    append text "reason  = \"reported beside the trim row, at the same corners\"\n"
 }
-set corner_names {}
-foreach corner [dict get $configuration corner] {
-    lappend corner_names [dict get $corner name]
+if {[catch {record::configuration $configuration $text} validated]} {
+    puts stderr "mc.tcl: $validated"
+    exit 1
 }
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+set out $folder/run
+set log $folder/run.log
+set arguments [list sim $configuration trim sense --corner [join $corners ,] --samples $samples -j $jobs --out $out]
+set result [run::signoff mc.tcl $arguments $out $log]
+dict with result {}
+
+# ----------------------------------------------------------------------------
+# Spreads and flags
+# ----------------------------------------------------------------------------
+
+set spreads [dict create trim {} sense {}]
+set flags {}
+set count_rows {}
 foreach corner $corners {
-    if {$corner ni $corner_names} {
-        fail "$config has no corner $corner"
+    dict for {bench rows} $figures {
+        set missing {}
+        set by_row [dict create]
+        foreach {row figure unit rule} $rows {
+            set found [mc::samples $values $row $corner]
+            dict set by_row $row $found
+            foreach sample [mc::missing $found $samples] {
+                if {$sample ni $missing} { lappend missing $sample }
+            }
+            dict lappend spreads $bench [list $corner $figure $unit $found $rule]
+        }
+        if {$bench eq "trim"} {
+            dict lappend spreads trim [list $corner vd_m1_minus_vd_mb mV \
+                [mc::difference [dict get $by_row trim_vd_m1] [dict get $by_row trim_vd_mb]] magnitude]
+        }
+
+        set ends [expr {$bench eq "trim" ? [mc::range_ends [dict get $by_row trim_code]] : {}}]
+        foreach end $ends {
+            lappend flags [list $corner $bench {*}$end "code [lindex $end 1]"]
+        }
+        foreach sample [lsort -integer $missing] {
+            lappend flags [list $corner $bench $sample "a figure is missing from values.csv, see $log"]
+        }
+        lappend count_rows [list $corner $bench $samples \
+            [llength [lsearch -all -index 1 $ends 0]] [llength [lsearch -all -index 1 $ends 15]] [llength $missing]]
+        if {[llength $missing]} {
+            lappend problems "$corner $bench: [llength $missing] of $samples samples have a figure missing from values.csv"
+        }
     }
 }
 
-set problems {}
-set date [string trim [exec date]]
-
-# ----------------------------------------------------------------------------
-# Runs
-# ----------------------------------------------------------------------------
-
-set runs {}
-foreach corner $corners {
-    foreach bench [dict keys $figures] {
-        set out [file join $out_root $corner $bench]
-        set output $out.out
-        set arguments [list sim $config $bench --corner $corner --samples $samples -j $jobs --out $out]
-        puts "mc.tcl: signoff [join $arguments]"
-        lassign [sweep::run_signoff $arguments $output] status seconds
-        puts "mc.tcl: exit $status after [format %.0f $seconds] s"
-        lappend runs [dict create corner $corner bench $bench out $out output $output \
-            command "signoff [join $arguments]" status $status seconds $seconds]
-    }
-}
-
-# ----------------------------------------------------------------------------
-# Samples
-# ----------------------------------------------------------------------------
-
-proc sample_named {line corner} {
-    if {[regexp "\\m${corner}\[ _\]sample\[ _\](\\d+)" $line -> seed]} {
-        return $seed
-    }
-    return ""
-}
-
-set total_good 0
-set index 0
-foreach run $runs {
-    dict with run {}
-    set names {}
-    foreach {name unit rule} [dict get $figures $bench] {
-        lappend names $name
-    }
-
-    if {[catch {sweep::read_output $output} printed]} {
-        lappend problems $printed
-        set printed [dict create rows {} failures {} notes {} netlists "" unread {}]
-    }
-    foreach line [dict get $printed unread] {
-        lappend problems "$output: unread line: $line"
-    }
-    if {[catch {sweep::read_samples [file join $out spec $bench] $corner $samples $names} sample_list]} {
-        lappend problems "$corner $bench: $sample_list"
-        set sample_list {}
-    }
-
-    # runs that signoff voided
-    foreach line [dict get $printed failures] {
-        set seed [sample_named $line $corner]
-        if {$seed eq "" || $seed < 1 || $seed > [llength $sample_list]} { continue }
-        set position [expr {$seed - 1}]
-        if {![dict exists [lindex $sample_list $position] cause]} {
-            lset sample_list $position [dict merge [lindex $sample_list $position] [dict create cause "signoff: $line"]]
-        }
-    }
-    set failed 0
-    foreach sample $sample_list {
-        if {[dict exists $sample cause]} { incr failed }
-        if {[dict exists $sample unparsed]} {
-            lappend problems "$corner $bench sample [dict get $sample seed]: [dict get $sample cause]"
-        }
-    }
-    set counted [sweep::failed_runs $printed]
-    if {$counted > $failed} {
-        lappend problems "$corner $bench: signoff counted $counted failed runs, the logs show $failed"
-    }
-
-    # signoff's own record of the row figures
-    set netlists {}
-    if {[catch {sweep::read_values [file join $out spec values.csv]} recorded]} {
-        lappend problems $recorded
-        set recorded {}
-    }
-    foreach entry $recorded {
-        if {[dict get $entry netlist] ni $netlists} {
-            lappend netlists [dict get $entry netlist]
-        }
-        set seed [sample_named [dict get $entry where] $corner]
-        set row_figure ""
-        foreach spec [dict get $configuration spec] {
-            if {[dict get $spec name] eq [dict get $entry row]} {
-                lassign [split [dict get $spec figure] .] row_bench row_figure
-                if {$row_bench ne $bench} { set row_figure "" }
-            }
-        }
-        if {$seed eq "" || $row_figure ni $names || $seed > [llength $sample_list]} { continue }
-        set sample [lindex $sample_list [expr {$seed - 1}]]
-        if {[dict exists $sample figures $row_figure]} {
-            set logged [dict get $sample figures $row_figure]
-            set value [dict get $entry value]
-            if {abs($logged - $value) > 1e-6*max(abs($value), 1e-3)} {
-                lappend problems "$corner $bench sample $seed: values.csv has $value for $row_figure, the log $logged"
-            }
-        }
-    }
-
-    # limits of the rows that judge each figure
-    set limits {}
-    foreach name $names {
-        foreach spec [sweep::rows_of $configuration $bench.$name] {
-            if {[dict exists $spec stretch] && [dict get $spec stretch]} { continue }
-            if {[dict exists $spec min] || [dict exists $spec max]} {
-                lappend limits [list $name $spec]
-            }
-        }
-    }
-
-    set good {}
-    set flagged {}
-    set counts [dict create code_low 0 code_high 0 over 0 failed 0]
-    foreach sample $sample_list {
-        set seed [dict get $sample seed]
-        if {[dict exists $sample cause]} {
-            dict incr counts failed
-            set log [dict get $sample log]
-            set where [expr {$log eq "" || [string first $log [dict get $sample cause]] >= 0 ? "" : " ($log)"}]
-            lappend flagged [list $seed "run failed, [dict get $sample cause]$where"]
-            continue
-        }
-        lappend good $sample
-        set reasons {}
-        if {[dict exists $sample figures code]} {
-            switch -- [dict get $sample figures code] {
-                0  { dict incr counts code_low; lappend reasons "code 0" }
-                15 { dict incr counts code_high; lappend reasons "code 15" }
-            }
-        }
-        set over 0
-        foreach limit $limits {
-            lassign $limit name spec
-            set value [dict get $sample figures $name]
-            if {[sweep::outside $spec $value]} {
-                set over 1
-                lappend reasons "$name [sweep::number_text $value] against [dict get $spec name] [sweep::limit_text $spec]"
-            }
-        }
-        if {$over} { dict incr counts over }
-        if {[llength $reasons]} {
-            lappend flagged [list $seed [join $reasons ", "]]
-        }
-    }
-    incr total_good [llength $good]
-
-    # statistics of the samples that printed every figure
-    set table {}
-    set columns [dict get $figures $bench]
-    if {"vd_m1_v" in $names && "vd_mb_v" in $names} {
-        lappend columns $drain_difference mV magnitude
-    }
-    foreach {name unit rule} $columns {
-        set values {}
-        set seeds {}
-        foreach sample $good {
-            if {$name eq $drain_difference} {
-                lappend values [expr {1e3*([dict get $sample figures vd_m1_v] - [dict get $sample figures vd_mb_v])}]
-            } else {
-                lappend values [dict get $sample figures $name]
-            }
-            lappend seeds [dict get $sample seed]
-        }
-        if {[llength $values] == 0} { continue }
-        set summary [sweep::statistics $values]
-        set worst [sweep::worst $values $rule]
-        lappend table [list $name $unit $summary [lindex $values $worst] [lindex $seeds $worst]]
-    }
-
-    lset runs $index [dict merge [lindex $runs $index] [dict create printed $printed \
-        netlists $netlists good [llength $good] counts $counts flagged $flagged statistics $table limits $limits]]
-    incr index
-}
-
-if {$total_good == 0} {
-    lappend problems "no sample of any run printed its figures"
-}
-
-# ----------------------------------------------------------------------------
-# Document
-# ----------------------------------------------------------------------------
-
-proc statistics_rows {runs bench} {
+proc spread_rows {entries} {
     set rows {}
-    foreach run $runs {
-        if {[dict get $run bench] ne $bench} { continue }
-        foreach entry [dict get $run statistics] {
-            lassign $entry name unit summary worst seed
-            set sigma [dict get $summary sigma]
-            lappend rows [list [dict get $run corner] $name $unit [dict get $summary count] \
-                [sweep::number_text [dict get $summary mean]] \
-                [expr {$sigma eq "" ? "none" : [sweep::number_text $sigma 3]}] \
-                [sweep::number_text [dict get $summary least]] \
-                [sweep::number_text [dict get $summary greatest]] \
-                [sweep::number_text $worst] $seed]
-        }
+    foreach entry $entries {
+        lassign $entry corner figure unit found rule
+        if {![dict size $found]} { continue }
+        set summary [record::statistics [dict values $found]]
+        lassign [mc::worst $found $rule] sample worst
+        set sigma [dict get $summary sigma]
+        lappend rows [list $corner $figure $unit [dict get $summary count] \
+            [record::number [dict get $summary mean]] [expr {$sigma eq "" ? "none" : [record::number $sigma 3]}] \
+            [record::number [dict get $summary least]] [record::number [dict get $summary greatest]] \
+            [record::number $worst] $sample]
     }
     return $rows
 }
+set spread_header {Corner Figure Unit Samples Mean Sigma Least Greatest Worst {At sample}}
 
-set run_rows {}
-set verdict_rows {}
-set count_rows {}
-set flag_rows {}
-set limit_rows {}
-foreach run $runs {
-    dict with run {}
-    set netlist_text [dict get $printed netlists]
-    if {$netlist_text eq ""} {
-        set netlist_text "not printed"
-    }
-    lappend run_rows [list $corner $bench $samples $good $status [format "%.0f s" $seconds] $netlist_text]
-    dict for {row line} [dict get $printed rows] {
-        lappend verdict_rows [list $corner $row [string range [dict get $line line] [string length "row $row, "] end]]
-    }
-    foreach line [concat [dict get $printed failures] [dict get $printed notes]] {
-        lappend verdict_rows [list $corner $bench $line]
-    }
-    lappend count_rows [list $corner $bench $samples [dict get $counts code_low] \
-        [dict get $counts code_high] [dict get $counts over] [dict get $counts failed]]
-    foreach entry $flagged {
-        lappend flag_rows [list $corner $bench {*}$entry]
-    }
-    foreach limit $limits {
-        lassign $limit name spec
-        set entry [list [dict get $spec name] [dict get $spec figure] [sweep::limit_text $spec]]
-        if {$entry ni $limit_rows} { lappend limit_rows $entry }
-    }
-}
+# ----------------------------------------------------------------------------
+# Page
+# ----------------------------------------------------------------------------
 
-set command_pattern "signoff sim $config BENCH --corner CORNER --samples $samples -j $jobs --out $out_root/CORNER/BENCH"
 set text "# Mismatch Sweeps of the Bias Trim and Sense Copy
 
 The tester trims the core current to 4.5 mA with the 4-bit code at 27 C and 1.8 V, and the sense copy delivers one tenth of the core current to ATEST in test mode. The sign-off rows hold both over a short fixed-seed mismatch run. The sweeps below repeat the trim and sense benches over more samples at tt, ss_cold and ff_cold, outside CI.
 
 ## 1 Run
 
-This is a $samples-sample run, made with `make mc MC_SAMPLES=$samples MC_JOBS=$jobs` on $date. Each corner and bench ran as `$command_pattern`. Sample k is drawn with ngspice seed k (`.option seed=k` in its deck), the default draw of `signoff sim`, so every run repeats exactly. The netlists are those that signoff reported for each run, given in the following table with the exit status and wall time.
+This is a $samples-sample run of the trim and sense benches at [run::words $corners], made with `make mc MC_SAMPLES=$samples MC_JOBS=$jobs` on $date. [record::run_text $configuration $command $status $seconds $log] Besides the rows of signoff/lna.toml, the configuration holds stretch rows without a limit for the trim code and the two drain voltages, so that their values per sample reach spec/values.csv. Sample k is drawn with ngspice seed k (`.option seed=k` in its deck), the default draw of `signoff sim`, so every run repeats exactly. $netlists
 
-[sweep::table {Corner Bench Samples {Printed every figure} {signoff exit} {Wall time} Netlists} $run_rows]
+The previous record of this page, a 200-sample run of 24 December 2026, ran each corner and bench as its own command and gave the verdicts corner by corner. This run covers the three corners in one command, so the table below gives one verdict per row over all of them, with the worst sample named in its Where column. The counts of samples outside a limit and the table of limits are no longer given, because signoff holds the rows to their limits itself. That record found worst trim errors of 1.989, 1.715 and 2.298 % at tt, ss_cold and ff_cold, and worst sense errors of 10.12, 11.02 and 10.3 %, each at sample 134. It was made before rf_pad and the VDD_CORE decoupling of lna_core were added and before the trim search was changed, so its figures need not match those below. The sense row is also held at ss_hot in sign-off, which this record does not run.
 
-The rows of each run were judged by signoff as follows.
+$table
 
-[sweep::table {Corner Row Verdict} $verdict_rows]
-[expr {[string match "*(no limit)*" $verdict_rows] ? "\nsignoff names the first sample of a row that has no limit, so section 2 gives the spread of those rows.\n" : ""}]
 ## 2 Trim
 
-The following table gives the trim figures over the samples that printed every figure. Sigma is the sample standard deviation. The worst value is the largest magnitude of an error, a drift or the drain difference, the lowest drain voltage, and the code farthest from the mid code $mid_code. vd_m1_v and vd_mb_v are each the lowest over 1.62, 1.8 and 1.98 V, so $drain_difference is the difference of those two lows.
+The following table gives the trim figures at each corner from values.csv. Sigma is the sample standard deviation. The worst value is the largest magnitude of an error, a drift or the drain difference, the lowest drain voltage, and the code farthest from the mid code 8. vd_m1_v and vd_mb_v are each the lowest over 1.62, 1.8 and 1.98 V, so vd_m1_minus_vd_mb is the difference of those two lows, taken sample by sample.
 
-[sweep::table {Corner Figure Unit Samples Mean Sigma Least Greatest Worst {At sample}} [statistics_rows $runs trim]]
+[record::table $spread_header [spread_rows [dict get $spreads trim]]]
 
 ## 3 Sense Copy
 
-The following table gives the sense error over the samples that printed it.
+The following table gives the sense error at each corner from values.csv.
 
-[sweep::table {Corner Figure Unit Samples Mean Sigma Least Greatest Worst {At sample}} [statistics_rows $runs sense]]
+[record::table $spread_header [spread_rows [dict get $spreads sense]]]
 
 ## 4 Flagged Samples
 
-A sample is flagged when the trim takes code 0 or 15, the ends of its range, when a figure lies outside a row of the configuration, or when its run failed or printed no figure. The rows and their limits are read from the configuration and given in the following table.
+A sample is flagged when the trim takes code 0 or 15, the ends of its range, or when one of its figures is missing from values.csv, which happens when its run failed. The reason of a failure is given in the log of the run. The flagged samples are counted in the following table.
 
-[sweep::table {Row Figure Limit} $limit_rows]
-
-The flagged samples are counted in the following table.
-
-[sweep::table {Corner Bench Samples {Code 0} {Code 15} {Outside a limit} {Failed}} $count_rows]
+[record::table {Corner Bench Samples {Code 0} {Code 15} Missing} $count_rows]
 "
-if {[llength $flag_rows]} {
-    append text "
-The flagged samples are listed below.
-
-[sweep::table {Corner Bench Sample Reason} $flag_rows]
-"
+if {[llength $flags]} {
+    append text "\nThe flagged samples are listed below.\n\n[record::table {Corner Bench Sample Reason} \
+        [lmap flag $flags {list {*}[lrange $flag 0 2] [lindex $flag end]}]]\n"
 } else {
-    append text "
-No sample was flagged.
-"
+    append text "\nNo sample was flagged.\n"
 }
-append text [sweep::unread_section 5 $problems]
-
-sweep::write_text $doc $text
-puts "mc.tcl: wrote $doc"
-if {[llength $problems]} {
-    foreach problem $problems {
-        puts stderr "mc.tcl: $problem"
-    }
-    exit 1
-}
+run::finish mc.tcl $doc $text 5 $problems
