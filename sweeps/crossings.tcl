@@ -2,331 +2,153 @@
 # crossings.tcl : every bench at the crossing corners
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] sweep_lib.tcl]
+source [file join [file dirname [info script]] run_lib.tcl]
 
-set config   signoff/lna.toml
-set out_root build/crossings
-set scratch  build/crossings/lna_crossings.toml
-set doc      doc/crossings.md
-set jobs     4
+namespace eval crossings {}
 
-proc fail {message} {
-    puts stderr "crossings.tcl: $message"
-    exit 1
-}
-
-proc words {items} {
-    if {[llength $items] < 2} {
-        return [join $items]
+# One cell per row and corner: the value, or the range of several values
+# (samples or settings) with their count.
+proc crossings::cells {values corners} {
+    set units [dict create]
+    set grouped [dict create]
+    foreach entry $values {
+        dict set units [dict get $entry row] [dict get $entry unit]
+        dict lappend grouped [list [dict get $entry row] [dict get $entry corner]] [dict get $entry value]
     }
-    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+    set table {}
+    dict for {row unit} $units {
+        set cells [list $row $unit]
+        foreach corner $corners {
+            if {![dict exists $grouped [list $row $corner]]} {
+                lappend cells "no value"
+                continue
+            }
+            set summary [record::statistics [dict get $grouped [list $row $corner]]]
+            if {[dict get $summary count] == 1} {
+                lappend cells [record::number [dict get $summary mean]]
+            } else {
+                lappend cells "[record::number [dict get $summary least]] to [record::number [dict get $summary greatest]] ([dict get $summary count] values)"
+            }
+        }
+        lappend table $cells
+    }
+    return $table
 }
 
+# sourced for the procedures alone
+if {[file normalize $argv0] ne [file normalize [info script]]} { return }
+
+# ----------------------------------------------------------------------------
+# Configuration
+# ----------------------------------------------------------------------------
+# Passives are left at their typical values at ff_hot_hv, which is there for
+# the power-down leakage rows.
+
+cd [file normalize [file join [file dirname [info script]] ..]]
+
+set jobs 4
 foreach {option value} $argv {
     switch -- $option {
         -jobs   { set jobs $value }
-        default { fail "unknown option $option" }
+        default { puts stderr "crossings.tcl: unknown option $option"; exit 1 }
     }
 }
 if {![string is integer -strict $jobs] || $jobs < 1} {
-    fail "the core count must be a whole number of at least 1"
+    puts stderr "crossings.tcl: -jobs must be at least 1"
+    exit 1
 }
 
-# ----------------------------------------------------------------------------
-# Crossings
-# ----------------------------------------------------------------------------
-# Passives are left at their typical values at ff_hot_hv, which only the
-# power-down leakage rows need.
-
-set all_benches {sp noise p1db loop trim sense power system}
+set benches   {sp noise p1db loop trim sense power system}
 set crossings {
-    {name ss_cold_hv  process ss  vdd 1.98  temp -40  res low   cap low}
-    {name ff_hot_lv   process ff  vdd 1.62  temp 85   res high  cap high}
-    {name ff_hot_hv   process ff  vdd 1.98  temp 85}
+    ss_cold_hv  ss  1.98  -40  low   low
+    ff_hot_lv   ff  1.62  85   high  high
+    ff_hot_hv   ff  1.98  85   {}    {}
 }
-set benches_at [dict create \
-    ss_cold_hv $all_benches \
-    ff_hot_lv  $all_benches \
-    ff_hot_hv  {power}]
+set folder    build/crossings
+set doc       doc/crossings.md
 
-set groups {
-    sp      core
-    noise   core
-    p1db    core
-    loop    {bias and sense copy}
-    trim    {bias and sense copy}
-    sense   {bias and sense copy}
-    power   {control and power-down}
-    system  {whole macro}
-}
-
-# ----------------------------------------------------------------------------
-# Scratch configuration
-# ----------------------------------------------------------------------------
-
-if {[catch {sweep::configuration $config} locked]} {
-    fail $locked
-}
-set locked_corners {}
-foreach corner [dict get $locked corner] {
-    lappend locked_corners [dict get $corner name]
-}
-set configured_benches {}
-foreach bench [dict get $locked bench] {
-    lappend configured_benches [dict get $bench name]
-}
-foreach bench $all_benches {
-    if {$bench ni $configured_benches} {
-        fail "$config has no bench $bench"
-    }
-}
-
-set lines [list \
-    "# [string repeat - 76]" \
-    "# [file tail $scratch] : crossing corners, written by sweeps/crossings.tcl" \
-    "# [string repeat - 76]" \
-    "" \
-    "include = \"$config\""]
-foreach crossing $crossings {
-    set name [dict get $crossing name]
-    if {$name in $locked_corners} {
-        fail "$name is a corner of $config already"
-    }
-    lappend lines "" {[[corner]]}
-    foreach key {name process vdd temp res cap} {
-        if {![dict exists $crossing $key]} { continue }
-        set value [dict get $crossing $key]
-        if {![string is double -strict $value]} {
-            set value "\"$value\""
-        }
-        lappend lines [format "%-7s = %s" $key $value]
-    }
-    lappend lines [format "%-7s = %s" params "{vdd_core = [dict get $crossing vdd]}"]
-}
-file mkdir $out_root
-if {[catch {sweep::write_configuration $scratch $lines} validated]} {
-    fail $validated
-}
-puts "crossings.tcl: $validated"
-
-if {[catch {sweep::configuration $scratch} configuration]} {
-    fail $configuration
-}
-
-# ----------------------------------------------------------------------------
-# Runs
-# ----------------------------------------------------------------------------
-
-set problems {}
-set date [string trim [exec date]]
-set runs {}
-foreach crossing $crossings {
-    set corner [dict get $crossing name]
-    foreach bench [dict get $benches_at $corner] {
-        set out [file join $out_root $corner $bench]
-        set output $out.out
-        set arguments [list sim $scratch $bench --corner $corner -j $jobs --out $out]
-        puts "crossings.tcl: signoff [join $arguments]"
-        lassign [sweep::run_signoff $arguments $output] status seconds
-        puts "crossings.tcl: exit $status after [format %.0f $seconds] s"
-
-        if {[catch {sweep::read_output $output} printed]} {
-            lappend problems $printed
-            set printed [dict create rows {} failures {} notes {} netlists "" unread {}]
-        }
-        foreach line [dict get $printed unread] {
-            lappend problems "$output: unread line: $line"
-        }
-        lappend runs [dict create corner $corner bench $bench output $output status $status \
-            seconds $seconds printed $printed]
-    }
-}
-
-# ----------------------------------------------------------------------------
-# Rows at each crossing
-# ----------------------------------------------------------------------------
-
-set result_rows {}
-set miss_rows {}
-set failure_rows {}
-set not_run {}
-set measured 0
-foreach spec [dict get $configuration spec] {
-    set row [dict get $spec name]
-    lassign [split [dict get $spec figure] .] bench figure
-    if {$bench ni $all_benches} {
-        lappend not_run $row
-        continue
-    }
-    set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
-    foreach run $runs {
-        if {[dict get $run bench] ne $bench} { continue }
-        set corner [dict get $run corner]
-        set rows [dict get $run printed rows]
-        if {![dict exists $rows $row]} {
-            lappend problems "$corner $bench: signoff printed no verdict for row $row"
-            lappend result_rows [list $row $figure [sweep::limit_text $spec] $corner "" "" "" "no verdict printed"]
-            continue
-        }
-        set verdict [dict get $rows $row]
-        set status [dict get $verdict status]
-        set value ""
-        set where ""
-        set range ""
-        set limited [expr {[dict exists $spec min] || [dict exists $spec max]}]
-        if {[dict exists $verdict value]} {
-            incr measured
-        }
-
-        # signoff names its first sample as the worst of a row with no limit,
-        # so such a row is given by its range alone.
-        if {[dict exists $verdict count]} {
-            set range "[dict get $verdict count] samples, [sweep::number_text [dict get $verdict least]] to [sweep::number_text [dict get $verdict greatest]] $unit"
-            if {$limited} {
-                set value "[sweep::number_text [dict get $verdict value]] $unit"
-                set where "sample [lindex [dict get $verdict where] end]"
-            }
-        } elseif {[dict exists $verdict value]} {
-            set value "[sweep::number_text [dict get $verdict value]] $unit"
-        }
-        lappend result_rows [list $row $figure [sweep::limit_text $spec] $corner [string trim $value] $where $range $status]
-        if {![string match "met*" $status] && ![string match "measured*" $status]} {
-            lappend miss_rows [list $row $figure $corner [string trim $value] [sweep::limit_text $spec] [dict get $verdict detail]]
-        }
-    }
-}
-set note_rows {}
-foreach run $runs {
-    foreach line [dict get $run printed notes] {
-        lappend note_rows [list [dict get $run bench] [dict get $run corner] $line]
-    }
-    foreach line [dict get $run printed failures] {
-        set log [dict get $run output]
-        regexp {see (\S+)} $line -> log
-        lappend failure_rows [list [dict get $run bench] [dict get $run corner] [string trimright $log ";,."] $line]
-    }
-}
-set code_texts {}
-foreach run $runs {
-    if {[dict get $run bench] ne "trim"} { continue }
-    foreach line [dict get $run printed summaries] {
-        if {[regexp {\mcode=(\d+)(?:\.\.(\d+))?} $line -> lowest highest]} {
-            set codes [expr {$highest eq "" ? "code $lowest" : "codes $lowest to $highest"}]
-            lappend code_texts "$codes at [dict get $run corner]"
-        }
-    }
-}
-set narrowed {}
-foreach spec [dict get $configuration spec] {
-    if {[dict exists $spec corners] && [lindex [split [dict get $spec figure] .] 0] in $all_benches} {
-        lappend narrowed [dict get $spec name]
-    }
-}
-
-if {$measured == 0} {
-    lappend problems "no row was measured at any crossing"
-}
-
-# ----------------------------------------------------------------------------
-# Document
-# ----------------------------------------------------------------------------
-
+set configuration $folder/crossings.toml
+set text "# [string repeat - 76]\n# crossings.toml : crossing corners, written by sweeps/crossings.tcl\n# [string repeat - 76]\n\ninclude = \"signoff/lna.toml\"\n"
+set corners {}
 set corner_rows {}
-foreach crossing $crossings {
-    set corner [dict get $crossing name]
-    set passives [expr {[dict exists $crossing res] ? "[dict get $crossing res] res, [dict get $crossing cap] cap" : "typical"}]
-    lappend corner_rows [list $corner [dict get $crossing process] "[dict get $crossing vdd] V" \
-        "[dict get $crossing vdd] V" "[dict get $crossing temp] C" $passives [join [dict get $benches_at $corner] {, }]]
+foreach {name process vdd temp res cap} $crossings {
+    lappend corners $name
+    append text "\n\[\[corner\]\]\nname    = \"$name\"\nprocess = \"$process\"\nvdd     = $vdd\ntemp    = $temp\n"
+    if {$res ne ""} { append text "res     = \"$res\"\ncap     = \"$cap\"\n" }
+    append text "params  = {vdd_core = $vdd}\n"
+    lappend corner_rows [list $name $process "$vdd V" "$vdd V" "$temp C" \
+        [expr {$res eq "" ? "typical" : "$res res, $cap cap"}]]
+}
+append text "
+\[\[spec\]\]
+name    = \"trim_code\"
+figure  = \"trim.code\"
+stretch = true
+about   = \"trim code chosen at 27 C and 1.8 V (reported)\"
+samples = 20
+corners = \[\"tt\", \"ss_cold\", \"ff_cold\"\]
+reason  = \"reported beside the trim row, at the same corners\"
+"
+if {[catch {record::configuration $configuration $text} validated]} {
+    puts stderr "crossings.tcl: $validated"
+    exit 1
 }
 
-set run_rows {}
-foreach run $runs {
-    set netlists [dict get $run printed netlists]
-    if {$netlists eq ""} { set netlists "not printed" }
-    lappend run_rows [list [dict get $run corner] [dict get $run bench] [dict get $groups [dict get $run bench]] \
-        [dict get $run status] [format "%.0f s" [dict get $run seconds]] $netlists]
-}
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
 
-set samples {}
-foreach spec [dict get $configuration spec] {
-    if {[dict exists $spec samples] && [lindex [split [dict get $spec figure] .] 0] in {trim sense}} {
-        lappend samples [dict get $spec samples]
+set out $folder/run
+set log $folder/run.log
+set arguments [list sim $configuration {*}$benches --corner [join $corners ,] -j $jobs --out $out]
+set result [run::signoff crossings.tcl $arguments $out $log]
+dict with result {}
+
+set value_rows [crossings::cells $values $corners]
+foreach row $value_rows {
+    foreach corner $corners cell [lrange $row 2 end] {
+        if {$cell eq "no value"} {
+            lappend problems "row [lindex $row 0] has no value at $corner in values.csv, see $log"
+        }
     }
 }
-set samples [lsort -unique -integer $samples]
+if {![llength $value_rows]} {
+    lappend problems "values.csv holds no value"
+}
+set codes {}
+foreach corner $corners {
+    set found [record::pick $values trim_code $corner]
+    if {[llength $found]} {
+        set summary [record::statistics $found]
+        lappend codes "[record::number [dict get $summary least]] to [record::number [dict get $summary greatest]] at $corner"
+    }
+}
 
-set command_pattern "signoff sim $scratch BENCH --corner CORNER -j $jobs --out $out_root/CORNER/BENCH"
+# ----------------------------------------------------------------------------
+# Page
+# ----------------------------------------------------------------------------
+
 set text "# Crossing Corners of the LNA Macro
 
-The locked corners hold slow transistors at low supply with high passives, and fast transistors at high supply and low temperature with low passives. The first two crossings below turn the supply, the temperature and the passives against the process, and every bench of each block runs there once, outside CI. The third, fast transistors at high supply and high temperature, runs the power bench alone for the power-down leakage rows (pd_current, atest_normal and atest_pd). The crossings are given in the following table. VDD_CORE follows VDD at each of them.
+The locked corners hold slow transistors at low supply with high passives, and fast transistors at high supply and low temperature with low passives. The first two crossings below turn the supply, the temperature and the passives against the process. The third, fast transistors at high supply and high temperature with typical passives, is there for the power-down leakage rows (pd_current, atest_normal and atest_pd). Every bench of each block runs once at each crossing, outside CI. The crossings are given in the following table, and VDD_CORE follows VDD at each of them.
 
-[sweep::table {Corner Process VDD VDD_CORE Temperature Passives Benches} $corner_rows]
+[record::table {Corner Process VDD VDD_CORE Temperature Passives} $corner_rows]
 
 ## 1 Run
 
-The corners are placed in a scratch configuration, $scratch, which includes $config and is accepted by `signoff validate` (\"$validated\"). The run was made with `make crossings CROSSINGS_JOBS=$jobs` on $date, and each bench ran as `$command_pattern`. trim and sense ran with the sample count of their rows ([words $samples] fixed-seed mismatch samples, seeds 1 to [lindex $samples end]) and every other bench once, with no mismatch. The trim command sets its own supplies and temperatures, so at a crossing only its process and passives differ from a locked corner. Each run is given in the following table with the netlists that signoff reported.
+The benches [run::words $benches] ran at [run::words $corners] in one command, made with `make crossings CROSSINGS_JOBS=$jobs` on $date. [record::run_text $configuration $command $status $seconds $log] trim and sense ran with the fixed-seed mismatch samples of their rows and every other bench once, with no mismatch. A stretch row without a limit for the trim code is added, so that the codes reach spec/values.csv. The trim command sets its own supplies and temperatures, so at a crossing only its process and passives differ from a locked corner. $netlists
 
-[sweep::table {Corner Bench Block {signoff exit} {Wall time} Netlists} $run_rows]
+The previous record of this page, made on 25 December 2026, ran each bench and corner as its own command and ran only the power bench at ff_hot_hv. Every bench now runs at ff_hot_hv too, so the RF, trim, sense, loop and system rows are judged there as well. The table below gives one verdict per row over the three crossings together, where the previous record gave one for each crossing. Rows that the configuration holds at named corners only (ip1db, power and nf_stretch at tt, the trim rows at tt, ss_cold and ff_cold) are judged at the crossings too, because `--corner` replaces the corners of every row. The model, logic, flow, hbm, hbm_goal and supply_ramp benches were not run, so the rows model_s21, iip3, model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_route, hbm_oxide, hbm_junction, hbm_gate, hbm_junction_2kv, supply_clamp and supply_core are not on this page.
 
-## 2 Results
+$table
 
-The following table gives the figure of every row at each crossing where its bench ran, with the limit from the configuration and the verdict that signoff printed. For a sampled row with a limit the value is the worst sample as signoff reported it. A row without a limit is only measured and is given by its range. The rows that the configuration holds at named corners ([words $narrowed]) are judged at the crossings too, because `--corner` replaces the corners of every row.
+## 2 Values at Each Crossing
 
-[sweep::table {Row Figure Limit Corner Value Where Range Verdict} $result_rows]
+The following table gives the value of every row at each crossing from values.csv. A row with mismatch samples or with settings of its own (mu_ground) is given by the range of its values.
+
+[record::table [concat Row Unit $corners] $value_rows]
 "
-if {[llength $code_texts]} {
-    append text "
-The trim took [words $code_texts] over its samples, as signoff summarised them.
-"
+if {[llength $codes]} {
+    append text "\nThe trim took codes [run::words $codes] over its samples.\n"
 }
-if {[llength $not_run]} {
-    append text "
-The rows [words $not_run] have no bench among those above and were not run.
-"
-}
-
-append text "
-## 3 Misses and Failures
-"
-if {[llength $miss_rows]} {
-    append text "
-The following rows missed or were not measured at a crossing.
-
-[sweep::table {Row Figure Corner Value Limit {signoff detail}} $miss_rows]
-"
-} else {
-    append text "
-Every row was met at every crossing where its bench ran.
-"
-}
-if {[llength $failure_rows]} {
-    append text "
-The following runs failed.
-
-[sweep::table {Bench Corner Log {signoff message}} $failure_rows]
-"
-} else {
-    append text "
-No bench failed.
-"
-}
-if {[llength $note_rows]} {
-    append text "
-signoff printed the following notes.
-
-[sweep::table {Bench Corner Note} $note_rows]
-"
-}
-append text [sweep::unread_section 4 $problems]
-
-sweep::write_text $doc $text
-puts "crossings.tcl: wrote $doc, [llength $miss_rows] misses, [llength $failure_rows] failed runs"
-foreach row $miss_rows {
-    puts "crossings.tcl: missed [join [lrange $row 0 4] { | }]"
-}
-if {[llength $problems]} {
-    foreach problem $problems {
-        puts stderr "crossings.tcl: $problem"
-    }
-    exit 1
-}
+run::finish crossings.tcl $doc $text 3 $problems
