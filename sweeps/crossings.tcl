@@ -2,7 +2,7 @@
 # crossings.tcl : every bench at the crossing corners
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] run_lib.tcl]
+source [file join [file dirname [info script]] record_lib.tcl]
 
 namespace eval crossings {}
 
@@ -101,7 +101,7 @@ if {[catch {record::configuration $configuration $text} validated]} {
 set out $folder/run
 set log $folder/run.log
 set arguments [list sim $configuration {*}$benches --corner [join $corners ,] -j $jobs --out $out]
-set result [run::signoff crossings.tcl $arguments $out $log]
+set result [record::sim . $arguments $out $log]
 dict with result {}
 
 set value_rows [crossings::cells $values $corners]
@@ -136,7 +136,7 @@ The locked corners hold slow transistors at low supply with high passives, and f
 
 ## 1 Run
 
-The benches [run::words $benches] ran at [run::words $corners] in one command, made with `make crossings CROSSINGS_JOBS=$jobs` on $date. [record::run_text $configuration $command $status $seconds $log] trim and sense ran with the fixed-seed mismatch samples of their rows and every other bench once, with no mismatch. A stretch row without a limit for the trim code is added, so that the codes reach spec/values.csv. The trim command sets its own supplies and temperatures, so at a crossing only its process and passives differ from a locked corner. $netlists
+The benches [record::words $benches] ran at [record::words $corners] in one command, made with `make crossings CROSSINGS_JOBS=$jobs` on $date. [record::run_text $configuration $command $status $seconds $log] trim and sense ran with the fixed-seed mismatch samples of their rows and every other bench once, with no mismatch. A stretch row without a limit for the trim code is added, so that the codes reach spec/values.csv. The trim command sets its own supplies and temperatures, so at a crossing only its process and passives differ from a locked corner. $netlists
 
 The previous record of this page, made on 25 December 2026, ran each bench and corner as its own command and ran only the power bench at ff_hot_hv. Every bench now runs at ff_hot_hv too, so the RF, trim, sense, loop and system rows are judged there as well. The table below gives one verdict per row over the three crossings together, where the previous record gave one for each crossing. Rows that the configuration holds at named corners only (ip1db, power and nf_stretch at tt, the trim rows at tt, ss_cold and ff_cold) are judged at the crossings too, because `--corner` replaces the corners of every row. The model, logic, flow, hbm, hbm_goal and supply_ramp benches were not run, so the rows model_s21, iip3, model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_route, hbm_oxide, hbm_junction, hbm_gate, hbm_junction_2kv, supply_clamp and supply_core are not on this page.
 
@@ -149,6 +149,6 @@ The following table gives the value of every row at each crossing from values.cs
 [record::table [concat Row Unit $corners] $value_rows]
 "
 if {[llength $codes]} {
-    append text "\nThe trim took codes [run::words $codes] over its samples.\n"
+    append text "\nThe trim took codes [record::words $codes] over its samples.\n"
 }
-run::finish crossings.tcl $doc $text 3 $problems
+record::finish $doc $text 3 $problems

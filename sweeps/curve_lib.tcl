@@ -111,26 +111,3 @@ proc curve::extracted {folder} {
     }
     return $cells
 }
-
-# Writes and validates the scratch configuration, then runs the signoff
-# command from root. Returns status, seconds, table, values and problems,
-# each as far as it could be read.
-proc curve::record_run {root scratch text command log out} {
-    set run [dict create status "" seconds 0 table "" values {} problems {}]
-    if {[catch {
-        record::configuration $scratch $text
-        puts "[join $command]"
-        lassign [record::run $root [lrange $command 1 end] $log] status seconds
-        puts "exit $status after [format %.0f $seconds] s"
-        dict set run status $status
-        dict set run seconds $seconds
-        if {$status != 0} {
-            dict lappend run problems "`signoff sim` exited with status $status (see $log)"
-        }
-        dict set run table [record::table_of $out]
-        dict set run values [record::values $out]
-    } message]} {
-        dict lappend run problems $message
-    }
-    return $run
-}

@@ -5,14 +5,10 @@
 source [file join [file dirname [info script]] record_lib.tcl]
 source [file join [file dirname [info script]] curve_lib.tcl]
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
+set root [record::home]
 
 set jobs      2
-set folder    build/datasheet
-set scratch   $folder/lna_datasheet.toml
-set out       $folder/run
-set log       $folder/run.log
+lassign [record::places datasheet] folder scratch out log
 set doc       doc/rf_curves.md
 set images    doc/img
 set corners   {tt ss_hot ss_cold ff_cold}
@@ -22,13 +18,7 @@ set tester    {temp = 27, vdd = 1.8, vdd_core = 1.8}
 set plots     {rf_s11 rf_s21 rf_s22 rf_nf rf_compression trim_transfer}
 set colours   {tt #000000 ss_hot #c0392b ss_cold #1f5fbf ff_cold #1e8449}
 
-foreach {option value} $argv {
-    if {$option ne "-jobs" || $value ni {1 2}} {
-        puts stderr "datasheet_plots.tcl: usage: -jobs 1|2"
-        exit 1
-    }
-    set jobs $value
-}
+set jobs [record::jobs $jobs]
 
 # ----------------------------------------------------------------------------
 # Benches and stretch rows
@@ -84,7 +74,7 @@ foreach name $plots {
 }
 set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set command [list signoff sim $scratch {*}$benches --corner [join $corners ,] --samples 0 -j $jobs --out $out]
-set run [curve::record_run $root $scratch $text $command $log $out]
+set run [record::sim $root [lrange $command 1 end] $out $log [list $scratch $text]]
 dict with run {}
 
 # ----------------------------------------------------------------------------

@@ -2,21 +2,9 @@
 # mc.tcl : mismatch sweeps of the trim and the sense copy
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] run_lib.tcl]
+source [file join [file dirname [info script]] record_lib.tcl]
 
 namespace eval mc {}
-
-# Values of one row at one corner as a dict of sample number and value.
-proc mc::samples {values row corner} {
-    set samples [dict create]
-    foreach entry $values {
-        if {[dict get $entry row] eq $row && [dict get $entry corner] eq $corner
-                && [dict get $entry sample] ne ""} {
-            dict set samples [dict get $entry sample] [dict get $entry value]
-        }
-    }
-    return $samples
-}
 
 # first less second in mV, for the samples that hold both.
 proc mc::difference {first second} {
@@ -134,7 +122,7 @@ if {[catch {record::configuration $configuration $text} validated]} {
 set out $folder/run
 set log $folder/run.log
 set arguments [list sim $configuration trim sense --corner [join $corners ,] --samples $samples -j $jobs --out $out]
-set result [run::signoff mc.tcl $arguments $out $log]
+set result [record::sim . $arguments $out $log]
 dict with result {}
 
 # ----------------------------------------------------------------------------
@@ -149,7 +137,7 @@ foreach corner $corners {
         set missing {}
         set by_row [dict create]
         foreach {row figure unit rule} $rows {
-            set found [mc::samples $values $row $corner]
+            set found [record::samples $values $row $corner]
             dict set by_row $row $found
             foreach sample [mc::missing $found $samples] {
                 if {$sample ni $missing} { lappend missing $sample }
@@ -203,7 +191,7 @@ The tester trims the core current to 4.5 mA with the 4-bit code at 27 C and 1.8 
 
 ## 1 Run
 
-This is a $samples-sample run of the trim and sense benches at [run::words $corners], made with `make mc MC_SAMPLES=$samples MC_JOBS=$jobs` on $date. [record::run_text $configuration $command $status $seconds $log] Besides the rows of signoff/lna.toml, the configuration holds stretch rows without a limit for the trim code and the two drain voltages, so that their values per sample reach spec/values.csv. Sample k is drawn with ngspice seed k (`.option seed=k` in its deck), the default draw of `signoff sim`, so every run repeats exactly. $netlists
+This is a $samples-sample run of the trim and sense benches at [record::words $corners], made with `make mc MC_SAMPLES=$samples MC_JOBS=$jobs` on $date. [record::run_text $configuration $command $status $seconds $log] Besides the rows of signoff/lna.toml, the configuration holds stretch rows without a limit for the trim code and the two drain voltages, so that their values per sample reach spec/values.csv. Sample k is drawn with ngspice seed k (`.option seed=k` in its deck), the default draw of `signoff sim`, so every run repeats exactly. $netlists
 
 The previous record of this page, a 200-sample run of 24 December 2026, ran each corner and bench as its own command and gave the verdicts corner by corner. This run covers the three corners in one command, so the table below gives one verdict per row over all of them, with the worst sample named in its Where column. The counts of samples outside a limit and the table of limits are no longer given, because signoff holds the rows to their limits itself. That record found worst trim errors of 1.989, 1.715 and 2.298 % at tt, ss_cold and ff_cold, and worst sense errors of 10.12, 11.02 and 10.3 %, each at sample 134. It was made before rf_pad and the VDD_CORE decoupling of lna_core were added and before the trim search was changed, so its figures need not match those below. The sense row is also held at ss_hot in sign-off, which this record does not run.
 
@@ -233,4 +221,4 @@ if {[llength $flags]} {
 } else {
     append text "\nNo sample was flagged.\n"
 }
-run::finish mc.tcl $doc $text 5 $problems
+record::finish $doc $text 5 $problems

@@ -8,6 +8,26 @@
 
 namespace eval record {}
 
+# The project's root, made the working folder.
+proc record::home {} {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    cd $root
+    return $root
+}
+
+# The core count of a run, from -jobs N on the command line.
+proc record::jobs {default} {
+    set jobs $default
+    foreach {option value} $::argv {
+        if {$option ne "-jobs" || ![string is integer -strict $value] || $value < 1} {
+            puts stderr "[file tail $::argv0]: usage: -jobs N"
+            exit 1
+        }
+        set jobs $value
+    }
+    return $jobs
+}
+
 proc record::read_text {path} {
     if {![file isfile $path] || [catch {open $path r} handle]} {
         error "cannot read $path"
@@ -32,6 +52,13 @@ proc record::configuration {path text} {
         error "signoff validate rejected $path: $message"
     }
     return [string trim $message]
+}
+
+# Where a record keeps its files: its folder under build, the scratch
+# configuration, signoff's output folder and its log.
+proc record::places {name} {
+    set folder build/$name
+    return [list $folder $folder/$name.toml $folder/run $folder/run.log]
 }
 
 # A copy of the project without its build folder, with the netlist of the
@@ -67,9 +94,83 @@ proc record::run {folder arguments log} {
     return [list $status [expr {([clock milliseconds] - $start)/1000.0}]]
 }
 
+# Runs `signoff ARGUMENTS` from folder and reads what it left in out,
+# relative to folder. Returns command, date, status, seconds, table, values,
+# netlists (a sentence) and problems, the outputs that could not be read.
+# A configuration {path text} given is written and validated first, and
+# nothing runs if signoff refuses it.
+proc record::sim {folder arguments out log {configuration {}}} {
+    set script  [file tail $::argv0]
+    set command "signoff [join $arguments]"
+    set date    [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set out     [file join $folder $out]
+    if {[llength $configuration] && [catch {record::configuration {*}$configuration} message]} {
+        return [dict create command $command date $date status "not run" seconds 0 \
+            table "signoff wrote no table." values {} netlists "" problems [list $message]]
+    }
+    puts "$script: $command"
+    lassign [record::run $folder $arguments $log] status seconds
+    puts "$script: exit $status after [format %.0f $seconds] s"
+
+    set problems {}
+    if {$status ni {0 1}} {
+        lappend problems "signoff exited with status $status, see $log"
+    }
+    foreach {name reader fallback} {
+        table    record::table_of "signoff wrote no table."
+        values   record::values   {}
+        netlists record::netlists "The netlists of the run could not be read."
+    } {
+        if {[catch {$reader $out} $name]} {
+            lappend problems [set $name]
+            set $name $fallback
+        }
+    }
+    return [dict create command $command date $date status $status seconds $seconds \
+        table $table values $values netlists $netlists problems $problems]
+}
+
+# Writes the page with its problems section, and exits non-zero when
+# anything could not be run or read.
+proc record::finish {doc text number problems} {
+    record::write_text $doc "$text[record::problems $number $problems]"
+    puts "[file tail $::argv0]: wrote $doc"
+    foreach problem $problems {
+        puts stderr "[file tail $::argv0]: $problem"
+    }
+    exit [expr {[llength $problems] > 0}]
+}
+
+proc record::give_up {doc title message} {
+    record::finish $doc "$title\n\nThe record could not be prepared, so nothing was run.\n" 1 [list $message]
+}
+
 # ----------------------------------------------------------------------------
 # What signoff leaves
 # ----------------------------------------------------------------------------
+
+# A sentence naming the extracted and the schematic cells of a run, from
+# the file names that signoff leaves in its netlists folder.
+proc record::netlists {out} {
+    set extracted {}
+    set schematic {}
+    foreach path [lsort [glob -nocomplain -directory [file join $out netlists] *.spice]] {
+        set name [file tail $path]
+        if {[regsub {\.schematic\.spice$} $name {} cell]} {
+            lappend schematic $cell
+        } else {
+            lappend extracted [file rootname $name]
+        }
+    }
+    if {![llength $extracted] && ![llength $schematic]} {
+        error "no netlist in [file join $out netlists]"
+    }
+    set text "The run simulated the extracted layout of [record::words $extracted] and the schematics of [record::words $schematic] (its netlists are in [file join $out netlists])"
+    if {[llength $schematic]} {
+        append text ", so signoff names its results as taken on the schematic"
+    }
+    return "$text."
+}
 
 # The row table of a run, as signoff wrote it.
 proc record::table_of {out} {
@@ -113,6 +214,20 @@ proc record::pick {values row {corner ""}} {
     return $picked
 }
 
+# The values of a row at one corner, and at one setting of a swept
+# parameter where one is named, as a dict of sample (empty without
+# mismatch) and value.
+proc record::samples {values row corner {parameter ""} {setting ""}} {
+    set found [dict create]
+    foreach entry $values {
+        if {[dict get $entry row] ne $row || [dict get $entry corner] ne $corner} { continue }
+        if {$parameter ne "" && !([regexp "^$parameter=(\\S+)\$" [dict get $entry settings] -> given]
+                && $given == $setting)} { continue }
+        dict set found [dict get $entry sample] [dict get $entry value]
+    }
+    return $found
+}
+
 # Mean, sample sigma (n - 1), least and greatest. One value has no sigma.
 proc record::statistics {values} {
     set count [llength $values]
@@ -142,6 +257,12 @@ proc record::number {value {digits 4}} {
         return $value
     }
     return [format "%.${digits}g" $value]
+}
+
+proc record::words {items} {
+    if {![llength $items]} { return "no cell" }
+    if {[llength $items] < 2} { return [join $items] }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
 # Markdown table with every column padded to its widest cell.

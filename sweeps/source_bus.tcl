@@ -4,19 +4,14 @@
 
 set here [file dirname [info script]]
 source [file join $here record_lib.tcl]
-source [file join $here scratch_lib.tcl]
 
-set root [file normalize [file join $here ..]]
-cd $root
+set root [record::home]
 
 set corner     ff_cold
 set samples    20
 set resistance 0.3
-set work       build/source_bus
+lassign [record::places source_bus] work config out log
 set copy       [file join $root $work project]
-set config     build/bus/bus.toml
-set out        build/bus/out
-set log        [file join $work sim.log]
 set page       [file join $root doc source_bus.md]
 set title      "# Sense Error Against the Source Bus Resistance"
 
@@ -59,7 +54,7 @@ if {[catch {
         ".param source_bus      = 0" ".param source_bus_cell = {source_bus}"]
     record::write_text [file join $copy benches sense.sp] [join $deck \n]
 } message]} {
-    scratch::give_up $page $title $message
+    record::give_up $page $title $message
 }
 
 # ----------------------------------------------------------------------------
@@ -80,16 +75,19 @@ foreach {name figure unit about} {
 }
 cd $copy
 if {[catch {record::configuration $config [join [list $rule \
-        "# bus.toml : sense with a source bus, written by sweeps/source_bus.tcl" $rule "" \
+        "# source_bus.toml : sense with a source bus, written by sweeps/source_bus.tcl" $rule "" \
         {include = "signoff/lna.toml"} {*}$rows] \n]\n} message]} {
-    scratch::give_up $page $title $message
+    record::give_up $page $title $message
 }
 
 set settings [join [lmap {value label} $cases {set value}] ,]
 set arguments [list sim $config sense --corner $corner --samples $samples --schematic \
     --at source_bus=$settings -j 2 --out $out]
-set run [scratch::sim $copy $arguments [file join $root $log]]
+set run [record::sim $copy $arguments $out [file join $root $log]]
 dict with run {}
+if {![file isfile [file join $copy $out netlists lna_core.schematic.spice]]} {
+    lappend problems "lna_core was not simulated from its schematic"
+}
 cd $root
 
 # ----------------------------------------------------------------------------
@@ -100,9 +98,9 @@ cd $root
 
 set results {}
 foreach {value label} $cases old $previous {
-    set magnitude [scratch::at $values sense $corner source_bus $value]
-    set atest     [scratch::at $values sense_atest $corner source_bus $value]
-    set core      [scratch::at $values sense_core $corner source_bus $value]
+    set magnitude [record::samples $values sense $corner source_bus $value]
+    set atest     [record::samples $values sense_atest $corner source_bus $value]
+    set core      [record::samples $values sense_core $corner source_bus $value]
     if {[dict size $magnitude] != $samples || [dict size $atest] != $samples || [dict size $core] != $samples} {
         lappend problems "source_bus=$value: [dict size $magnitude], [dict size $atest] and [dict size $core] samples of sense, sense_atest and sense_core, not $samples"
         lappend results [list $label "not read" "not read" - "not read" - {*}$old]
@@ -152,6 +150,5 @@ Only the schematic of lna_core was run, at $corner alone. The extracted core, th
 
 The previous record ran each case in a copy of its own and read each sample's currents from its run log, and gave the signed worst error. The three cases are now one signoff run with source_bus swept, the worst error is the sense row's figure as signoff wrote it, and the sign is read from the two rows without a limit. The zero-volt source and the two controlled sources are in the netlist of every case now, no case matching the previous netlists device for device, so the samples of the same seeds need not draw the same mismatch as before. The previous record was also made on an earlier revision, before rf_pad was in place.
 "
-append text [record::problems 5 $problems]
 
-scratch::finish $page $text $problems
+record::finish $page $text 5 $problems

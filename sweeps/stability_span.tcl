@@ -4,11 +4,9 @@
 
 set here [file dirname [info script]]
 source [file join $here record_lib.tcl]
-source [file join $here scratch_lib.tcl]
 source [file join $here gate_resistance.tcl]
 
-set root [file normalize [file join $here ..]]
-cd $root
+set root [record::home]
 
 set corners   {tt ss_hot ss_cold ff_cold}
 set scales    {1 1e-3}
@@ -16,11 +14,8 @@ set mu_low    0.1e9
 set mu_high   60e9
 set mu_points 600
 set bench     sp_span
-set work      build/stability_span
+lassign [record::places stability_span] work config out log
 set copy      [file join $root $work project]
-set config    build/span/span.toml
-set out       build/span/out
-set log       [file join $work sim.log]
 set page      [file join $root doc stability.md]
 set tech      [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
 set title     "# Stability to 60 GHz with Estimated Gate Resistance"
@@ -44,7 +39,7 @@ if {[catch {
     set estimate [gate::estimate $kit $schematic [record::read_text [file join $copy layout lna_core.tcl]]]
     record::write_text [file join $copy spice lna_core.spice] "[gate::place $schematic $estimate rg_cell_scale]\n"
 } message]} {
-    scratch::give_up $page $title $message
+    record::give_up $page $title $message
 }
 
 # ----------------------------------------------------------------------------
@@ -62,7 +57,7 @@ set sweep_index [lsearch -regexp -start [expr {max($low_index, $high_index)}] $d
 set mu_index    [lsearch -exact $deck "source benches/lib/rf_mu.ngs"]
 if {$low_index < 0 || $high_index < 0 || $sweep_index < 0 || $mu_index < $sweep_index
         || ![regexp {=\s*(\S+)} [lindex $deck $high_index] -> row_high] || ![string is double -strict $row_high]} {
-    scratch::give_up $page $title "benches/sp.sp has no mu span, sp sweep and rf_mu.ngs in that order"
+    record::give_up $page $title "benches/sp.sp has no mu span, sp sweep and rf_mu.ngs in that order"
 }
 lset deck $low_index   "set rf_mu_low = $mu_low"
 lset deck $high_index  "set rf_mu_high = $mu_high"
@@ -96,10 +91,10 @@ foreach {name figure unit about} [list \
 }
 cd $copy
 if {[catch {record::configuration $config [join [list $rule \
-        "# span.toml : mu to 60 GHz, written by sweeps/stability_span.tcl" $rule "" \
+        "# stability_span.toml : mu to 60 GHz, written by sweeps/stability_span.tcl" $rule "" \
         {include = "signoff/lna.toml"} "" {[[bench]]} "name = \"$bench\"" "deck = \"build/span/$bench.sp\"" \
         {*}$rows] \n]\n} message]} {
-    scratch::give_up $page $title $message
+    record::give_up $page $title $message
 }
 
 # ----------------------------------------------------------------------------
@@ -108,8 +103,11 @@ if {[catch {record::configuration $config [join [list $rule \
 
 set arguments [list sim $config $bench --corner [join $corners ,] --schematic \
     --at rg_scale=[join $scales ,] -j 2 --out $out]
-set run [scratch::sim $copy $arguments [file join $root $log]]
+set run [record::sim $copy $arguments $out [file join $root $log]]
 dict with run {}
+if {![file isfile [file join $copy $out netlists lna_core.schematic.spice]]} {
+    lappend problems "lna_core was not simulated from its schematic"
+}
 cd $root
 
 # ----------------------------------------------------------------------------
@@ -117,7 +115,7 @@ cd $root
 # ----------------------------------------------------------------------------
 
 proc value_at {values row corner scale} {
-    set found [scratch::at $values $row $corner rg_scale $scale]
+    set found [record::samples $values $row $corner rg_scale $scale]
     if {[dict size $found] != 1} {
         error "[dict size $found] values of $row at $corner with rg_scale=$scale in spec/values.csv"
     }
@@ -208,6 +206,5 @@ ${worst}Only the schematic of lna_core was run, at the four locked corners and w
 
 The previous record ran the two cases as two signoff runs on two copies and judged mu_min against 1 itself. Both cases are now one signoff run with rg_scale swept, and the verdict is signoff's. The comparison case held no gate resistors before and now holds $low_case. Figures are given to four decimals in place of three.$change
 "
-append text [record::problems 5 $problems]
 
-scratch::finish $page $text $problems
+record::finish $page $text 5 $problems

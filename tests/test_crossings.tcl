@@ -22,9 +22,9 @@ report cells_samples [expr {[lindex $rows 2 2] eq "0.3478 to 7.059 (3 values)" &
 # Netlists
 # ----------------------------------------------------------------------------
 
-set sentence [run::netlists tests/cases/crossings]
+set sentence [record::netlists tests/cases/crossings]
 report netlists_named [string match "*extracted layout of lna_bias and lna_core and the schematics of coils *taken on the schematic." $sentence] \
     "got $sentence"
-report netlists_missing [expr {[catch {run::netlists tests/cases/none}] == 1}] "a run without netlists is an error"
+report netlists_missing [expr {[catch {record::netlists tests/cases/none}] == 1}] "a run without netlists is an error"
 
 finish

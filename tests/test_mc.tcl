@@ -11,16 +11,16 @@ set values [record::values tests/cases/mc]
 # Samples of a row
 # ----------------------------------------------------------------------------
 
-set trim [mc::samples $values trim tt]
+set trim [record::samples $values trim tt]
 report samples_corner [expr {$trim eq {1 1.2 2 0.4 3 2.5}}] "got $trim"
-report samples_none [expr {[dict size [mc::samples $values trim ff_cold]] == 0}] "no ff_cold values"
+report samples_none [expr {[dict size [record::samples $values trim ff_cold]] == 0}] "no ff_cold values"
 
 # ----------------------------------------------------------------------------
 # Drain difference
 # ----------------------------------------------------------------------------
 
 # sample 2 has no MB drain, so it is left out
-set difference [mc::difference [mc::samples $values trim_vd_m1 tt] [mc::samples $values trim_vd_mb tt]]
+set difference [mc::difference [record::samples $values trim_vd_m1 tt] [record::samples $values trim_vd_mb tt]]
 report difference_samples [expr {[dict keys $difference] eq {1 3}}] "samples [dict keys $difference]"
 report difference_mv [expr {abs([dict get $difference 1] + 7.2) < 1e-9
     && abs([dict get $difference 3] + 10.0) < 1e-9}] "got $difference"
@@ -29,11 +29,11 @@ report difference_mv [expr {abs([dict get $difference 1] + 7.2) < 1e-9
 # Worst samples
 # ----------------------------------------------------------------------------
 
-set untrimmed [mc::samples $values trim_untrimmed tt]
+set untrimmed [record::samples $values trim_untrimmed tt]
 report worst_magnitude [expr {[mc::worst $untrimmed magnitude] eq {1 -12.5}}] "got [mc::worst $untrimmed magnitude]"
-report worst_least [expr {[mc::worst [mc::samples $values trim_vd_m1 tt] least] eq {3 0.3200}}] \
-    "got [mc::worst [mc::samples $values trim_vd_m1 tt] least]"
-set codes [mc::samples $values trim_code tt]
+report worst_least [expr {[mc::worst [record::samples $values trim_vd_m1 tt] least] eq {3 0.3200}}] \
+    "got [mc::worst [record::samples $values trim_vd_m1 tt] least]"
+set codes [record::samples $values trim_code tt]
 report worst_distance [expr {[mc::worst $codes {distance 8}] eq {3 0.0}}] "got [mc::worst $codes {distance 8}]"
 report worst_rule [expr {[catch {mc::worst $codes largest}] == 1}] "an unknown rule is an error"
 
@@ -41,10 +41,10 @@ report worst_rule [expr {[catch {mc::worst $codes largest}] == 1}] "an unknown r
 # Flags
 # ----------------------------------------------------------------------------
 
-report missing_sample [expr {[mc::missing [mc::samples $values trim_vd_mb tt] 4] eq {2 4}}] \
-    "got [mc::missing [mc::samples $values trim_vd_mb tt] 4]"
+report missing_sample [expr {[mc::missing [record::samples $values trim_vd_mb tt] 4] eq {2 4}}] \
+    "got [mc::missing [record::samples $values trim_vd_mb tt] 4]"
 report missing_none [expr {[mc::missing $trim 3] eq {}}] "every sample present"
 report range_ends [expr {[mc::range_ends $codes] eq {{2 15} {3 0}}}] "got [mc::range_ends $codes]"
-report range_inside [expr {[mc::range_ends [mc::samples $values trim_code ss_cold]] eq {}}] "code 11 is inside"
+report range_inside [expr {[mc::range_ends [record::samples $values trim_code ss_cold]] eq {}}] "code 11 is inside"
 
 finish
