@@ -22,7 +22,7 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious
      - MB under MBC, a low-voltage cascode replica with its diode taken from the MBC drain, so M1 and MB share a drain voltage near 0.35 to 0.45 V. VCAS comes from its own diode at 1.2 to 1.26 V.
      - trim row over 1.62, 1.8 and 1.98 V, with the M1 and MB drain voltages printed
-     - met, worst error 2.10% after trim over 20 samples and 2.30% over 200 (``make mc``). The lowest M1 drain at ss_cold is 0.305 V over 200 samples.
+     - met, worst error 1.74% after trim over 20 samples (run D2) and 2.30% over 200 (``make mc``, 2026-12-25). The lowest M1 drain at ss_cold is 0.303 V over 200 samples.
    * - R2
      - At ss with mismatch the untrimmed current sits below the low end of the trim reach, so code 15 still leaves -7.5%.
      - serious
@@ -34,7 +34,7 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious
      - M1S has its source on the top of Ls and its gate on VB. M2S (and MBC) are two tenths of M2, so the M1S drain follows the M1 drain with ATEST at 0.9 V.
      - sense row, 20 samples at every corner
-     - met, worst 7.86% at ss_cold (sample 3 of 20, run D2). Over 200 samples of an earlier revision (``make mc``) one sample exceeds 10% at each of tt, ss_cold and ff_cold. The crossing of ss at 1.98 V and -40 C read 10.67% on the previous revision and reads 7.06% on this one (``make crossings``, 2026-12-25), with the same seeds drawing on netlists that gained devices, so it has left the pending list without a change to the copy (Design Notes of the LNA Macro, note 1.8).
+     - met, worst 7.86% at ss_cold (sample 3 of 20, run D2). Over 200 samples (``make mc``, 2026-12-25) the worst is 9.38% at ss_cold, where on the revision before rf_pad one sample of 200 exceeded 10% at each of tt, ss_cold and ff_cold. The crossing of ss at 1.98 V and -40 C read 10.67% on the previous revision and reads 7.06% on this one (``make crossings``, 2026-12-25), with the same seeds drawing on netlists that gained devices, so it has left the pending list without a change to the copy (Design Notes of the LNA Macro, note 1.8).
    * - R4
      - A rule that power-down opens every switch leaves the VB and VCAS pull-downs and the gate-line pull-up open, and M1 keeps about 4.5 mA in power-down.
      - serious

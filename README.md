@@ -72,7 +72,7 @@ Every bench places the macro in the environment below, which benches/fixture.spi
 
 ## 4 Results
 
-lna_core, lna_bias and rf_pad are drawn, and every bench of the macro simulates their extracted netlists (capacitance only) with the coils, the package model and the control gates of lna_ctrl as schematics. The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over the 20 fixed-seed mismatch samples of the row. Every figure of the macro comes from run D2, `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25 (9 min 36 s on 8 cores), except the rows model_s21, iip3 and model_gain, which come from run M2, the model bench at each corner in one `signoff sim` run of `make model-records` on 2026-12-25 08:35 UTC, made after the model's load coil branch gained its series resistance (Design Notes of the LNA Macro, note 6.3). The last three rows come from the blocks' own configurations on the same day. Section 8 says where the sign-off verdict of this revision is found.
+lna_core, lna_bias and rf_pad are drawn, and every bench of the macro simulates their extracted netlists (capacitance only) with the coils, the package model and the control gates of lna_ctrl as schematics. The table gives every locked row and the project's own rows. Each figure is the worst over the row's corners (tt, ss_hot, ss_cold, ff_cold unless the row names fewer) and, where the row asks for it, over the 20 fixed-seed mismatch samples of the row. Every figure of the macro comes from run D2, `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25 (9 min 36 s on 8 cores), except the rows model_s21, iip3 and model_gain, which come from run M2, the model bench at each corner in one `signoff sim` run of `make model-records` on 2026-12-25 09:32 UTC, made after the model's load coil branch gained its series resistance (Design Notes of the LNA Macro, note 6.3). The last three rows come from the blocks' own configurations on the same day. Section 8 says where the sign-off verdict of this revision is found.
 
 | Row | Limit | Value | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -116,7 +116,7 @@ The stability factor's lowest point is the 0.1 GHz end of the sweep at both grou
 
 In run D2 the system bench woke the macro from power-down to 90% of its core current in 0.33 to 0.57 us, and the largest VCAS disturbance at the TM edges was 17 to 21 mV. The tester's trim chose codes 5 to 9 at tt, 9 to 14 at ss_cold and 2 to 5 at ff_cold over the 20 samples, and the M1 drain sat 3.5 to 15.3 mV below the MB drain at the trim point. At tt the peak drain current of M1 at the 1 dB compression point is 14.0 mA.
 
-Longer runs outside CI are recorded in doc/. `make crossings` (doc/crossings.md) runs every bench at ss with 1.98 V and -40 C, at ff with 1.62 V and 85 C, and the power bench at ff with 1.98 V and 85 C, where pd_current reads 0.598 uA (it read 11.14 uA before the pad's idle pfets were lengthened). Every row holds at the three crossings in the run of 2026-12-25, S11 reading at most -8.69 dB (ff_hot_lv). The sense error at the crossing of ss with 1.98 V and -40 C now reads 7.06% in the worst of its 20 samples, where it read 10.67% on the previous revision. No change of this revision was aimed at the sense copy, and the netlists gained devices, so the same seeds no longer draw the same mismatch and the two figures are not a like-for-like comparison. The 200-sample `make mc` run (doc/mc.md) and `make source-bus` (doc/source_bus.md) were made on an earlier revision, before rf_pad, and were not run again. The mc run gave a worst trim error of 2.3% and one sample of 200 (seed 134) above the 10% sense limit at each of tt, ss_cold and ff_cold (10.1% to 11.0%), because the sense spread is the Vt mismatch of M1S against M1, about 3% at one sigma.
+Longer runs outside CI are recorded in doc/. `make crossings` (Crossing Corners of the LNA Macro) runs every bench at ss with 1.98 V and -40 C, at ff with 1.62 V and 85 C, and at ff with 1.98 V and 85 C, in one `signoff sim` run of 2026-12-25, and every row is met there. pd_current reads 0.598 uA at ff with 1.98 V and 85 C (it read 11.14 uA before the pad's idle pfets were lengthened), S11 at most -8.69 dB (ff_hot_lv) and the worst sense error of 20 samples 8.05% (ff_hot_lv). At the crossing of ss with 1.98 V and -40 C the sense error reads 7.06%, where it read 10.67% on the previous revision. No change of this revision was aimed at the sense copy, and the netlists gained devices, so the same seeds no longer draw the same mismatch and the two figures are not a like-for-like comparison. The 200-sample `make mc` run of 2026-12-25 (Mismatch Sweeps of the Bias Trim and Sense Copy) gives a worst trim error of 2.30% (ff_cold) and a worst sense error of 9.38% (ss_cold), so none of its 600 samples exceeds the 10% sense limit, where on the revision before rf_pad one sample of 200 did at each of tt, ss_cold and ff_cold. `make source-bus` (Sense Error Against the Source Bus Resistance) and `make stability-span` were run again on this revision.
 
 ## 5 Input Device Sizing
 

@@ -10,7 +10,7 @@ The locked corners hold slow transistors at low supply with high passives, and f
 
 ## 1 Run
 
-The benches sp, noise, p1db, loop, trim, sense, power and system ran at ss_cold_hv, ff_hot_lv and ff_hot_hv in one command, made with `make crossings CROSSINGS_JOBS=4` on 2026-12-25 08:59 UTC. The scratch configuration build/crossings/crossings.toml includes signoff/lna.toml. It was run as `signoff sim build/crossings/crossings.toml sp noise p1db loop trim sense power system --corner ss_cold_hv,ff_hot_lv,ff_hot_hv -j 4 --out build/crossings/run`, which exited with status 0 after 841 s (its output is in build/crossings/run.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it. trim and sense ran with the fixed-seed mismatch samples of their rows and every other bench once, with no mismatch. A stretch row without a limit for the trim code is added, so that the codes reach spec/values.csv. The trim command sets its own supplies and temperatures, so at a crossing only its process and passives differ from a locked corner. The run simulated the extracted layout of lna_bias, lna_core and rf_pad and the schematics of coil_gate, coils and lna_ctrl (its netlists are in build/crossings/run/netlists), so signoff names its results as taken on the schematic.
+The benches sp, noise, p1db, loop, trim, sense, power and system ran at ss_cold_hv, ff_hot_lv and ff_hot_hv in one command, made with `make crossings CROSSINGS_JOBS=4` on 2026-12-25 09:32 UTC. The scratch configuration build/crossings/crossings.toml includes signoff/lna.toml. It was run as `signoff sim build/crossings/crossings.toml sp noise p1db loop trim sense power system --corner ss_cold_hv,ff_hot_lv,ff_hot_hv -j 4 --out build/crossings/run`, which exited with status 0 after 969 s (its output is in build/crossings/run.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it. trim and sense ran with the fixed-seed mismatch samples of their rows and every other bench once, with no mismatch. A stretch row without a limit for the trim code is added, so that the codes reach spec/values.csv. The trim command sets its own supplies and temperatures, so at a crossing only its process and passives differ from a locked corner. The run simulated the extracted layout of lna_bias, lna_core and rf_pad and the schematics of coil_gate, coils and lna_ctrl (its netlists are in ./build/crossings/run/netlists), so signoff names its results as taken on the schematic.
 
 The previous record of this page, made on 25 December 2026, ran each bench and corner as its own command and ran only the power bench at ff_hot_hv. Every bench now runs at ff_hot_hv too, so the RF, trim, sense, loop and system rows are judged there as well. The table below gives one verdict per row over the three crossings together, where the previous record gave one for each crossing. Rows that the configuration holds at named corners only (ip1db, power and nf_stretch at tt, the trim rows at tt, ss_cold and ff_cold) are judged at the crossings too, because `--corner` replaces the corners of every row. The model, logic, flow, hbm, hbm_goal and supply_ramp benches were not run, so the rows model_s21, iip3, model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_route, hbm_oxide, hbm_junction, hbm_gate, hbm_junction_2kv, supply_clamp and supply_core are not on this page.
 

@@ -92,7 +92,7 @@ The stability factor is also held with 0.6 nH on each ground pin. A package with
 
 ## 5 Electrical Characteristics
 
-The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). The figures come from run D2, one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25, on the extracted netlists of lna_core, lna_bias and rf_pad (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics. The rows model_s21, iip3 and model_gain come from run M2, the model bench at each corner in one `signoff sim` run of `make model-records` on 2026-12-25 08:35 UTC, made after the model's load coil branch gained its series resistance (Design Notes of the LNA Macro, note 6.3).
+The following table gives every row of the specification and of the project. Minimum and maximum are taken over the row's corners and, for the trim and sense rows, over 20 fixed-seed mismatch samples at each corner. Typical is the figure at tt (the mean of the 20 samples where the row has samples). The figures come from run D2, one run of `signoff sim signoff/lna.toml sp noise p1db power trim sense system loop model hbm hbm_goal supply_ramp logic flow -j 8` on 2026-12-25, on the extracted netlists of lna_core, lna_bias and rf_pad (capacitance only) with the coils, the package and the gates of lna_ctrl as schematics. The rows model_s21, iip3 and model_gain come from run M2, the model bench at each corner in one `signoff sim` run of `make model-records` on 2026-12-25 09:32 UTC, made after the model's load coil branch gained its series resistance (Design Notes of the LNA Macro, note 6.3).
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |-----|-----------|-----|-----|-----|------|-------|--------|
@@ -204,11 +204,11 @@ The model is unilateral (S12 is zero), and its input network is exact at 2.44 GH
 
 ### 9.1 Bias Trim
 
-The tester trims the part at 27 C with VDD and VDD_CORE at 1.8 V, in normal mode. It steps TRIM through all 16 codes, reads the VDD_CORE current at each, and keeps the code whose current is nearest 4.5 mA. trim/trim_search.tcl holds that search. It drives one ngspice process through its pipe interface, so a mismatch sample keeps its draw across codes, and it then checks the chosen code at 1.62, 1.8 and 1.98 V and at -40 and 85 C. One step is I0/30, which is 0.13 to 0.17 mA (3.0% to 3.8% of 4.5 mA) by process, so the error at the trim point is at most half of that, and the rest of the trim row's 5% covers supply and mismatch. Over 200 samples of an earlier revision (`make mc`, not run again on this one) the trim never reached code 0 or 15.
+The tester trims the part at 27 C with VDD and VDD_CORE at 1.8 V, in normal mode. It steps TRIM through all 16 codes, reads the VDD_CORE current at each, and keeps the code whose current is nearest 4.5 mA. trim/trim_search.tcl holds that search. It drives one ngspice process through its pipe interface, so a mismatch sample keeps its draw across codes, and it then checks the chosen code at 1.62, 1.8 and 1.98 V and at -40 and 85 C. One step is I0/30, which is 0.13 to 0.17 mA (3.0% to 3.8% of 4.5 mA) by process, so the error at the trim point is at most half of that, and the rest of the trim row's 5% covers supply and mismatch. Over 200 samples at each of tt, ss_cold and ff_cold (`make mc`, 2026-12-25) the trim took codes 1 to 14 and never reached code 0 or 15.
 
 ### 9.2 Test-Mode Read of ATEST
 
-With PD low and TM high, the sense copy M1S/M2S sinks one tenth of the core current into ATEST. The tester holds ATEST at 0.9 V, reads its current and compares ten times that current with the VDD_CORE current. In a transient of the whole macro at every corner ATEST settled within 10 ns of the TM edge, and the sense bench reads it 0.5 us after the edge. In normal mode and in power-down ATEST is open (rows atest_normal and atest_pd). The ratio holds within 10% at every corner over 20 samples (row sense). At the crossings of `make crossings` the worst of 20 samples reads 7.06% and 8.05% (2026-12-25). On an earlier revision one sample of 200 exceeded 10% at tt, ss_cold and ff_cold in `make mc`, because the copy's mismatch is about 3% at one sigma, so the test limit on ATEST must allow for about 11%.
+With PD low and TM high, the sense copy M1S/M2S sinks one tenth of the core current into ATEST. The tester holds ATEST at 0.9 V, reads its current and compares ten times that current with the VDD_CORE current. In a transient of the whole macro at every corner ATEST settled within 10 ns of the TM edge, and the sense bench reads it 0.5 us after the edge. In normal mode and in power-down ATEST is open (rows atest_normal and atest_pd). The ratio holds within 10% at every corner over 20 samples (row sense). At the crossings of `make crossings` the worst of 20 samples reads 7.06%, 8.05% and 7.14% (2026-12-25), and over 200 samples at tt, ss_cold and ff_cold the worst is 9.38% (`make mc`, 2026-12-25). On the revision before rf_pad one sample of 200 exceeded 10% at tt, ss_cold and ff_cold in `make mc`, because the copy's mismatch is about 3% at one sigma, so the test limit on ATEST must allow for about 11%.
 
 ## 10 Layout
 

@@ -18,7 +18,7 @@ Each note records a design failure met while the circuit was built and drawn, wi
 
 **1.7 The replica drains moved apart from ss to ff.** With M2, MBC and M2S at L = 0.15 um, the M1 drain sat 23 mV below the MB drain at ss_cold and 14 mV above it at ff_cold, and the untrimmed current at ff_cold read +24% (+31.7% with mismatch). M2 works at a Vds near 1.4 V and its replicas near 0.4 to 0.5 V, and the difference in DIBL grows in ff, while the extra width of MBC lowers its Vgs most in ss. At L = 0.25 um with equal density the offset was +15 mV at every corner, within 2 mV. M2, MBC and M2S are now 0.18 um long, and MBC and M2S are three units each, which puts the offset at -4 to -8 mV at the trim point (27 C, 1.8 V) at every corner, and within 11 mV over 1.62 to 1.98 V. The untrimmed current then spans -13.7% to +27.7% over 20 samples at tt, ss_cold and ff_cold, inside the reach of -18.7% to +35.5% with about the same margin at each end, and the mean sense error is +0.4% to +0.7% at every corner (it was -3.0% at ff_cold).
 
-**1.8 The sense copy misses its limit in the tail of its spread.** On the extracted core the sense error has a sigma of about 3% (200 samples, `make mc`), and one sample of 200 reads 10.1% to 11.0% at tt, ss_cold and ff_cold. At the crossing of ss with 1.98 V and -40 C the worst of 20 samples reads 10.67% (mean -2.3%, sigma 4.3%), because M1 sees 6 mV more drain voltage between 1.62 and 1.98 V through the DIBL of M2, while the M1S drain follows ATEST. A scratch copy with twelve M2S units in place of three moved the mean by +5.3% and left the sigma at 3.7% (ss_cold, 20 samples, schematic), so the spread is the Vt mismatch of M1S, one tenth of M1, and not that of M2S. That was the first of three attempts to narrow the spread. The other two were run on a scratch copy of the schematic with `signoff sim` on 2026-12-24, with 40 fixed-seed samples at each of tt, ss_cold, ff_cold and the crossing ss_cold_hv unless said otherwise.
+**1.8 The sense copy misses its limit in the tail of its spread.** On the extracted core of the revision before rf_pad the sense error had a sigma of about 3% (200 samples, `make mc`), and one sample of 200 read 10.1% to 11.0% at tt, ss_cold and ff_cold. On the revision with rf_pad the same 200 seeds give at most 9.38% (ss_cold, `make mc`, 2026-12-25), the added devices drawing other mismatch, so the tail is not narrowed by design. At the crossing of ss with 1.98 V and -40 C the worst of 20 samples reads 10.67% (mean -2.3%, sigma 4.3%), because M1 sees 6 mV more drain voltage between 1.62 and 1.98 V through the DIBL of M2, while the M1S drain follows ATEST. A scratch copy with twelve M2S units in place of three moved the mean by +5.3% and left the sigma at 3.7% (ss_cold, 20 samples, schematic), so the spread is the Vt mismatch of M1S, one tenth of M1, and not that of M2S. That was the first of three attempts to narrow the spread. The other two were run on a scratch copy of the schematic with `signoff sim` on 2026-12-24, with 40 fixed-seed samples at each of tt, ss_cold, ff_cold and the crossing ss_cold_hv unless said otherwise.
 
 - Second attempt, a degenerated copy. Four M1S units in place of two, with two res_high_po units of 5.73 by 2.0 um in parallel between their sources and the top of Ls, so that the copy stays one tenth at tt. The sigma fell to 1.1 to 1.6%, but the mean followed the resistor corner and the temperature: -0.1% at tt, -10.6% at ss_cold, +0.7% at ff_cold, +0.3% at ss_cold_hv, -1.7% at ss_hot and +1.9% at the crossing ff_hot_lv. Six M2S units in place of three, to raise the M1S drain, moved the mean by +1.6% to +4.5% and left ss_cold at -9.0% (20 samples at each of the four). The copy then depends on a resistor that M1 does not have, and the kit's resistors move by about 15% between their corners, so the worst case grows. Not used.
 - Third attempt, a longer input device. M1, MB and M1S at L = 0.18 um in place of 0.15 um, 20% more gate area. The sigma was 2.3 to 2.7% against 2.5 to 2.9% at 0.15 um over the same corners and sample counts, with the mean at +0.6 to +1.3%. It cost 0.15 dB of NF and 0.4 dB of S21 at tt (sp and noise benches, schematic). A narrowing of 8% still leaves 10% at about 3.5 sigma, so it would not clear a 200-sample run. Not used.
@@ -111,6 +111,8 @@ Lg is now 6.6 nH, and a part 5% either side (6.27 and 6.93 nH) still meets the r
 **4.16 The system bench packed four time points into every 10 ps.** After each breakpoint ngspice restarts at a tenth of the gap, so the 10 ps grid of note 4.5 put points 1 to 4 ps apart. A 20 ps grid puts them at most 8 ps apart with a third fewer iterations, and moves the gain by 0.028 dB (a 5 ps grid reads 0.010 dB above the old figure). With KLU for every transient, `make sim BENCH=system CORNER=tt` takes 81 s against 3 min 19 s. The extracted rf_pad has 567 one-finger devices where its schematic has 22, which makes each iteration of the macro several times dearer than before the pad.
 
 **4.17 The record decks left out the RF_IN bond.** The S-parameter, noise and compression decks of `make datasheet-plots` ended the gate coil on rf_in, past the fixture's 1 nH bond, and the model record decks had no bond at all, while the benches and the model's characterisation carry it. On this revision the curves then read a worst S11 of -7.41 dB at ff_cold against -9.34 dB from the sp bench. The decks now end the coil on rf_bond, or add the bond themselves, and the records were run again.
+
+**4.18 The records judged their own figures.** The sweeps outside CI read signoff's configurations with a TOML reader of their own, scheduled several signoff runs, parsed the printed row lines and compared figures with the rows' limits, about 3,300 lines of Tcl that did again what the sign-off command does. Each record is now one `signoff sim` run on a scratch configuration that includes the macro's own, and its page quotes signoff's row table and computes only spreads, worst samples and differences from spec/values.csv. Figures that no row holds (the trim code, the drain voltages, the crossings' trim codes, the stability factor beyond the locked span) are stretch rows without a limit in those scratch configurations. Three things of signoff show on the pages. A single run gives one verdict per row over all its corners and --at settings, so per-corner verdicts are gone. A row without a limit names its first sample as its worst, so the mismatch page keeps its own rule for the worst sample of those rows. Every row of a run that holds any schematic cell reads "on the schematic", so the pages name the extracted cells from the run's netlists folder. ngspice raises a zero resistor to 1e-12 ohm, with which the stability span found no operating point at ff_cold, so its comparison case scales the gate resistors to 1e-3 of the estimate.
 
 ## 5 Layout
 

@@ -22,9 +22,9 @@ The drain node holds g_tank and c_tank in parallel to ground beside the load coi
 
 ## 2 Run
 
-This page and its plots were written by `make model-records` (sweeps/model_records.tcl) on 2026-12-25 08:35 UTC. It ran the model bench (model/characterise.tcl) at the four corners in one run of `signoff sim`, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card. Each deck includes the run's own header.spice and cells.spice, so it takes the corner's temperature and supplies and the gate coil coil_gate exactly as the bench did, and it adds the card's RF_IN pad capacitance, the 1 nH bond, a 50 ohm source and a 50 ohm load.
+This page and its plots were written by `make model-records` (sweeps/model_records.tcl) on 2026-12-25 09:32 UTC. It ran the model bench (model/characterise.tcl) at the four corners in one run of `signoff sim`, and then simulated the model alone in plain ngspice decks (sweeps/decks) with each corner's card. Each deck includes the run's own header.spice and cells.spice, so it takes the corner's temperature and supplies and the gate coil coil_gate exactly as the bench did, and it adds the card's RF_IN pad capacitance, the 1 nH bond, a 50 ohm source and a 50 ohm load.
 
-The scratch configuration adds stretch rows without a limit for the bench's transistor figures and the model's IP1dB and NF, so that signoff writes them into spec/values.csv. The scratch configuration build/model_records/model_records.toml includes signoff/lna.toml. It was run as `signoff sim build/model_records/model_records.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/model_records/run`, which exited with status 0 after 235 s (its output is in build/model_records/run.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it.
+The scratch configuration adds stretch rows without a limit for the bench's transistor figures and the model's IP1dB and NF, so that signoff writes them into spec/values.csv. The scratch configuration build/model_records/model_records.toml includes signoff/lna.toml. It was run as `signoff sim build/model_records/model_records.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/model_records/run`, which exited with status 0 after 375 s (its output is in build/model_records/run.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 The figures and plots below describe the trimmed macro in its bench environment: a 50 ohm source and load, the off-chip gate coil Lg (6.6 nH, Q = 30) and the 1 nH RF_IN bond, and the package and ground model. Every figure comes from the extracted layout of lna_core, lna_bias and rf_pad (capacitance only), with the coils, the package and the control gates of lna_ctrl as schematics. The S-parameter, noise and compression decks first trim the part to the code whose VDD_CORE current is nearest 4.5 mA at 27 C and 1.8 V, as the benches do, and then return to the corner. The figures at 2.44 GHz are printed by the benches' own measurement scripts, and the plotted curves give the same figures within 0.01 dB.
 
-This page and its plots were written by sweeps/datasheet_plots.tcl in the run of `make datasheet-plots` on 2026-12-25 08:40 UTC, from one run of `signoff sim` (section 6).
+This page and its plots were written by sweeps/datasheet_plots.tcl in the run of `make datasheet-plots` on 2026-12-25 09:32 UTC, from one run of `signoff sim` (section 6).
 
 ## 1 Corners
 
@@ -94,7 +94,7 @@ The code nearest 4.5 mA is code 7 at tt (-0.28%), code 11 at ss_hot (+0.28%), co
 
 ## 6 Run
 
-The scratch configuration adds the four curve benches (decks in sweeps/decks) and one stretch row without a limit for each figure that the page quotes, so that signoff writes it into spec/values.csv. The row of the trim transfer carries the tester's settings (temp = 27, vdd = 1.8, vdd_core = 1.8), which signoff applies to curves_trim alone. The scratch configuration build/datasheet/lna_datasheet.toml includes signoff/lna.toml. It was run as `signoff sim build/datasheet/lna_datasheet.toml curves_sp curves_noise curves_p1db curves_trim --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/run`, which exited with status 0 after 833 s (its output is in build/datasheet/run.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it.
+The scratch configuration adds the four curve benches (decks in sweeps/decks) and one stretch row without a limit for each figure that the page quotes, so that signoff writes it into spec/values.csv. The row of the trim transfer carries the tester's settings (temp = 27, vdd = 1.8, vdd_core = 1.8), which signoff applies to curves_trim alone. The scratch configuration build/datasheet/datasheet.toml includes signoff/lna.toml. It was run as `signoff sim build/datasheet/datasheet.toml curves_sp curves_noise curves_p1db curves_trim --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/run`, which exited with status 0 after 1172 s (its output is in build/datasheet/run.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

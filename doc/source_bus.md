@@ -8,7 +8,7 @@ In the copy (build/source_bus/project) the M1 sources and the MB and M1S taps ar
 
 ## 2 Run and Verdict
 
-The scratch configuration build/bus/bus.toml includes signoff/lna.toml. It was run as `signoff sim build/bus/bus.toml sense --corner ff_cold --samples 20 --schematic --at source_bus=0,0.3,-0.3 -j 2 --out build/bus/out`, which exited with status 0 after 104 s (its output is in build/source_bus/sim.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it. It was run from the copy on 2026-12-25 by `make source-bus` (sweeps/source_bus.tcl). The sense row holds 10% at most, and its figure error_pct is the magnitude of the error. The rows sense_atest and sense_core have no limit and carry the test-pin and core currents of the same runs, so that the sign can be read. signoff gives one verdict for each row over the three cases together.
+The scratch configuration build/source_bus/source_bus.toml includes signoff/lna.toml. It was run as `signoff sim build/source_bus/source_bus.toml sense --corner ff_cold --samples 20 --schematic --at source_bus=0,0.3,-0.3 -j 2 --out build/source_bus/run`, which exited with status 0 after 113 s (its output is in build/source_bus/run.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it. It was run from the copy on 2026-12-25 by `make source-bus` (sweeps/source_bus.tcl). The sense row holds 10% at most, and its figure error_pct is the magnitude of the error. The rows sense_atest and sense_core have no limit and carry the test-pin and core currents of the same runs, so that the sign can be read. signoff gives one verdict for each row over the three cases together.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -17,7 +17,7 @@ The poly bars are strapped by locali and metal1 at every finger, so their resist
 
 Each unit resistance R above is placed as a resistor of {rg_scale*R} between the gate net and the gate of every M1 and M2 unit in one scratch copy of the project (build/stability_span/project), and rg_scale is swept. At rg_scale = 1 the estimate is in place. The comparison case is rg_scale = 1e-3, which leaves 0.072 ohm on every M1 unit and 0.304 ohm on every M2 unit. It is not 0 because ngspice raises a zero resistor to 1e-12 ohm with a warning. In a trial run of this bench at ff_cold, rg_scale = 0 gave no operating point (gmin and source stepping failed) and was stopped after 10 minutes, while rg_scale = 1e-6 needed gmin stepping and gave mu within 5e-5 of the run at 1e-3.
 
-The bench sp_span is benches/sp.sp with the mu span widened to 0.1 to 60 GHz (600 points) and rg_scale = 1 as its default. The scratch configuration build/span/span.toml includes signoff/lna.toml. It was run as `signoff sim build/span/span.toml sp_span --corner tt,ss_hot,ss_cold,ff_cold --schematic --at rg_scale=1,1e-3 -j 2 --out build/span/out`, which exited with status 0 after 13 s (its output is in build/stability_span/sim.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it. The command was run from the copy on 2026-12-25 by `make stability-span` (sweeps/stability_span.tcl). The row mu_span holds mu_min of at least 1 in both cases, and the other rows carry figures without a limit.
+The bench sp_span is benches/sp.sp with the mu span widened to 0.1 to 60 GHz (600 points) and rg_scale = 1 as its default. The scratch configuration build/stability_span/stability_span.toml includes signoff/lna.toml. It was run as `signoff sim build/stability_span/stability_span.toml sp_span --corner tt,ss_hot,ss_cold,ff_cold --schematic --at rg_scale=1,1e-3 -j 2 --out build/stability_span/run`, which exited with status 0 after 13 s (its output is in build/stability_span/run.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it. The command was run from the copy on 2026-12-25 by `make stability-span` (sweeps/stability_span.tcl). The row mu_span holds mu_min of at least 1 in both cases, and the other rows carry figures without a limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
