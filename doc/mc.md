@@ -4,7 +4,7 @@ The tester trims the core current to 4.5 mA with the 4-bit code at 27 C and 1.8 
 
 ## 1 Run
 
-This is a 200-sample run of the trim and sense benches at tt, ss_cold and ff_cold, made with `make mc MC_SAMPLES=200 MC_JOBS=4` on 2026-12-25 08:15 UTC. The scratch configuration build/mc/mc.toml includes signoff/lna.toml. It was run as `signoff sim build/mc/mc.toml trim sense --corner tt,ss_cold,ff_cold --samples 200 -j 4 --out build/mc/run`, which exited with status 0 after 4324 s (its output is in build/mc/run.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it. Besides the rows of signoff/lna.toml, the configuration holds stretch rows without a limit for the trim code and the two drain voltages, so that their values per sample reach spec/values.csv. Sample k is drawn with ngspice seed k (`.option seed=k` in its deck), the default draw of `signoff sim`, so every run repeats exactly. The run simulated the extracted layout of lna_bias, lna_core and rf_pad and the schematics of coil_gate, coils and lna_ctrl (its netlists are in build/mc/run/netlists), so signoff names its results as taken on the schematic.
+This is a 200-sample run of the trim and sense benches at tt, ss_cold and ff_cold, made with `make mc MC_SAMPLES=200 MC_JOBS=6` on 2026-12-25 09:52 UTC. The scratch configuration build/mc/mc.toml includes signoff/lna.toml. It was run as `signoff sim build/mc/mc.toml trim sense --corner tt,ss_cold,ff_cold --samples 200 -j 6 --out build/mc/run`, which exited with status 0 after 4685 s (its output is in build/mc/run.log). signoff exits 1 when a row misses, and the verdict of every row is the one in the table below, as signoff wrote it. Besides the rows of signoff/lna.toml, the configuration holds stretch rows without a limit for the trim code and the two drain voltages, so that their values per sample reach spec/values.csv. Sample k is drawn with ngspice seed k (`.option seed=k` in its deck), the default draw of `signoff sim`, so every run repeats exactly. The run simulated the extracted layout of lna_bias, lna_core and rf_pad and the schematics of coil_gate, coils and lna_ctrl (its netlists are in ./build/mc/run/netlists), so signoff names its results as taken on the schematic.
 
 The previous record of this page, a 200-sample run of 24 December 2026, ran each corner and bench as its own command and gave the verdicts corner by corner. This run covers the three corners in one command, so the table below gives one verdict per row over all of them, with the worst sample named in its Where column. The counts of samples outside a limit and the table of limits are no longer given, because signoff holds the rows to their limits itself. That record found worst trim errors of 1.989, 1.715 and 2.298 % at tt, ss_cold and ff_cold, and worst sense errors of 10.12, 11.02 and 10.3 %, each at sample 134. It was made before rf_pad and the VDD_CORE decoupling of lna_core were added and before the trim search was changed, so its figures need not match those below. The sense row is also held at ss_hot in sign-off, which this record does not run.
 
