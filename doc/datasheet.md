@@ -237,7 +237,7 @@ These figures are estimates. The kit's MOS models are fitted up to 1.95 V, ngspi
 
 ## 12 Verification
 
-Every row above is held by `signoff run` on each configuration in signoff/ in CI, and only a run whose last line is SIGNOFF PASS is signed off. Run D2 is `signoff sim`, which prints each row's verdict but is not a sign-off. The whole of .ci/run, on a fresh clone of commit fefc2a1 with an empty HOME on 2026-12-25, exited 0 after 2043 s while a 200-sample record ran on six of the machine's eight cores beside it, and the `signoff run` of each of the four configurations ended in SIGNOFF PASS. Alone on the machine, on commit f02c1e0 of the same day, it took 651 s (10 min 51 s) with the same verdicts. The revisions after fefc2a1 change documents only. Five planted faults, each a patch applied to a copy, show that the rows catch a designer's slip, as given in the following table.
+Every row above is held by `signoff run` on each configuration in signoff/ in CI, and only a run whose last line is SIGNOFF PASS is signed off. Run D2 is `signoff sim`, which prints each row's verdict but is not a sign-off. The whole of .ci/run, on a fresh clone of commit 8639708 with an empty HOME on 2026-12-25, alone on the machine, exited 0 after 1072 s (17 min 52 s), and the `signoff run` of each of the four configurations ended in SIGNOFF PASS. On commit f02c1e0 of the same day it took 651 s with the same verdicts. The revisions after 8639708 change documents only. Five planted faults, each a patch applied to a copy, show that the rows catch a designer's slip, as given in the following table.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
