@@ -62,6 +62,8 @@ PD acts as the reset of the control logic. With PD high every switch drive is kn
 | VB and VCAS            | biased    | biased    | pulled to VSS |
 | M2S gate               | VSS       | VCAS      | VSS |
 
+After PD falls the core current overshoots to several times its final value before it settles. The function rows read the gain 3 us after PD falls.
+
 ## 4 Operating Conditions
 
 Every figure of this datasheet holds in the environment below, which every bench places around the macro. The ports and the supplies sit on the board ground, and the package lies between the board and the macro's pins.
@@ -78,6 +80,7 @@ Every figure of this datasheet holds in the environment below, which every bench
 | ATEST                          | held at 0.9 V through 10 ohm |
 | PD, TM and TRIM[3:0]           | CMOS levels at the corner's VDD through 50 ohm, 1 ns edges |
 | supplies and temperature       | 1.62 to 1.98 V, -40 to 85 C |
+| supply sequence                | VDD and VDD_CORE rise and fall together, each ramp 1 us or longer |
 
 The corners are given in the following table. RF parts are trimmed at 27 C and 1.8 V before each RF figure is taken, as the tester would trim them.
 
@@ -231,7 +234,7 @@ The macro is rated 1 kV HBM on RF_IN against VSS, VSS_RF, VDD and VDD_CORE in bo
 
 With all eight zaps at 2 kV (a scratch run at tt) the M1 gate holds (3.91 V), but the oxide of the pad's own protection devices reaches 7.08 V. Driving the primary devices' gates from the clamp trigger lowers that to 6.66 V but raises the M1 gate to 4.56 V, and is not used (Design Notes of the LNA Macro, note 7.4). Electrostatic Discharge of the LNA Macro gives every zap.
 
-The protection is a two-stage network: a primary pair at the pad (a pfet of 150/0.18 um to VDD and an nfet of 100/0.15 um to VSS, each held off with its drain on the pad), Cin as the series element, and a secondary pair of 5/0.5 um on the M1 gate. VSS_RF and VSS are joined both ways (400 and 600 um), VDD_CORE and VDD both ways (400 um each), and an RC-triggered clamp of 3.2 mm joins VDD to VSS. The clamp conducts while the supplies rise in 1 us (1.13 A peak at tt), lets go over tens of ns through a weak last pull-down, and draws at most 0.0008 uA 10 us after the ramp (supply_ramp bench). RF_IN carries 171 fF at tt (110.5 fF of devices and 60.8 fF of pad and wiring, 160 to 183 fF over the corners) and the gate port of rf_pad 12.8 fF. At ff, 1.98 V and 85 C rf_pad leaks 0.047 uA.
+The protection is a two-stage network: a primary pair at the pad (a pfet of 150/0.18 um to VDD and an nfet of 100/0.15 um to VSS, each held off with its drain on the pad), Cin as the series element, and a secondary pair of 5/0.5 um on the M1 gate. VSS_RF and VSS are joined both ways (400 and 600 um), VDD_CORE and VDD both ways (400 um each), so VDD and VDD_CORE must rise and fall together, because the pair conducts heavily while one supply is up and the other is held at 0 V. An RC-triggered clamp of 3.2 mm joins VDD to VSS. The clamp conducts while the supplies rise in 1 us (1.13 A peak at tt), lets go over tens of ns through a weak last pull-down, and draws at most 0.0008 uA 10 us after the ramp (supply_ramp bench). RF_IN carries 171 fF at tt (110.5 fF of devices and 60.8 fF of pad and wiring, 160 to 183 fF over the corners) and the gate port of rf_pad 12.8 fF. At ff, 1.98 V and 85 C rf_pad leaks 0.047 uA.
 
 These figures are estimates. The kit's MOS models are fitted up to 1.95 V, ngspice has no snapback, and the MOS junction models carry no spreading resistance. The kit's pw2nd and pd2nw diodes are not used, because the sign-off model set made them unusable in transients (Design Notes of the LNA Macro, note 4.14).
 
