@@ -40,7 +40,7 @@ The architecture of the macro was reviewed before design work began, a second re
      - serious
      - A table of each switch in normal, test and power-down modes, decoded by lna_ctrl with PD dominant.
      - logic_bench and logic_reset rows, the project row pd_current, and the system bench, which starts every corner in power-down
-     - pd_current met, 0.041 uA at ss_hot with rf_pad in place (run D2). In the system bench the core current first crossed 90% of its final value 0.33 to 0.57 us after PD fell, then overshot to several times that value before it settled. logic_bench and logic_reset met, with no failure and no unknown output in Icarus.
+     - pd_current met, 0.041 uA at ss_hot with rf_pad in place (run D2). In the system bench the core current first crossed 90% of its final value 0.33 to 0.57 us after PD fell (run D2), then overshot to several times that value before it settled (Design Notes of the LNA Macro, note 4.19). logic_bench and logic_reset met, with no failure and no unknown output in Icarus.
    * - R5
      - An L and C break at the high-impedance OTA output moves the dominant pole, and a Miller path bypasses the break, so the margin reads wrong.
      - serious

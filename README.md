@@ -115,7 +115,7 @@ lna_core, lna_bias and rf_pad are drawn, and every bench of the macro simulates 
 
 The stability factor's lowest point is the 0.1 GHz end of the sweep at both ground inductances, and above 0.5 GHz it is at least 1.041. With 0.6 nH on the ground pins S21 falls by 0.98 to 1.15 dB and S11 reads at most -8.64 dB, which no row holds. pd_current, atest_normal and atest_pd catch a sense copy or a bias path left on outside its mode. With the M2S gate pull-down left out of the schematic and the layout of lna_core (the planted fault tests/faults/missing_sense_pulldown.patch), atest_normal reads 466.5 uA at tt in `signoff sim` on a patched copy. model_gain holds the model's own S21, so that a circuit slip that moves the model is caught where the model still follows the transistors. With Ld typed as 0.6 nH (tests/faults/load_coil_decimal.patch) the model's S21 reads 7.20 dB at tt. With the power-down gate left out of the sense switch drive of lna_ctrl (tests/faults/sense_on_in_power_down.patch) the logic bench counts 57 failures. With the M1 gate's pull-down device left out of rf_pad (tests/faults/missing_gate_clamp.patch) hbm_gate reads 6.53 V at tt. These fault figures were read on patched copies when each fault was written, and CI reruns every fault.
 
-In run D2, in the system bench, the core current first crossed 90% of its final value 0.33 to 0.57 us after PD fell, then overshot to several times that value before it settled. The largest VCAS disturbance at the TM edges was 17 to 21 mV. The tester's trim chose codes 5 to 9 at tt, 9 to 14 at ss_cold and 2 to 5 at ff_cold over the 20 samples, and the M1 drain sat 3.5 to 15.3 mV below the MB drain at the trim point. At tt the peak drain current of M1 at the 1 dB compression point is 14.0 mA.
+In run D2, in the system bench, the core current first crossed 90% of its final value 0.33 to 0.57 us after PD fell, then overshot to several times that value before it settled (a scratch copy of the same bench on the extracted blocks, Design Notes of the LNA Macro, note 4.19). The largest VCAS disturbance at the TM edges was 17 to 21 mV. The tester's trim chose codes 5 to 9 at tt, 9 to 14 at ss_cold and 2 to 5 at ff_cold over the 20 samples, and the M1 drain sat 3.5 to 15.3 mV below the MB drain at the trim point. At tt the peak drain current of M1 at the 1 dB compression point is 14.0 mA.
 
 Longer runs outside CI are recorded in doc/. `make crossings` (Crossing Corners of the LNA Macro) runs every bench at ss with 1.98 V and -40 C, at ff with 1.62 V and 85 C, and at ff with 1.98 V and 85 C, in one `signoff sim` run of 2026-12-25, and every row is met there. pd_current reads 0.598 uA at ff with 1.98 V and 85 C (it read 11.14 uA before the pad's idle pfets were lengthened), S11 at most -8.69 dB (ff_hot_lv) and the worst sense error of 20 samples 8.05% (ff_hot_lv). At the crossing of ss with 1.98 V and -40 C the sense error reads 7.06%, where it read 10.67% on the previous revision. No change of this revision was aimed at the sense copy, and the netlists gained devices, so the same seeds no longer draw the same mismatch and the two figures are not a like-for-like comparison. The 200-sample `make mc` run of 2026-12-25 (Mismatch Sweeps of the Bias Trim and Sense Copy) gives a worst trim error of 2.30% (ff_cold) and a worst sense error of 9.38% (ss_cold), so none of its 600 samples exceeds the 10% sense limit, where on the revision before rf_pad one sample of 200 did at each of tt, ss_cold and ff_cold. `make source-bus` (Sense Error Against the Source Bus Resistance) and `make stability-span` were run again on this revision.
 

@@ -62,7 +62,7 @@ PD acts as the reset of the control logic. With PD high every switch drive is kn
 | VB and VCAS            | biased    | biased    | pulled to VSS |
 | M2S gate               | VSS       | VCAS      | VSS |
 
-After PD falls the core current overshoots to several times its final value before it settles. The function rows read the gain 3 us after PD falls.
+After PD falls the core current overshoots to several times its final value before it settles. Over the four corners it peaks at 11.9 to 20.6 mA, 2.6 to 4.4 times its final value, and stays within 10% of its final value from 0.82 to 1.13 us after PD falls (a scratch copy of the system bench that also reads the peak and the band, `signoff sim` on the extracted lna_core, lna_bias and rf_pad, 2026-12-25, Design Notes of the LNA Macro, note 4.19). The function rows read the gain 3 us after PD falls.
 
 ## 4 Operating Conditions
 

@@ -114,7 +114,7 @@ Lg is now 6.6 nH, and a part 5% either side (6.27 and 6.93 nH) still meets the r
 
 **4.18 The records judged their own figures.** The sweeps outside CI read signoff's configurations with a TOML reader of their own, scheduled several signoff runs, parsed the printed row lines and compared figures with the rows' limits, about 3,300 lines of Tcl that did again what the sign-off command does. Each record is now one `signoff sim` run on a scratch configuration that includes the macro's own, and its page quotes signoff's row table and computes only spreads, worst samples and differences from spec/values.csv. Figures that no row holds (the trim code, the drain voltages, the crossings' trim codes, the stability factor beyond the locked span) are stretch rows without a limit in those scratch configurations. Three things of signoff show on the pages. A single run gives one verdict per row over all its corners and --at settings, so per-corner verdicts are gone. A row without a limit names its first sample as its worst, so the mismatch page keeps its own rule for the worst sample of those rows. Every row of a run that holds any schematic cell reads "on the schematic", so the pages name the extracted cells from the run's netlists folder. ngspice raises a zero resistor to 1e-12 ohm, with which the stability span found no operating point at ff_cold, so its comparison case scales the gate resistors to 1e-3 of the estimate.
 
-**4.19 The wake figure is a first crossing.** The system bench's wake_us is the first upward crossing of 90% of the settled VDD_CORE current, and the README and the design review had quoted it as the time the macro takes to wake. The current runs on past that point. A scratch copy of the system bench at tt that also read the peak current, the last crossings of 90% and 110% of the final current, and VB, VCAS and the M1 gate (`signoff sim`, extracted lna_core, lna_bias and rf_pad, 2026-12-25) gave the first crossing 0.357 us after PD fell, a peak of 16.61 mA, 3.70 times the final 4.49 mA, at 0.413 us, and the current within 10% of its final value from 0.938 us on. VB reached 90% of its final 0.826 V 1 ns after PD fell and VCAS only at 0.384 us, so M1 is biased before its cascode is. The M1 gate, which reaches VB through RG, rose to 1.152 V against its final 0.826 V and stood at 1.067 V at the current peak, above VB (0.851 V there), and M1 conducts far above its bias until the gate relaxes through RG. What lifts the gate above VB, most likely the gate-drain capacitance of M1 as the cascode node rises with VCAS, was not traced. Only tt was run. No row sets a wake time, and the function rows read the gain 3 us after PD falls, so the circuit is unchanged, and the README, the datasheet and the design review now give the first crossing together with the overshoot.
+**4.19 The wake figure is a first crossing.** The system bench's wake_us is the first upward crossing of 90% of the settled VDD_CORE current, and the README and the design review had quoted it as the time the macro takes to wake. The current runs on past that point. A scratch copy of the system bench that also read the peak current, the last crossings of 90% and 110% of the final current, and VB, VCAS and the M1 gate (`signoff sim` at the four corners, extracted lna_core, lna_bias and rf_pad, 2026-12-25) gave the first crossing 0.33 to 0.57 us after PD fell, a peak of 11.87 mA (ss_cold) to 20.58 mA (ff_cold), 2.57 to 4.42 times the final current, 0.38 to 0.61 us after PD fell, and the current within 10% of its final value from 0.82 us (ff_cold) to 1.13 us (ss_cold) on. At tt the peak was 16.61 mA, 3.70 times the final 4.49 mA. VB reached 90% of its final value about 1 ns after PD fell and VCAS only 0.35 to 0.59 us after, so M1 is biased before its cascode is. The M1 gate, which reaches VB through RG, rose to 1.04 to 1.22 V against its final 0.80 to 0.89 V, and M1 conducts far above its bias until the gate relaxes through RG. What lifts the gate above VB, most likely the gate-drain capacitance of M1 as the cascode node rises with VCAS, was not traced. No row sets a wake time, and the function rows read the gain 3 us after PD falls, so the circuit is unchanged, and the README, the datasheet and the design review now give the first crossing together with the overshoot.
 
 ## 5 Layout
 
@@ -167,4 +167,4 @@ Lg is now 6.6 nH, and a part 5% either side (6.27 and 6.93 nH) still meets the r
 
 **7.5 The schematic of rf_pad is no guide to its HBM figures.** On the schematic a +1 kV zap against VSS at tt put 14.9 V between the pad and VSS, against 4.52 V on the extracted block. The cause was not found. The HBM rows are read on the extracted block only, as every bench of the macro is.
 
-**7.6 The VDD_CORE pair sets the supply sequence.** No document said that VDD and VDD_CORE must rise together, though the pfet pair of rf_pad that joins them both ways (400 um each, gate and well on one supply) is on, with a forward-biased drain junction, whenever one supply is up and the other is held near 0 V. A scratch copy of the supply ramp bench at tt that ramped VDD in 1 us and VDD_CORE in 1 us from 10 us on, both from the datasheet's source of 0.2 ohm with 1 nF and a 1 nH bond (`signoff sim`, extracted lna_core, lna_bias and rf_pad, 2026-12-25), read 428.6 mA from the VDD source and 426.1 mA into the VDD_CORE source from 8 to 9 us, with the VDD_CORE pin at 85 mV. The reverse order and faster ramps were not run. The pair stays, because it is the only discharge path of VDD_CORE (note 1.10), and with both supplies ramped together in 1 us, as the supply_ramp bench does, every row holds. The README and the datasheet now state the supply sequence: both together, each ramp 1 us or longer.
+**7.6 The VDD_CORE pair sets the supply sequence.** No document said that VDD and VDD_CORE must rise together, though the pfet pair of rf_pad that joins them both ways (400 um each, gate and well on one supply) is on, with a forward-biased drain junction, whenever one supply is up and the other is held near 0 V. A scratch copy of the supply ramp bench at tt that ramped one supply in 1 us and the other in 1 us from 10 us on, both from the datasheet's source of 0.2 ohm with 1 nF and a 1 nH bond (`signoff sim`, extracted lna_core, lna_bias and rf_pad, 2026-12-25), read 428.6 mA from the VDD source into the VDD_CORE source from 8 to 9 us with VDD first, the VDD_CORE pin at 85 mV, and 427.9 mA the other way with VDD_CORE first, the VDD pin at 86 mV. Other corners and faster ramps were not run. The pair stays, because it is the only discharge path of VDD_CORE (note 1.10), and with both supplies ramped together in 1 us, as the supply_ramp bench does, every row holds. The README and the datasheet now state the supply sequence: both together, each ramp 1 us or longer.
